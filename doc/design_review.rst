@@ -1,0 +1,293 @@
+Design review
+=============
+
+Before any design work, the plan (spoke-gates architecture) was reviewed by
+reviewers who had no part in it and who read only the customer's requirements
+and the plan. They worked concrete cases through it, several of them in ngspice
+and ``signoff`` on this machine, and reported only faults they could show. The
+plan was then fixed. The table gives each finding with the test or run that
+covers it today, and a finding that is not covered yet names the part of the
+work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PCell change moves pin A of ``spk_th22_su_1`` by one track and only
+       the PCell source is committed. ``make`` had rewritten the committed LEF
+       in place, so sign-off compared it with itself and the stale file in git
+       passed.
+     - high
+     - ``make`` writes only under build/, and ``make views`` copies the views
+       into lef/, lib/, verilog/ and doc/seu/ for a commit. Every
+       ``[[rebuilt]]`` entry pairs a committed glob with its build/ glob.
+     - ``make`` writes only under build/, and ``make views`` copies views into
+       their committed folders and never runs in CI. A ``[[rebuilt]]`` pair
+       holds ``lef/*.lef`` equal to ``build/lef/*.lef``. The ``[[fault]]``
+       entry ``stale_view`` (patch ``tests/faults/stale_view.patch``) moves
+       one pin rectangle of ``lef/spk_th22_su_1.lef`` and must fail the
+       ``rebuilt`` check of ``signoff run``. Liberty, Verilog and
+       critical-charge tables are not covered yet and get their pairs when
+       they are built.
+   * - 2
+     - The plan's release 2 figures for 8 cores (characterise 4 min, strike
+       10 min, route 2 min, sign-off 1 min) come to 62.5 minutes on 2 cores,
+       before pytest and the fault builds.
+     - high
+     - The whole ``.ci/run`` is budgeted at 45 minutes on 2 cores and timed
+       under ``taskset -c 0,1`` at every release. CI strikes every row cell at
+       the typical corner, and at the slow corner only the release 1 X1 cells
+       and the SU and Schmitt X2 cells. The
+       sweep, transient charge, cross-check and remaining slow-corner strikes
+       run in ``make study``, and each fault build remakes only its own cell.
+     - Not covered yet. It comes with the CI budget measurement on 2 cores.
+   * - 3
+     - A TH22 strike run took 0.40 s at tb = 50 ps with a 10 ps step and
+       1.94 s at tb = 5 ps with a 1 ps step, which would stretch the release 1
+       strikes to 48 minutes on 2 cores. The planned sweep also reached
+       ta = tb.
+     - high
+     - The source is written as a PWL with points tb/5 apart for the first
+       10 tb and ta/10 apart after that, under a global maximum step of 10 ps.
+       The testbench checks a budget of accepted time points per run in the
+       log, and the sweep keeps ta at least 2 tb.
+     - Not covered yet. It comes with the charge-injection testbench.
+   * - 4
+     - In the extracted ``spk_th22_su_1`` the nets A and B touch only gates.
+       Polarity taken from the cell's diffusions left 16 of the 48 TH22
+       strikes unrun, and those are the input strikes the customer asked
+       about.
+     - high
+     - Polarity is taken from the bench netlist, so each input gets both
+       polarities from the drains of its driving inverter. The node list is
+       built before any run, and a node left without a strike fails the
+       testbench.
+     - Not covered yet. It comes with the charge-injection testbench.
+   * - 5
+     - With ``spk_th22_su_1`` holding A=1, B=0, Q=0, the set-stack node sits
+       near VDD less a threshold. An inverted diffusion-to-direction map
+       pushes it up, nothing flips and the table reads above 30 fC, while the
+       integration test and the linear sweep still pass.
+     - high
+     - A hand case injects 1 fC into a floating 2 fF node and expects a 0.5 V
+       drop with only n diffusion and a 0.5 V rise with only p diffusion.
+     - Not covered yet. It comes with the charge-injection testbench.
+   * - 6
+     - KLayout 0.30.8, given a PCell that raises on threshold 3 with weights
+       (1, 1), drew the error on its error layer, wrote a GDS with an empty
+       top cell and exited 0. The empty cell passes DRC, so a broken fault
+       patch would still count as caught.
+     - medium
+     - A plain function checks the parameters before the cell is created. The
+       draw step fails on any error-layer shape, on an empty cell and on a
+       device count that differs from the CDL.
+     - ``tests/test_draw.py`` (an error-layer shape, an empty cell and a
+       device count other than the CDL's each fail the draw step) and
+       ``tests/test_catalog.py::test_bad_entry_fails_make`` (a catalogue entry
+       with threshold 4 on weights (1, 1, 1) makes ``make`` fail). The
+       device-count check on the Schmitt fault's copy is not covered yet and
+       comes with the Schmitt cell.
+   * - 7
+     - The cell table gave TH23w2 threshold 3, which is TH33w2. Driving A=1
+       with B=C=0 from NULL must set Q, yet the planned cell would hold 0 and
+       pass every check, because every view is generated from the catalogue.
+     - medium
+     - Threshold 2 with weights A=2, B=1, C=1, and a test that checks the
+       truth table of each catalogue entry against its name.
+     - ``tests/test_catalog.py::test_truth_tables`` checks the truth table of
+       each catalogue entry against its name. The catalogue holds only
+       ``spk_th22_su_1`` so far, so TH23w2 itself is not covered yet and will
+       be when it is added.
+   * - 8
+     - ``spk_th22_su_1`` has 48 strikes over 4 held states. Its upset search
+       costs 174 runs, or 300 with a transient-charge search, and the linear
+       cross-check (300 runs) and the sweep (700 to 1,200 runs) had no line in
+       the budget.
+     - medium
+     - The transient charge is searched only in the study, from the bracket
+       the upset bisection left, in at most 7 more runs. The cross-check spans
+       1 fC either side of the result. The testbench prints its run ceiling
+       per cell and corner, fails past it and prints the runs it made.
+     - Not covered yet. The run ceiling comes with the charge-injection
+       testbench, and the transient charge and cross-check with the
+       critical-charge study.
+   * - 9
+     - The release 1 routed stage used C-elements with reset, which arrive
+       only in release 2. A TH23 dual-rail majority fires on two inputs, so a
+       third input arriving one handshake late meets the next wave and both
+       output rails go high.
+     - medium
+     - Release 1 registers are TH22 cells, cleared by holding every rail and
+       the acknowledge low. The rails of every majority input also feed the
+       completion tree, and an Icarus case that delays one majority input by
+       a handshake must never see both output rails high.
+     - Not covered yet. It comes with the routed pipeline stage.
+   * - 10
+     - Only pins carry labels, so KLayout names QB and the stack nodes
+       ``$n``. In the state A=1, B=0, Q=0 both QB and the set-stack node are
+       sensitive, and the pair cannot be tied to its diffusions.
+     - medium
+     - Layout nets are named from the cross-reference of a KLayout LVS run
+       against the CDL. The report fails on a sensitive node with no layout
+       net or no diffusion, and the TH22 pair of QB and the set-stack node is
+       checked against a hand measurement.
+     - Not covered yet. It comes with the node-spacing report of the
+       charge-injection testbench.
+   * - 11
+     - A change doubles the keeper width. Every QB critical charge moves and
+       CI reruns and passes, but the committed table and the stated answer
+       stay as they were.
+     - low
+     - The testbench writes its tables under build/seu/, the committed CSV
+       files under doc/seu/ get ``[[rebuilt]]`` entries, and single-thread
+       ngspice runs repeat exactly. A copy with the keeper width changed must
+       fail CI.
+     - Not covered yet. It comes with the charge-injection testbench and its
+       committed tables.
+   * - 12
+     - A schematic Sutherland TH22 at X1 with drivers and FO4 load upset only
+       at QB (about 26 fC) and at the reset-stack node (about 25 fC), while Q
+       needed about 100 fC. Every cell would report Q as above 30 fC, and the
+       Schmitt question at the output would get no numbers.
+     - high
+     - The 30 fC table answers the requirement as written. The study carries
+       every search that ends above 30 fC on to 200 fC (a first run at
+       200 fC, then bisection to 0.1 fC in at most 12 runs), and the answer
+       cites both tables.
+     - Not covered yet. It comes with the critical-charge study.
+   * - 13
+     - With ngspice's default step, delays in the 1 fF column were off by up
+       to 1,174% against a 0.5 ps reference, because the output edge there
+       lasts 10 to 30 ps. A step of a twentieth of the input ramp still missed
+       by 75% at 2.507 ns and 1 fF.
+     - high
+     - The maximum step follows the output edge expected at each load. A test
+       compares three grid points, the 1 fF corner among them, with a
+       reference run at 0.5 ps or less and requires agreement within 1%.
+     - Not covered yet. It comes with the characteriser and Liberty views.
+   * - 14
+     - At the kit's contacted poly pitch of 0.51 um, six gate columns in one
+       strip need at least 3.37 um, just over 7 sites. A and B span
+       overlapping columns, and QB must cross between the rows inside the
+       span of A, which needs more Metal1 tracks than the gap holds.
+     - medium
+     - 8 sites is the floor for the Sutherland TH22, with NMOS at most
+       0.96 um and PMOS at most 1.24 um wide. Metal2 may be used inside a
+       cell with OBS over it in the LEF, and pins stay on Metal1.
+     - ``spk_th22_su_1`` is drawn 8 sites wide with Metal2 inside
+       the cell for cross-wiring, OBS over it in the LEF and its pins on
+       Metal1. The drawn checks of ``signoff run`` (drc, abutment, lvs, lef)
+       cover it.
+   * - 15
+     - A sweep "over a factor" with no stated settings can grow to thousands
+       of runs. Four settings on the Schmitt cell at two corners already cost
+       about 1,100 core-seconds.
+     - low
+     - Five settings (nominal, ta halved and doubled, tb halved and doubled)
+       on the plain and Schmitt TH22 at the typical corner, run only in
+       ``make study``.
+     - Not covered yet. It comes with the critical-charge study.
+   * - 16
+     - The kit's X2 cells carry a load index up to 600 fF and a maximum
+       capacitance of 0.6 pF. A 300 fF limit on our X2 cells would make the
+       router buffer loads that the kit's own X2 cells drive.
+     - low
+     - The load index follows the kit's for each drive, 1 fF to 300 fF at X1
+       and 1 fF to 600 fF at X2.
+     - Not covered yet. It comes with the release 2 cells.
+   * - 17
+     - With ``spk_th22_su_1`` at A=1, B=0 the operating point has two stable
+       solutions and a third between them, and one run started with Q at
+       0.52 V. Its first arc then measured a delay from an undefined state.
+     - high
+     - Every walk starts at the reset vector, where the operating point is
+       unique, and the characteriser requires Q within 10% of its rail before
+       the first edge. uic is never used.
+     - Not covered yet. It comes with the characteriser and Liberty views.
+   * - 18
+     - The Schmitt TH22 at X1, slow corner, 300 fF load and 2.507 ns input
+       transition gave an output slew of about 3.8 ns on a schematic
+       estimate, past the kit's max_transition of 2.507 ns. A window sized for
+       the typical corner cut the edge off, and the table would have held a
+       truncated value.
+     - high
+     - The window of each grid point is sized from its expected edge, and a
+       run whose output has not settled within 5% of its rail fails. The
+       max_capacitance of each output is the load at which its slow-corner
+       slew reaches 2.507 ns.
+     - Not covered yet. It comes with the characteriser and Liberty views.
+   * - 19
+     - ``spk_th22r_su_1`` holds Q=1 at A=1, B=0 and RESET_B is pulled low.
+       The reset PMOS pulls QB up while the HOLD1 path holds it down, and the
+       slow corner may lose that ratio fight.
+     - high
+     - RESET_B also gates an NMOS in series with the HOLD1 path and one in
+       series with the set network. The statetable, Liberty and Verilog carry
+       RESET_B with its arc to Q and its release timing.
+     - Not covered yet. It comes with the release 2 cells.
+   * - 20
+     - ``signoff`` refused a deck with only the PWL source and a 0 V source,
+       because a deck must instantiate a library cell fed from {vdd}, so the
+       locked row ``source_charge`` could never pass. A signed error of
+       -0.3% would also fail a lone maximum.
+     - high
+     - The ``source`` bench instantiates ``spk_th22_su_1`` fed from {vdd},
+       injects the source into it through a 0 V source that meters the
+       current, and prints the absolute error in percent.
+     - Not covered yet. It comes with the charge-injection testbench.
+   * - 21
+     - An ngspice run that stops on "Timestep too small", or whose ``.meas``
+       fails, still exits 0 and leaves a figure missing. The default PDK
+       variable on this machine names another kit, so a deck that takes its
+       .spiceinit from the environment loads the wrong models.
+     - high
+     - The runner scans every log for errors and failed measures and
+       requires every expected figure. The Makefile, ``.ci/run`` and every
+       deck set PDK=ihp-sg13g2 themselves.
+     - The Makefile and ``.ci/run`` set PDK=ihp-sg13g2 now. The log scan and
+       the decks are not covered yet. They come with the characteriser and
+       Liberty views, and with the charge-injection testbench for its own
+       decks.
+   * - 22
+     - Called with ta = tb = 100 ps, the source generator divides by zero and
+       writes a PWL of NaN, which ngspice rejects or reads as zero.
+     - medium
+     - At ta = tb the generator uses the limit Q t/ta^2 e^(-t/ta), and the
+       integration test recovers Q within 1% there.
+     - Not covered yet. It comes with the charge-injection testbench.
+   * - 23
+     - Threshold 1 on weights (1, 1) is an OR gate with no hold vector,
+       threshold 0 always sets, and a weight of 0 leaves an input
+       unconnected. The PCell drew each, and the strike testbench found no
+       held state and reported nothing.
+     - medium
+     - The parameter check refuses a threshold below 1 or above the weight
+       sum, a weight below 1 and any set with no hold vector. The testbench
+       fails on an empty state list.
+     - ``tests/test_gates.py::test_refused_parameters`` (threshold 0,
+       threshold 1 on weights (1, 1), a weight of 0 and threshold 4 on
+       weights (1, 1, 1) are refused before any cell is created, and no GDS
+       is written). The failure on an empty state list is not covered yet and
+       comes with the charge-injection testbench.
+   * - 24
+     - A strike run with drivers, FO4 load and the extracted netlist took
+       1.14 s against the budgeted 0.40 s, which puts the release 1 CI
+       strikes at 23 minutes on 2 cores. A new cell with an LVS mismatch needs
+       a pending row that the locked list does not hold, so ``signoff lock``
+       fails.
+     - medium
+     - Each node-and-state search runs in one ngspice process with
+       ``alterparam`` and ``reset``, and the testbench prints core-seconds
+       per cell and corner, from which the CI strike scope is set at each
+       release. A cell enters the sign-off configuration only once its drawn
+       checks pass.
+     - The run cost is not covered yet and comes with the charge-injection
+       testbench and the CI budget measurement on 2 cores. The lock failure
+       is handled now by the rule that a cell enters the sign-off
+       configuration only once its drawn checks pass.

@@ -1,0 +1,148 @@
+# Cell drawing
+
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from spoke_gates import catalog, gates, rowrules, tech
+from spoke_gates.primitives import ParameterError
+
+
+class DrawError(RuntimeError):
+    pass
+
+
+def cdl_devices(path, name):
+    """Count the MOS instances of one .SUBCKT in a CDL file."""
+    if not os.path.isfile(path):
+        raise DrawError(f"schematic {path} not found")
+    inside, count, found = False, 0, False
+    for line in open(path):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT" and len(words) > 1 and words[1] == name:
+            inside, found = True, True
+        elif keyword == ".ENDS" and inside:
+            inside = False
+        elif inside and keyword.startswith("M"):
+            count += 1
+    if not found:
+        raise DrawError(f"no .SUBCKT {name} in {path}")
+    return count
+
+
+def gate_count(layout, cell):
+    gates_region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.GATPOLY)))
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*tech.ACTIV)))
+    return (gates_region & active).merged().count()
+
+
+def draw(name, params, schematic):
+    """Draw one cell flat and return its layout, or raise before anything is written."""
+    pcell = params.get("pcell", "ThresholdGate")
+    values = {key: value for key, value in params.items() if key != "pcell"}
+    if pcell == "ThresholdGate":
+        gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
+                         values["drive"])
+    else:
+        raise DrawError(f"{name}: unknown PCell {pcell}")
+
+    from spoke_gates import library
+    library.load()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    variant = layout.create_cell(pcell, library.LIBRARY_NAME, values)
+    if variant is None:
+        raise DrawError(f"{name}: PCell {pcell} not found in {library.LIBRARY_NAME}")
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+
+    # reject PCell errors, which KLayout draws instead of raising
+    if not top.begin_shapes_rec(layout.error_layer()).at_end():
+        raise DrawError(f"{name}: the PCell reported an error on its error layer")
+    top.flatten(-1, True)
+    if top.is_empty() or top.bbox().empty():
+        raise DrawError(f"{name}: the drawn cell is empty")
+
+    # compare devices with the schematic
+    drawn = gate_count(layout, top)
+    expected = cdl_devices(schematic, name)
+    if drawn == 0:
+        raise DrawError(f"{name}: the drawn cell holds no transistor")
+    if drawn != expected:
+        raise DrawError(f"{name}: {drawn} transistors drawn, {expected} in {schematic}")
+
+    # row rules
+    found = rowrules.violations(rowrules.measure(layout, name))
+    if found:
+        raise DrawError(f"{name}: row rules broken:\n  " + "\n  ".join(found))
+    return layout, top
+
+
+def draw_primitive(name, params, path):
+    """Draw one primitive PCell into its own GDS, refusing bad parameters before anything exists."""
+    from spoke_gates import library, primitives
+    if name not in primitives.PRIMITIVE_CHECKS:
+        raise DrawError(f"unknown primitive {name}")
+    primitives.PRIMITIVE_CHECKS[name](params)
+    library.load()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    variant = layout.create_cell(name, library.LIBRARY_NAME, params)
+    top = layout.create_cell(os.path.splitext(os.path.basename(path))[0])
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    if not top.begin_shapes_rec(layout.error_layer()).at_end():
+        raise DrawError(f"{name}: the PCell reported an error on its error layer")
+    top.flatten(-1, True)
+    if top.bbox().empty():
+        raise DrawError(f"{name}: the drawn primitive is empty")
+    write(layout, top, path)
+    return layout, top
+
+
+def write(layout, top, path):
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    options.format = "GDS2"
+    temporary = path + ".partial"
+    layout.write(temporary, options)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spoke_gates.draw")
+    parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
+    parser.add_argument("--schematics", default="cells", help="folder of CELL.cdl")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: the whole catalogue)")
+    options = parser.parse_args(argv)
+
+    names = options.cells or list(catalog.CELLS)
+    failed = 0
+    for name in names:
+        if name not in catalog.CELLS:
+            print(f"draw: {name}: not in the catalogue", file=sys.stderr)
+            failed += 1
+            continue
+        try:
+            layout, top = draw(name, catalog.CELLS[name], os.path.join(options.schematics, name + ".cdl"))
+        except (ParameterError, DrawError, rowrules.RowRuleError) as error:
+            print(f"draw: {name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        path = os.path.join(options.out, name + ".gds")
+        write(layout, top, path)
+        box = top.dbbox()
+        print(f"draw: {name}: {gate_count(layout, top)} transistors, {box.width():.2f} x {box.height():.2f} um "
+              f"-> {path}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
