@@ -50,7 +50,7 @@ def draw(name, params, schematic):
         gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
                          values["drive"])
     else:
-        raise DrawError(f"{name}: unknown PCell {pcell}")
+        raise DrawError(f"unknown PCell {pcell}")
 
     from spoke_gates import library
     library.load()
@@ -58,29 +58,29 @@ def draw(name, params, schematic):
     layout.technology_name = "sg13g2"
     variant = layout.create_cell(pcell, library.LIBRARY_NAME, values)
     if variant is None:
-        raise DrawError(f"{name}: PCell {pcell} not found in {library.LIBRARY_NAME}")
+        raise DrawError(f"PCell {pcell} not found in {library.LIBRARY_NAME}")
     top = layout.create_cell(name)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
 
     # reject PCell errors, which KLayout draws instead of raising
     if not top.begin_shapes_rec(layout.error_layer()).at_end():
-        raise DrawError(f"{name}: the PCell reported an error on its error layer")
+        raise DrawError("the PCell reported an error on its error layer")
     top.flatten(-1, True)
     if top.is_empty() or top.bbox().empty():
-        raise DrawError(f"{name}: the drawn cell is empty")
+        raise DrawError("the drawn cell is empty")
 
     # compare devices with the schematic
     drawn = gate_count(layout, top)
     expected = cdl_devices(schematic, name)
     if drawn == 0:
-        raise DrawError(f"{name}: the drawn cell holds no transistor")
+        raise DrawError("the drawn cell holds no transistor")
     if drawn != expected:
-        raise DrawError(f"{name}: {drawn} transistors drawn, {expected} in {schematic}")
+        raise DrawError(f"{drawn} transistors drawn, {expected} in {schematic}")
 
     # row rules
     found = rowrules.violations(rowrules.measure(layout, name))
     if found:
-        raise DrawError(f"{name}: row rules broken:\n  " + "\n  ".join(found))
+        raise DrawError("row rules broken:\n  " + "\n  ".join(found))
     return layout, top
 
 
@@ -106,6 +106,7 @@ def draw_primitive(name, params, path):
 
 
 def write(layout, top, path):
+    path = os.fspath(path)
     folder = os.path.dirname(path) or "."
     os.makedirs(folder, exist_ok=True)
     options = db.SaveLayoutOptions()

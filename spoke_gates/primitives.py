@@ -58,7 +58,7 @@ def check_mos_stack(device, widths, gaps, length=tech.GAT_A, contacted=None, ali
         raise ParameterError(f"gate length {length} um is below Gat.a ({tech.GAT_A} um)")
     _on_grid(length, "gate length")
 
-    limit = tech.NMOS_MAX_WIDTH if device == tech.NMOS else tech.PMOS_MAX_WIDTH
+    limit = tech.snap(tech.NMOS_MAX_WIDTH if device == tech.NMOS else tech.PMOS_MAX_WIDTH)
     for index, width in enumerate(widths):
         _on_grid(width, f"width of device {index}")
         if width < tech.ACT_A - 1e-9:
@@ -146,7 +146,8 @@ def check_contact_row(count, pitch=tech.CNT_A + tech.CNT_B, direction="vertical"
     if not isinstance(count, int) or count < 1:
         raise ParameterError(f"a contact row needs one contact or more, got {count!r}")
     if pitch < tech.CNT_A + tech.CNT_B - 1e-9:
-        raise ParameterError(f"contact pitch {pitch} um is below Cnt.a plus Cnt.b ({tech.CNT_A + tech.CNT_B} um)")
+        raise ParameterError(
+            f"contact pitch {pitch} um is below Cnt.a plus Cnt.b ({tech.snap(tech.CNT_A + tech.CNT_B)} um)")
     _on_grid(pitch, "contact pitch")
     if direction not in ("vertical", "horizontal"):
         raise ParameterError(f"direction must be vertical or horizontal, got {direction!r}")

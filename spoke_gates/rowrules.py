@@ -1,32 +1,5 @@
 # Row-rule measurement
 
-"""Measure a standard cell against the SG13G2 row rules.
-
-Every layer is merged before it is measured, because the kit GDS holds
-duplicated shapes. Figures are kept in database units and compared exactly
-against the tech values, which must lie on the 5 nm grid.
-
-The rail, tie, NWell and pSD rules look at the widest rectangle of the layer
-that crosses a fixed horizontal line (the rail centre, or the middle of the
-expected band). Device shapes that merge into a strip (the latch cells grow
-Activ out of the lower tie and notch the NWell) do not disturb that rectangle.
-
-NWell must reach at least 0.24 um past each side, because sg13g2_dlhq_1
-reaches 0.25 and 0.30 um. The library's own cells draw exactly 0.24 um.
-
-Tie contacts must sit on the 0.48 um pitch starting 0.16 um from the left
-edge, and each tie must hold at least one. Not every pitch position has to be
-filled, because the kit leaves some out (sg13g2_a21oi_1 has a single Cont in
-its VDD tie).
-
-Every pin shape must carry a label, and the cell must have VDD and VSS pins.
-A signal pin must hold, centred on one or more points (0.48 i, 0.42 j), the
-Metal1 footprint of Via1_XX (0.29 x 0.21 um) or of Via1_YY (0.21 x 0.29 um).
-Via1_XX alone is not required, because the narrow output pins of the kit
-(0.23 um wide in sg13g2_inv_1) only take Via1_YY. Note that some pins of the
-larger kit cells miss even this rule.
-"""
-
 import os
 from dataclasses import dataclass, field
 
@@ -49,7 +22,9 @@ RULES = (
 
 POWER_NAMES = ("VDD", "VSS")
 
-# Metal1 footprints of the tech LEF vias, half sizes in um
+# Metal1 footprints of the tech LEF vias, half sizes in um. Either one may
+# serve, because the narrow output pins of the kit (0.23 um in sg13g2_inv_1)
+# only take Via1_YY.
 VIA_FOOTPRINTS = {
     "Via1_XX": (0.145, 0.105),
     "Via1_YY": (0.105, 0.145),
@@ -143,7 +118,11 @@ def layer_texts(layout, cell, spec):
 
 
 def strip(region, y):
-    """Widest rectangle of region that crosses the line at y, or None."""
+    """Widest rectangle of region that crosses the line at y, or None.
+
+    Device shapes that merge into a strip (the latch cells grow Activ out of the
+    lower tie and notch the NWell) do not disturb that rectangle.
+    """
     line = region & db.Region(db.Box(-FAR, y - 1, FAR, y + 1))
     pieces = [polygon.bbox() for polygon in line.each_merged()]
     if not pieces:
@@ -304,7 +283,7 @@ def violations(measured):
         expected = Strip(box.left, y - half_tie, box.right, y + half_tie)
         found += strip_violations("tie activ", f"{net} tie Activ", measured.ties[net], expected, dbu)
 
-    # check tie contacts
+    # check tie contacts, which need not fill every pitch position (sg13g2_a21oi_1 has one in its VDD tie)
     pitch = to_dbu(tech.TIE_CONT_PITCH, dbu)
     offset = to_dbu(tech.TIE_CONT_OFFSET, dbu)
     size = to_dbu(tech.CNT_A, dbu)
@@ -332,6 +311,7 @@ def violations(measured):
     if measured.tap_psd_area:
         area = measured.tap_psd_area * dbu * dbu
         found.append(f"tie psd: pSD covers {area:.4f} um2 of the VDD tie, expected none")
+    # NWell may reach further than 0.24 um, as in sg13g2_dlhq_1 (0.25 and 0.30 um)
     over = to_dbu(tech.NWELL_OVERHANG, dbu)
     expected = Strip(box.left - over, to_dbu(tech.NWELL_BOTTOM, dbu), box.right + over, to_dbu(tech.NWELL_TOP, dbu))
     found += strip_violations("nwell", "NWell", measured.nwell, expected, dbu, sides_at_least=True)

@@ -1,0 +1,112 @@
+# Threshold-gate parameter tests
+
+import itertools
+from pathlib import Path
+
+import pytest
+
+from spoke_gates import catalog, draw, gates
+from spoke_gates.primitives import ParameterError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Gates that must never be drawn, with the text of the refusal
+REFUSED = {
+    "threshold 0": (0, (1, 1), r"threshold must be a whole number of 1 or more, got 0"),
+    "or gate": (1, (1, 1), r"has no hold vector"),
+    "weight of 0": (2, (1, 0), r"every weight must be 1 or more"),
+    "threshold above weight sum": (4, (1, 1, 1), r"threshold 4 exceeds the weight sum 3"),
+}
+
+# Valid gates that the PCell cannot draw yet
+UNDRAWN = {
+    "van Berkel TH22": (2, (1, 1), "vb", "inverter", 1),
+    "Schmitt output": (2, (1, 1), "su", "schmitt", 1),
+    "drive 2": (2, (1, 1), "su", "inverter", 2),
+    "TH23": (2, (1, 1, 1), "su", "inverter", 1),
+}
+
+
+def vectors(table, state):
+    return {vector for vector, value in table.items() if value == state}
+
+
+@pytest.mark.parametrize("case", list(REFUSED))
+def test_refused_parameters(case, tmp_path, monkeypatch, capsys):
+    threshold, weights, message = REFUSED[case]
+    print(f"{case}: threshold {threshold} on weights {weights}")
+    with pytest.raises(ParameterError, match=message) as caught:
+        gates.check_gate(threshold, weights, "su", "inverter", 1)
+    print(f"  check_gate refused: {caught.value}")
+
+    # run the draw step on a catalogue that holds only this entry
+    entry = {"pcell": "ThresholdGate", "threshold": threshold, "weights": ",".join(map(str, weights)),
+             "topology": "su", "output": "inverter", "drive": 1}
+    monkeypatch.setattr(catalog, "CELLS", {"spk_refused_1": entry})
+    status = draw.main(["--out", str(tmp_path / "gds"), "--schematics", str(ROOT / "cells")])
+    error = capsys.readouterr().err
+    print(f"  draw.main returned {status}: {error.strip()}")
+    assert status != 0
+    assert "spk_refused_1" in error
+    assert list(tmp_path.rglob("*.gds")) == []
+
+
+@pytest.mark.parametrize("case", list(UNDRAWN))
+def test_not_drawn_yet(case):
+    print(f"{case}: {UNDRAWN[case]}")
+    with pytest.raises(ParameterError, match=r"valid gate that the PCell does not draw yet") as caught:
+        gates.check_gate(*UNDRAWN[case])
+    print(f"  refused: {caught.value}")
+
+
+@pytest.mark.parametrize("topology, output, drive, message", [
+    ("xx", "inverter", 1, r"topology must be one of su, vb, got 'xx'"),
+    ("su", "yy", 1, r"output stage must be one of inverter, schmitt, got 'yy'"),
+    ("su", "inverter", 0, r"drive must be a whole number of 1 or more, got 0"),
+])
+def test_unknown_choices(topology, output, drive, message):
+    print(f"topology {topology}, output {output}, drive {drive}")
+    with pytest.raises(ParameterError, match=message) as caught:
+        gates.check_gate(2, (1, 1), topology, output, drive)
+    print(f"  refused: {caught.value}")
+
+
+def test_drawn_set_accepted():
+    key = gates.check_gate(2, "1,1", "su", "inverter", 1)
+    print(f"accepted {key}")
+    assert key in gates.DRAWN
+
+
+def test_th22_truth_table():
+    table = gates.truth_table(2, (1, 1))
+    print(f"TH22: {table}")
+    assert vectors(table, "hold") == {(0, 1), (1, 0)}
+    assert vectors(table, "set") == {(1, 1)}
+    assert vectors(table, "reset") == {(0, 0)}
+
+
+def test_th23_sets_on_any_two():
+    table = gates.truth_table(2, (1, 1, 1))
+    print(f"TH23: {table}")
+    for vector in itertools.product((0, 1), repeat=3):
+        expected = "set" if sum(vector) >= 2 else "reset" if sum(vector) == 0 else "hold"
+        assert table[vector] == expected, vector
+
+
+def test_weighted_a():
+    table = gates.truth_table(2, (2, 1, 1))
+    print(f"TH23w2: {table}")
+
+    # A alone and B with C both reach the threshold
+    assert table[(1, 0, 0)] == "set"
+    assert table[(0, 1, 1)] == "set"
+    assert vectors(table, "hold") == {(0, 1, 0), (0, 0, 1)}
+    assert vectors(table, "reset") == {(0, 0, 0)}
+
+
+def test_weight_spellings_agree():
+    text, numbers = gates.parse_weights("1,1"), gates.parse_weights((1, 1))
+    print(f"'1,1' -> {text}, (1, 1) -> {numbers}")
+    assert text == numbers == (1, 1)
+    assert gates.check_gate(2, "1,1", "su", "inverter", 1) == gates.check_gate(2, (1, 1), "su", "inverter", 1)
+    assert gates.truth_table(2, text) == gates.truth_table(2, numbers)
