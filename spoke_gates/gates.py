@@ -2,8 +2,10 @@
 
 import itertools
 
+import klayout.db as db
+
 from spoke_gates import tech
-from spoke_gates.primitives import ParameterError, box
+from spoke_gates.primitives import ParameterError, box, stack_columns
 
 TOPOLOGIES = ("su", "vb")
 OUTPUTS = ("inverter", "schmitt")
@@ -92,24 +94,11 @@ def _via1(cell, centre_x, centre_y, metal1="horizontal", metal2="vertical"):
             centre_x + half + along, centre_y + half + across)
 
 
-def _wire(cell, spec, x1, y1, x2, y2, width=tech.M1_A):
-    """Draw a straight wire of the given width between two centre points."""
-    half = width / 2
-    if abs(y1 - y2) < 1e-9:
-        box(cell, spec, min(x1, x2), y1 - half, max(x1, x2), y1 + half)
-    elif abs(x1 - x2) < 1e-9:
-        box(cell, spec, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
-    else:
-        raise ValueError("wires run straight")
-
-
 # Sutherland TH22, X1
 #
-# One diffusion strip per row, gate columns QB B A Q A B from the left. The
-# NMOS strip holds the output inverter, the set stack (B, A) and the keeper
-# (Q, then A and B in parallel to VSS); the PMOS strip mirrors it. QB crosses
-# from the NMOS row to the PMOS row on Metal2 so that Q, A and B can run on
-# Metal1 underneath it.
+# Gate columns run QB B A Q A B from the left in one diffusion strip per row.
+# QB crosses between the rows on Metal2, because Q, A and B all have to pass
+# its drain column on Metal1.
 
 TH22_WIDTH = 8 * tech.SITE_WIDTH
 TH22_STRIP_X = 0.33
@@ -132,11 +121,20 @@ Y_A = 1.70
 Y_B = 2.08
 Y_QB = 2.48
 Y_KEEPER_P = 2.76
+Y_Q_PMOS_CONTACTS = 2.33
+
+# pin access points on the 0.48 by 0.42 um grid
+PIN_Q = (0.48, 1.26)
+PIN_A = (2.88, 1.68)
+PIN_B = (3.36, 2.10)
+
+# Metal1 of Via1_XX, half sizes
+VIA_HALF_LONG = 0.145
+VIA_HALF_SHORT = 0.105
 
 
-def _columns():
-    from spoke_gates.primitives import stack_columns
-    return stack_columns(TH22_GAPS, tech.GAT_A, TH22_STRIP_X)
+def _listed(values):
+    return ",".join("-" if value is None else f"{value:g}" for value in values)
 
 
 def _diffusion_centres(columns):
@@ -149,7 +147,6 @@ def _diffusion_centres(columns):
 
 
 def _place(cell, name, params, x, y):
-    import klayout.db as db
     layout = cell.layout()
     variant = layout.create_cell(name, params)
     if variant is None:
@@ -165,10 +162,9 @@ def _strap(cell, x, y, count=1):
 
 def draw_th22_su(cell):
     width = TH22_WIDTH
-    columns = _columns()
+    columns = stack_columns(TH22_GAPS, tech.GAT_A, TH22_STRIP_X)
     diffusion = _diffusion_centres(columns)
     gate = [left + tech.GAT_A / 2 for left in columns]
-    listed = lambda values: ",".join("-" if value is None else f"{value:g}" for value in values)
 
     # frame, wells and ties
     box(cell, tech.PR_BOUNDARY, 0, 0, width, tech.ROW_HEIGHT)
@@ -178,10 +174,10 @@ def draw_th22_su(cell):
     _place(cell, "Tie", {"width": width, "kind": "well"}, 0, 0)
 
     # device strips
-    common = {"gaps": listed(TH22_GAPS), "contacted": listed(TH22_CONTACTED), "jogs": listed(TH22_JOGS)}
-    _place(cell, "MosStack", dict(common, device=tech.NMOS, widths=listed(TH22_NMOS), align="bottom"),
+    common = {"gaps": _listed(TH22_GAPS), "contacted": _listed(TH22_CONTACTED), "jogs": _listed(TH22_JOGS)}
+    _place(cell, "MosStack", dict(common, device=tech.NMOS, widths=_listed(TH22_NMOS), align="bottom"),
            TH22_STRIP_X, tech.NMOS_GATE_BOTTOM)
-    _place(cell, "MosStack", dict(common, device=tech.PMOS, widths=listed(TH22_PMOS), align="top"),
+    _place(cell, "MosStack", dict(common, device=tech.PMOS, widths=_listed(TH22_PMOS), align="top"),
            TH22_STRIP_X, tech.PMOS_TOP_LIMIT)
 
     # poly joining each NMOS gate to the PMOS gate above it
@@ -191,7 +187,6 @@ def draw_th22_su(cell):
         box(cell, tech.GATPOLY, left, bottom - 0.01, left + tech.GAT_A, top + 0.01)
 
     d_q, d_rail, d_qb, d_kn, d_rail2, d_kn2 = (diffusion[i] for i in (0, 1, 3, 4, 5, 6))
-    pitch = tech.CNT_A + tech.CNT_B
     nets = {name: [] for name in ("Q", "A", "B")}
 
     def metal(net, left, bottom, right, top):
@@ -201,7 +196,7 @@ def draw_th22_su(cell):
 
     # diffusion contacts
     _strap(cell, d_q, Y_LOW_CONTACT, 2)
-    _strap(cell, d_q, 2.33, 3)
+    _strap(cell, d_q, Y_Q_PMOS_CONTACTS, 3)
     for x in (d_rail, d_qb, d_kn, d_rail2, d_kn2):
         _strap(cell, x, Y_LOW_CONTACT)
         _strap(cell, x, Y_HIGH_CONTACT)
@@ -231,18 +226,21 @@ def draw_th22_su(cell):
         box(cell, tech.GATPOLY, columns[column], y - reach, x, y + reach)
 
     # Q: output strap and the line to the keeper gate
-    q_left, q_right = d_q - 0.105, d_q + 0.105
-    metal("Q", q_left, Y_LOW_CONTACT - tech.CNT_A / 2 - tech.M1_C1, q_right, 3.01 + tech.CNT_A / 2 + tech.M1_C1)
+    q_left, q_right = PIN_Q[0] - VIA_HALF_SHORT, PIN_Q[0] + VIA_HALF_SHORT
+    q_top = Y_Q_PMOS_CONTACTS + 2 * (tech.CNT_A + tech.CNT_B) + tech.CNT_A / 2 + tech.M1_C1
+    metal("Q", q_left, Y_LOW_CONTACT - tech.CNT_A / 2 - tech.M1_C1, q_right, q_top)
     metal("Q", q_left, Y_Q - half, x_q_gate + half + tech.M1_C1, Y_Q + half)
 
     # A: set gate, keeper gate and the pin pad
     metal("A", x_a_gate - half - tech.M1_C1, Y_A - half, x_a_keep + half + tech.M1_C1, Y_A + half)
-    metal("A", 2.88 - 0.145, 1.68 - 0.105, x_a_keep + half + tech.M1_C1, 1.68 + 0.105)
+    metal("A", PIN_A[0] - VIA_HALF_LONG, PIN_A[1] - VIA_HALF_SHORT, x_a_keep + half + tech.M1_C1,
+          PIN_A[1] + VIA_HALF_SHORT)
 
     # B: set gate stub, line to the keeper gate and the pin pad
     metal("B", x_b_gate - half, Y_PADS - half - tech.M1_C1, x_b_gate + half, Y_B + half)
     metal("B", x_b_gate - half, Y_B - half, x_b_keep + half + tech.M1_C1, Y_B + half)
-    metal("B", 3.36 - 0.105, 2.10 - 0.145, 3.36 + 0.105, 2.10 + 0.145)
+    metal("B", PIN_B[0] - VIA_HALF_SHORT, PIN_B[1] - VIA_HALF_LONG, PIN_B[0] + VIA_HALF_SHORT,
+          PIN_B[1] + VIA_HALF_LONG)
 
     # QB: output gate stub, line to Metal2, PMOS drain and the Metal2 crossing
     box(cell, tech.METAL1, x_qb_gate - half, Y_PADS - half - tech.M1_C1, x_qb_gate + half, Y_QB + half)
@@ -257,11 +255,10 @@ def draw_th22_su(cell):
     box(cell, tech.METAL2, d_qb - tech.M2_A / 2, Y_LOW_CONTACT, d_qb + tech.M2_A / 2, Y_QB)
 
     # pins and labels
-    import klayout.db as db
     for net, shapes in nets.items():
         for left, bottom, right, top in shapes:
             box(cell, tech.METAL1_PIN, left, bottom, right, top)
-    label_at = {"Q": (d_q, 1.26), "A": (2.88, 1.68), "B": (3.36, 2.10),
+    label_at = {"Q": PIN_Q, "A": PIN_A, "B": PIN_B,
                 "VSS": (width / 2, 0.0), "VDD": (width / 2, tech.ROW_HEIGHT)}
     for rail_y in (0.0, tech.ROW_HEIGHT):
         box(cell, tech.METAL1_PIN, 0, rail_y - tech.RAIL_WIDTH / 2, width, rail_y + tech.RAIL_WIDTH / 2)
