@@ -42,21 +42,13 @@ def gate_count(layout, cell):
     return (gates_region & active).merged().count()
 
 
-def draw(name, params, schematic):
-    """Draw one cell flat and return its layout, or raise before anything is written."""
-    pcell = params.get("pcell", "ThresholdGate")
-    values = {key: value for key, value in params.items() if key != "pcell"}
-    if pcell == "ThresholdGate":
-        gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
-                         values["drive"])
-    else:
-        raise DrawError(f"unknown PCell {pcell}")
-
+def flat_cell(pcell, params, name):
+    """Place one SpokeGates PCell variant and flatten it into a new top cell."""
     from spoke_gates import library
     library.load()
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    variant = layout.create_cell(pcell, library.LIBRARY_NAME, values)
+    variant = layout.create_cell(pcell, library.LIBRARY_NAME, params)
     if variant is None:
         raise DrawError(f"PCell {pcell} not found in {library.LIBRARY_NAME}")
     top = layout.create_cell(name)
@@ -68,6 +60,20 @@ def draw(name, params, schematic):
     top.flatten(-1, True)
     if top.is_empty() or top.bbox().empty():
         raise DrawError("the drawn cell is empty")
+    return layout, top
+
+
+def draw(name, params, schematic):
+    """Draw one cell flat and return its layout, or raise before anything is written."""
+    pcell = params.get("pcell", "ThresholdGate")
+    values = {key: value for key, value in params.items() if key != "pcell"}
+    if pcell == "ThresholdGate":
+        gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
+                         values["drive"])
+    else:
+        raise DrawError(f"unknown PCell {pcell}")
+
+    layout, top = flat_cell(pcell, values, name)
 
     # compare devices with the schematic
     drawn = gate_count(layout, top)
@@ -86,21 +92,14 @@ def draw(name, params, schematic):
 
 def draw_primitive(name, params, path):
     """Draw one primitive PCell into its own GDS, refusing bad parameters before anything exists."""
-    from spoke_gates import library, primitives
+    from spoke_gates import primitives
     if name not in primitives.PRIMITIVE_CHECKS:
         raise DrawError(f"unknown primitive {name}")
     primitives.PRIMITIVE_CHECKS[name](params)
-    library.load()
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    variant = layout.create_cell(name, library.LIBRARY_NAME, params)
-    top = layout.create_cell(os.path.splitext(os.path.basename(path))[0])
-    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
-    if not top.begin_shapes_rec(layout.error_layer()).at_end():
-        raise DrawError(f"{name}: the PCell reported an error on its error layer")
-    top.flatten(-1, True)
-    if top.bbox().empty():
-        raise DrawError(f"{name}: the drawn primitive is empty")
+    try:
+        layout, top = flat_cell(name, params, os.path.splitext(os.path.basename(os.fspath(path)))[0])
+    except DrawError as error:
+        raise DrawError(f"{name}: {error}") from None
     write(layout, top, path)
     return layout, top
 

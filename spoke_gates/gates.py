@@ -5,7 +5,7 @@ import itertools
 import klayout.db as db
 
 from spoke_gates import tech
-from spoke_gates.primitives import ParameterError, box, stack_columns
+from spoke_gates.primitives import ParameterError, box, pcell_list, stack_columns
 
 TOPOLOGIES = ("su", "vb")
 OUTPUTS = ("inverter", "schmitt")
@@ -127,14 +127,7 @@ Y_Q_PMOS_CONTACTS = 2.33
 PIN_Q = (0.48, 1.26)
 PIN_A = (2.88, 1.68)
 PIN_B = (3.36, 2.10)
-
-# Metal1 of Via1_XX, half sizes
-VIA_HALF_LONG = 0.145
-VIA_HALF_SHORT = 0.105
-
-
-def _listed(values):
-    return ",".join("-" if value is None else f"{value:g}" for value in values)
+VIA_HALF_LONG, VIA_HALF_SHORT = tech.VIA1_XX_M1_HALF
 
 
 def _diffusion_centres(columns):
@@ -174,10 +167,10 @@ def draw_th22_su(cell):
     _place(cell, "Tie", {"width": width, "kind": "well"}, 0, 0)
 
     # device strips
-    common = {"gaps": _listed(TH22_GAPS), "contacted": _listed(TH22_CONTACTED), "jogs": _listed(TH22_JOGS)}
-    _place(cell, "MosStack", dict(common, device=tech.NMOS, widths=_listed(TH22_NMOS), align="bottom"),
+    common = {"gaps": pcell_list(TH22_GAPS), "contacted": pcell_list(TH22_CONTACTED), "jogs": pcell_list(TH22_JOGS)}
+    _place(cell, "MosStack", dict(common, device=tech.NMOS, widths=pcell_list(TH22_NMOS), align="bottom"),
            TH22_STRIP_X, tech.NMOS_GATE_BOTTOM)
-    _place(cell, "MosStack", dict(common, device=tech.PMOS, widths=_listed(TH22_PMOS), align="top"),
+    _place(cell, "MosStack", dict(common, device=tech.PMOS, widths=pcell_list(TH22_PMOS), align="top"),
            TH22_STRIP_X, tech.PMOS_TOP_LIMIT)
 
     # poly joining each NMOS gate to the PMOS gate above it

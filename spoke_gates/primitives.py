@@ -203,6 +203,11 @@ def draw_tie(cell, width, kind):
 
 # PCell parameter strings
 
+def pcell_list(values):
+    """Write numbers as a PCell list parameter, with - for an empty entry."""
+    return ",".join("-" if value is None else f"{value:g}" for value in values)
+
+
 def _flags(text):
     if not text:
         return None

@@ -22,12 +22,12 @@ RULES = (
 
 POWER_NAMES = ("VDD", "VSS")
 
-# Metal1 footprints of the tech LEF vias, half sizes in um. Either one may
+# Metal1 footprints of the tech LEF vias. Either one may
 # serve, because the narrow output pins of the kit (0.23 um in sg13g2_inv_1)
 # only take Via1_YY.
 VIA_FOOTPRINTS = {
-    "Via1_XX": (0.145, 0.105),
-    "Via1_YY": (0.105, 0.145),
+    "Via1_XX": tech.VIA1_XX_M1_HALF,
+    "Via1_YY": tech.VIA1_YY_M1_HALF,
 }
 
 KIT_GDS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")

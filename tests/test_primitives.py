@@ -4,12 +4,9 @@ import pytest
 
 from spoke_gates import draw, gates, tech
 from spoke_gates.primitives import ParameterError
+from spoke_gates.primitives import pcell_list as listed
 
 NMOS, PMOS = tech.NMOS, tech.PMOS
-
-
-def listed(values):
-    return ",".join("-" if value is None else f"{value:g}" for value in values)
 
 
 # Parameter sets that must draw, most of them on a limit
