@@ -31,7 +31,7 @@ $(VENV)/.installed: pyproject.toml
 # draw
 gds: $(GDS)
 
-build/gds/%.gds: cells/%.cdl $(SOURCES) $(VENV)/.installed
+build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PYTHON) -m spoke_gates.draw --out build/gds $*
 
 # abstract

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -13,27 +12,6 @@ from spoke_gates.primitives import ParameterError
 
 class DrawError(RuntimeError):
     pass
-
-
-def cdl_devices(path, name):
-    """Count the MOS instances of one .SUBCKT in a CDL file."""
-    if not os.path.isfile(path):
-        raise DrawError(f"schematic {path} not found")
-    inside, count, found = False, 0, False
-    for line in open(path):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].upper()
-        if keyword == ".SUBCKT" and len(words) > 1 and words[1] == name:
-            inside, found = True, True
-        elif keyword == ".ENDS" and inside:
-            inside = False
-        elif inside and keyword.startswith("M"):
-            count += 1
-    if not found:
-        raise DrawError(f"no .SUBCKT {name} in {path}")
-    return count
 
 
 def gate_count(layout, cell):
@@ -63,7 +41,7 @@ def flat_cell(pcell, params, name):
     return layout, top
 
 
-def draw(name, params, schematic):
+def draw(name, params):
     """Draw one cell flat and return its layout, or raise before anything is written."""
     pcell = params.get("pcell", "ThresholdGate")
     values = {key: value for key, value in params.items() if key != "pcell"}
@@ -75,13 +53,9 @@ def draw(name, params, schematic):
 
     layout, top = flat_cell(pcell, values, name)
 
-    # compare devices with the schematic
-    drawn = gate_count(layout, top)
-    expected = cdl_devices(schematic, name)
-    if drawn == 0:
+    # A cell missing a device still draws, so that LVS can judge it.
+    if gate_count(layout, top) == 0:
         raise DrawError("the drawn cell holds no transistor")
-    if drawn != expected:
-        raise DrawError(f"{drawn} transistors drawn, {expected} in {schematic}")
 
     # row rules
     found = rowrules.violations(rowrules.measure(layout, name))
@@ -119,7 +93,6 @@ def write(layout, top, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spoke_gates.draw")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
-    parser.add_argument("--schematics", default="cells", help="folder of CELL.cdl")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: the whole catalogue)")
     options = parser.parse_args(argv)
 
@@ -131,16 +104,16 @@ def main(argv=None):
             failed += 1
             continue
         try:
-            layout, top = draw(name, catalog.CELLS[name], os.path.join(options.schematics, name + ".cdl"))
+            layout, top = draw(name, catalog.CELLS[name])
         except (ParameterError, DrawError, rowrules.RowRuleError) as error:
             print(f"draw: {name}: {error}", file=sys.stderr)
             failed += 1
             continue
         path = os.path.join(options.out, name + ".gds")
         write(layout, top, path)
-        box = top.dbbox()
-        print(f"draw: {name}: {gate_count(layout, top)} transistors, {box.width():.2f} x {box.height():.2f} um "
-              f"-> {path}")
+        boundary = db.Region(top.begin_shapes_rec(layout.layer(*tech.PR_BOUNDARY))).bbox().to_dtype(layout.dbu)
+        print(f"draw: {name}: {gate_count(layout, top)} transistors, {boundary.width():.2f} x "
+              f"{boundary.height():.2f} um ({boundary.width() / tech.SITE_WIDTH:g} sites) -> {path}")
     return 1 if failed else 0
 
 

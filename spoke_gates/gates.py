@@ -1,20 +1,17 @@
 # Threshold-gate PCell
 
 import itertools
+import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from spoke_gates import tech
-from spoke_gates.primitives import ParameterError, box, pcell_list, stack_columns
+from spoke_gates import plans, tech
+from spoke_gates.primitives import ParameterError, box, pcell_list
 
 TOPOLOGIES = ("su", "vb")
 OUTPUTS = ("inverter", "schmitt")
 INPUT_NAMES = ("A", "B", "C", "D")
-
-# Parameter sets the PCell can draw now
-DRAWN = {
-    (2, (1, 1), "su", "inverter", 1),
-}
 
 
 def parse_weights(weights):
@@ -42,7 +39,8 @@ def truth_table(threshold, weights):
 
 
 def check_gate(threshold, weights, topology, output, drive):
-    """Refuse parameters before any cell exists, because KLayout turns a PCell error into an empty cell."""
+    """Return the plan of a parameter set, refused before any cell exists because KLayout turns a
+    PCell error into an empty cell."""
     weights = parse_weights(weights)
     if not weights:
         raise ParameterError("a threshold gate needs at least one input")
@@ -63,101 +61,257 @@ def check_gate(threshold, weights, topology, output, drive):
         raise ParameterError(f"output stage must be one of {', '.join(OUTPUTS)}, got {output!r}")
     if not isinstance(drive, int) or drive < 1:
         raise ParameterError(f"drive must be a whole number of 1 or more, got {drive!r}")
-    key = (threshold, weights, topology, output, drive)
-    if key not in DRAWN:
+    plan = plans.plan_for(threshold, weights, topology, output, drive)
+    if plan is None:
         raise ParameterError(
             f"threshold {threshold}, weights {weights}, topology {topology}, output {output}, drive {drive} "
-            "is a valid gate that the PCell does not draw yet")
-    return key
+            "is a valid gate that the PCell does not draw yet, because no gate plan covers it")
+    return plan
 
 
-# Layout helpers
+# Fixed lengths of the strips
+CONTACT_END = tech.CNT_C + tech.CNT_A + tech.CNT_F          # 0.34
+CONTACT_GAP = 2 * tech.CNT_F + tech.CNT_A                     # 0.38
+PLAIN_END = tech.ACT_C                                         # 0.23
+EDGE_CLEARANCE = tech.ACT_B / 2                                # 0.105
 
-def _contact(cell, centre_x, centre_y):
-    half = tech.CNT_A / 2
-    box(cell, tech.CONT, centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+# Half sizes of the drawn pieces
+HALF_CONTACT = tech.CNT_A / 2
+HALF_PAD = tech.CNT_A / 2 + tech.CNT_D                         # GatPoly pad over a gate contact
+HALF_GATE = tech.GAT_A / 2
+HALF_WIRE = tech.M1_A / 2
+CONTACT_PITCH = tech.CNT_A + tech.CNT_B
+CONTACT_INSET = tech.CNT_C + HALF_CONTACT                     # device edge to first contact centre
+HALF_VIA = tech.V1_A / 2
+LANDING_HALF_WIDTH = HALF_VIA + tech.V1_C
+LANDING_LENGTH = tech.snap(math.ceil(tech.M1_D / (2 * LANDING_HALF_WIDTH) / tech.GRID) * tech.GRID)
 
-
-def _poly_contact(cell, centre_x, centre_y):
-    _contact(cell, centre_x, centre_y)
-    reach = tech.CNT_A / 2 + tech.CNT_D
-    box(cell, tech.GATPOLY, centre_x - reach, centre_y - reach, centre_x + reach, centre_y + reach)
-
-
-def _via1(cell, centre_x, centre_y, metal1="horizontal", metal2="vertical"):
-    half = tech.V1_A / 2
-    box(cell, tech.VIA1, centre_x - half, centre_y - half, centre_x + half, centre_y + half)
-    for spec, direction, side, cap in ((tech.METAL1, metal1, tech.V1_C, tech.V1_C1),
-                                       (tech.METAL2, metal2, tech.M2_C, tech.M2_C1)):
-        along, across = (cap, side) if direction == "horizontal" else (side, cap)
-        box(cell, spec, centre_x - half - along, centre_y - half - across,
-            centre_x + half + along, centre_y + half + across)
-
-
-# Sutherland TH22, X1
-#
-# Gate columns run QB B A Q A B from the left in one diffusion strip per row.
-# QB crosses between the rows on Metal2, because Q, A and B all have to pass
-# its drain column on Metal1.
-
-TH22_WIDTH = 8 * tech.SITE_WIDTH
-TH22_STRIP_X = 0.33
-TH22_GAPS = (0.34, 0.38, 0.39, 0.38, 0.38, 0.38, 0.34)
-TH22_CONTACTED = (1, 1, 0, 1, 1, 1, 1)
-TH22_NMOS = (0.74, 0.74, 0.74, 0.42, 0.42, 0.42)
-TH22_PMOS = (1.12, 1.12, 1.12, 0.42, 0.42, 0.42)
-TH22_JOGS = (None, None, 0.27, None, None)
-
-# gate contacts sit beside their columns, over the diffusion to the right
-TH22_PAD_OFFSETS = (0.115, 0.125, 0.10, 0.115, 0.115, 0.115)
-
-# Metal1 track centres
-Y_LOW_CONTACT = 0.63
-Y_HIGH_CONTACT = 3.15
-Y_KEEPER_N = 1.02
-Y_Q = 1.36
-Y_PADS = 1.75
-Y_A = 1.70
-Y_B = 2.08
-Y_QB = 2.48
-Y_KEEPER_P = 2.76
-Y_Q_PMOS_CONTACTS = 2.33
-
-# pin access points on the 0.48 by 0.42 um grid
-PIN_Q = (0.48, 1.26)
-PIN_A = (2.88, 1.68)
-PIN_B = (3.36, 2.10)
-VIA_HALF_LONG, VIA_HALF_SHORT = tech.VIA1_XX_M1_HALF
+# Pads of neighbouring columns keep Gat.b from each other and from the other gate.
+PAD_TO_GATE = HALF_PAD + tech.GAT_B - HALF_GATE               # least gap beside an unshifted pad
+PAD_TO_PAD = 2 * HALF_PAD + tech.GAT_B - tech.GAT_A            # least gap between pads side by side
 
 
-def _diffusion_centres(columns):
-    """Contact x of each diffusion region, 0.11 um from the gate beside it."""
-    half = tech.CNT_A / 2
-    first = columns[0] - tech.CNT_F - half
-    last = columns[-1] + tech.GAT_A + tech.CNT_F + half
-    middle = [(columns[index] + tech.GAT_A + columns[index + 1]) / 2 for index in range(len(columns) - 1)]
-    return [first] + middle + [last]
+@dataclass
+class Region:
+    terminal: str
+    row: str
+    gap: int
+    side: str
+    net: str
+    contacted: bool
+    x: float = 0.0
+    contacts: tuple = ()
 
+
+@dataclass
+class Arrangement:
+    plan: object
+    width: float
+    rule_width: float
+    gaps: list
+    column_x: list
+    regions: dict
+    strips: dict
+
+
+def device_width(device, row):
+    if device.width is not None:
+        return device.width
+    return plans.SIZES[device.size][plans.ROWS.index(row)]
+
+
+def _gap_need(plan, gap, row_regions, slots):
+    """Least length of one gap, from its regions, its jogs and the pads beside it."""
+    count = len(plan.columns)
+    need = 0.0
+    for row in plans.ROWS:
+        here = [region for region in row_regions[row] if region.gap == gap]
+        devices, _ = slots[row]
+        if not here:
+            continue
+        if gap in (0, count):
+            region = here[0]
+            need = max(need, CONTACT_END if region.contacted else PLAIN_END)
+        elif len(here) == 1 and here[0].side == "":
+            region = here[0]
+            left, right = devices[gap - 1], devices[gap]
+            least = CONTACT_GAP if region.contacted else tech.GAT_B
+            if abs(device_width(left, row) - device_width(right, row)) > 1e-9:
+                least = max(least, tech.ACT_C + tech.GAT_D)
+            need = max(need, least)
+        else:
+            ends = [CONTACT_END if region.contacted else PLAIN_END for region in here]
+            need = max(need, sum(ends) + (tech.ACT_B if len(here) == 2 else 0.0))
+
+    # pads beside the gap
+    padless = plans.barred(plan)
+    if 0 < gap < count and not {gap - 1, gap} & padless:
+        left = plan.pads.get(gap - 1)
+        right = plan.pads.get(gap)
+        left_shift = left.shift if left else 0.0
+        right_shift = right.shift if right else 0.0
+        need = max(need, PAD_TO_GATE + left_shift, PAD_TO_GATE - right_shift)
+        left_y = pad_y(plan, gap - 1)
+        right_y = pad_y(plan, gap)
+        if abs(left_y - right_y) < 2 * HALF_PAD + tech.GAT_B - 1e-9:
+            need = max(need, PAD_TO_PAD + left_shift - right_shift)
+    return tech.snap(max(need, plan.lengths.get(gap, 0.0)))
+
+
+def pad_y(plan, column):
+    pad = plan.pads.get(column)
+    if pad is not None:
+        return pad.y
+    track = plan.tracks.get(plan.columns[column])
+    if track is None:
+        raise ParameterError(f"plan {plan.name}: column {column} ({plan.columns[column]}) has neither a pad "
+                             "nor a track to place its gate contact on")
+    return track.y
+
+
+def contact_count(width):
+    return int((width - 2 * tech.CNT_C - tech.CNT_A) / CONTACT_PITCH + 1e-9) + 1
+
+
+def arrange(plan):
+    """Place the columns and regions of a checked plan in the cell."""
+    slots = {row: plans.devices(plan, row) for row in plans.ROWS}
+    row_regions = {}
+    for row in plans.ROWS:
+        row_regions[row] = [Region(terminal, row, gap, side, net, plans.contacted(plan, net))
+                            for terminal, gap, side, net in plans.regions(plan, row)]
+
+    # gap lengths and the cell width
+    count = len(plan.columns)
+    gaps = [_gap_need(plan, gap, row_regions, slots) for gap in range(count + 1)]
+    strip_length = sum(gaps) + count * tech.GAT_A
+    rule_width = strip_length + 2 * EDGE_CLEARANCE
+    sites = math.ceil(rule_width / tech.SITE_WIDTH - 1e-9)
+    width = tech.snap(sites * tech.SITE_WIDTH)
+    start = tech.snap((width - strip_length) / 2)
+
+    # column edges
+    column_x = []
+    position = start + gaps[0]
+    for gap in range(1, count + 1):
+        column_x.append(tech.snap(position))
+        position += tech.GAT_A + gaps[gap]
+
+    def gate_left(column):
+        return column_x[column]
+
+    def gate_right(column):
+        return column_x[column] + tech.GAT_A
+
+    # strips: runs of devices with no break, each with its end lengths
+    strips = {}
+    for row in plans.ROWS:
+        devices, breaks = slots[row]
+        runs, current = [], []
+        for column, device in enumerate(devices):
+            if device is None or (column in breaks and current):
+                if current:
+                    runs.append(current)
+                current = []
+            if device is not None:
+                current.append(column)
+        if current:
+            runs.append(current)
+        strips[row] = []
+        by_gap = {(region.gap, region.side): region for region in row_regions[row]}
+        for run in runs:
+            first, last = run[0], run[-1]
+            left_region = by_gap.get((first, "")) or by_gap[(first, "r")]
+            right_region = by_gap.get((last + 1, "")) or by_gap[(last + 1, "l")]
+            left_end = gaps[0] if first == 0 else (CONTACT_END if left_region.contacted else PLAIN_END)
+            right_end = gaps[count] if last == count - 1 else (CONTACT_END if right_region.contacted else PLAIN_END)
+            lengths = [left_end] + [gaps[column] for column in run[1:]] + [right_end]
+            flags = [left_region.contacted]
+            flags += [by_gap[(column, "")].contacted for column in run[1:]]
+            flags += [right_region.contacted]
+            widths = [device_width(devices[column], row) for column in run]
+            jogs = []
+            for index in range(len(run) - 1):
+                left, right = widths[index], widths[index + 1]
+                gap = lengths[index + 1]
+                if left > right + 1e-9:
+                    jogs.append(tech.ACT_C)
+                elif right > left + 1e-9:
+                    jogs.append(tech.snap(gap - tech.ACT_C))
+                else:
+                    jogs.append(None)
+            strips[row].append({"columns": run, "x": tech.snap(gate_left(first) - left_end),
+                                "gaps": lengths, "contacted": flags, "widths": widths, "jogs": jogs})
+
+            # contact places, far from the gate at a strip end
+            regions_here = [left_region] + [by_gap[(column, "")] for column in run[1:]] + [right_region]
+            for index, region in enumerate(regions_here):
+                if not region.contacted:
+                    continue
+                if index == 0:
+                    region.x = tech.snap(gate_left(first) - left_end + CONTACT_INSET)
+                elif index == len(regions_here) - 1:
+                    region.x = tech.snap(gate_right(last) + right_end - CONTACT_INSET)
+                else:
+                    region.x = tech.snap((gate_right(run[index - 1]) + gate_left(run[index])) / 2)
+                neighbours = [widths[i] for i in (index - 1, index) if 0 <= i < len(widths)]
+                number = plan.contacts.get(region.terminal, contact_count(min(neighbours)))
+                if number > contact_count(min(neighbours)):
+                    raise ParameterError(f"plan {plan.name}: {number} contacts do not fit region "
+                                         f"{region.terminal}, {min(neighbours)} um wide")
+                if row == "nmos":
+                    ys = [tech.NMOS_GATE_BOTTOM + CONTACT_INSET + k * CONTACT_PITCH for k in range(number)]
+                else:
+                    ys = [tech.PMOS_TOP_LIMIT - CONTACT_INSET - k * CONTACT_PITCH for k in range(number)]
+                region.contacts = tuple(tech.snap(y) for y in ys)
+
+    regions = {region.terminal: region for row in plans.ROWS for region in row_regions[row]}
+    return Arrangement(plan, width, tech.snap(rule_width), gaps, column_x, regions, strips)
+
+
+def stack_parameters(arrangement):
+    """MosStack parameters and origin of every strip, by row."""
+    placed = []
+    for row in plans.ROWS:
+        for strip in arrangement.strips[row]:
+            device = tech.NMOS if row == "nmos" else tech.PMOS
+            params = {"device": device, "widths": pcell_list(strip["widths"]), "gaps": pcell_list(strip["gaps"]),
+                      "contacted": pcell_list([int(flag) for flag in strip["contacted"]]),
+                      "jogs": pcell_list(strip["jogs"]), "align": "bottom" if row == "nmos" else "top"}
+            origin = (strip["x"], tech.NMOS_GATE_BOTTOM if row == "nmos" else tech.PMOS_TOP_LIMIT)
+            placed.append((row, params, origin))
+    return placed
+
+
+# Drawing
 
 def _place(cell, name, params, x, y):
-    layout = cell.layout()
-    variant = layout.create_cell(name, params)
+    variant = cell.layout().create_cell(name, params)
     if variant is None:
         raise ParameterError(f"primitive {name} is not registered in this layout")
     cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
 
 
-def _strap(cell, x, y, count=1):
-    """Contacts centred at (x, y) upwards, with their Metal1."""
-    _place(cell, "ContactRow", {"count": count, "direction": "vertical"},
-           x - tech.CNT_A / 2, y - tech.CNT_A / 2)
+def _terminal_x(arrangement, terminal):
+    if terminal.startswith("c"):
+        column = int(terminal[1:])
+        pad = arrangement.plan.pads.get(column)
+        return arrangement.column_x[column] + HALF_GATE + (pad.shift if pad else 0.0)
+    return arrangement.regions[terminal].x
 
 
-def draw_th22_su(cell):
-    width = TH22_WIDTH
-    columns = stack_columns(TH22_GAPS, tech.GAT_A, TH22_STRIP_X)
-    diffusion = _diffusion_centres(columns)
-    gate = [left + tech.GAT_A / 2 for left in columns]
+def _inner_contact(region):
+    return max(region.contacts) if region.row == "nmos" else min(region.contacts)
+
+
+def render(cell, plan):
+    """Draw a checked plan into cell from the library's primitives."""
+    arrangement = arrange(plan)
+    width = arrangement.width
+    metal = {}
+
+    def wire(net, left, bottom, right, top):
+        metal.setdefault(net, []).append((left, bottom, right, top))
 
     # frame, wells and ties
     box(cell, tech.PR_BOUNDARY, 0, 0, width, tech.ROW_HEIGHT)
@@ -167,94 +321,121 @@ def draw_th22_su(cell):
     _place(cell, "Tie", {"width": width, "kind": "well"}, 0, 0)
 
     # device strips
-    common = {"gaps": pcell_list(TH22_GAPS), "contacted": pcell_list(TH22_CONTACTED), "jogs": pcell_list(TH22_JOGS)}
-    _place(cell, "MosStack", dict(common, device=tech.NMOS, widths=pcell_list(TH22_NMOS), align="bottom"),
-           TH22_STRIP_X, tech.NMOS_GATE_BOTTOM)
-    _place(cell, "MosStack", dict(common, device=tech.PMOS, widths=pcell_list(TH22_PMOS), align="top"),
-           TH22_STRIP_X, tech.PMOS_TOP_LIMIT)
+    for row, params, (x, y) in stack_parameters(arrangement):
+        _place(cell, "MosStack", params, x, y)
 
-    # poly joining each NMOS gate to the PMOS gate above it
-    for index, left in enumerate(columns):
-        bottom = tech.NMOS_GATE_BOTTOM + TH22_NMOS[index] + tech.GAT_C
-        top = tech.PMOS_TOP_LIMIT - TH22_PMOS[index] - tech.GAT_C
-        box(cell, tech.GATPOLY, left, bottom - 0.01, left + tech.GAT_A, top + 0.01)
+    # gate columns joined through the band, with their pads
+    padless = plans.barred(plan)
+    for column in range(len(plan.columns)):
+        left = arrangement.column_x[column]
+        spans = []
+        for row in plans.ROWS:
+            device = plans.devices(plan, row)[0][column]
+            if device is None:
+                continue
+            if row == "nmos":
+                spans.append(tech.NMOS_GATE_BOTTOM + device_width(device, row) + tech.GAT_C)
+            else:
+                spans.append(tech.PMOS_TOP_LIMIT - device_width(device, row) - tech.GAT_C)
+        if column in padless:
+            y = next(bar.y for bar in plan.bars if bar.last == column)
+        else:
+            y = pad_y(plan, column)
+        bottom = min(spans + [y - HALF_PAD]) - 0.01
+        top = max(spans + [y + HALF_PAD]) + 0.01
+        box(cell, tech.GATPOLY, left, bottom, left + tech.GAT_A, top)
+        if column in padless:
+            continue
+        x = _terminal_x(arrangement, f"c{column}")
+        box(cell, tech.GATPOLY, min(left, x - HALF_PAD), y - HALF_PAD, max(left + tech.GAT_A, x + HALF_PAD),
+            y + HALF_PAD)
+        box(cell, tech.CONT, x - HALF_CONTACT, y - HALF_CONTACT, x + HALF_CONTACT, y + HALF_CONTACT)
+    for bar in plan.bars:
+        box(cell, tech.GATPOLY, arrangement.column_x[bar.first], bar.y - HALF_PAD,
+            arrangement.column_x[bar.last] + tech.GAT_A, bar.y + HALF_PAD)
 
-    d_q, d_rail, d_qb, d_kn, d_rail2, d_kn2 = (diffusion[i] for i in (0, 1, 3, 4, 5, 6))
-    nets = {name: [] for name in ("Q", "A", "B")}
+    # diffusion contacts, and straps to the rails
+    for region in arrangement.regions.values():
+        if not region.contacted:
+            continue
+        _place(cell, "ContactRow", {"count": len(region.contacts), "direction": "vertical"},
+               region.x - HALF_CONTACT, min(region.contacts) - HALF_CONTACT)
+        strap_bottom = min(region.contacts) - HALF_CONTACT - tech.M1_C1
+        strap_top = max(region.contacts) + HALF_CONTACT + tech.M1_C1
+        wire(region.net, region.x - HALF_WIRE, strap_bottom, region.x + HALF_WIRE, strap_top)
+        if region.net == plans.SUPPLY[region.row]:
+            rail = 0.0 if region.row == "nmos" else tech.ROW_HEIGHT
+            wire(region.net, region.x - HALF_WIRE, min(rail, strap_bottom), region.x + HALF_WIRE,
+                 max(rail, strap_top))
 
-    def metal(net, left, bottom, right, top):
-        box(cell, tech.METAL1, left, bottom, right, top)
-        if net in nets:
-            nets[net].append((left, bottom, right, top))
+    # Metal1 tracks and what they join
+    for net, track in plan.tracks.items():
+        ty = track.y
+        extents = []
+        for terminal in plans.track_terminals(plan, net):
+            x = _terminal_x(arrangement, terminal)
+            if terminal.startswith("c"):
+                py = pad_y(plan, int(terminal[1:]))
+                if abs(py - ty) < 1e-9:
+                    extents += [x - HALF_CONTACT - tech.M1_C1, x + HALF_CONTACT + tech.M1_C1]
+                else:
+                    reach = HALF_CONTACT + tech.M1_C1
+                    wire(net, x - HALF_WIRE, min(py - reach, ty - HALF_WIRE), x + HALF_WIRE,
+                         max(py + reach, ty + HALF_WIRE))
+                    extents += [x - HALF_WIRE, x + HALF_WIRE]
+                continue
+            region = arrangement.regions[terminal]
+            inner = _inner_contact(region)
+            wire(net, x - HALF_WIRE, min(inner, ty - HALF_WIRE), x + HALF_WIRE, max(inner, ty + HALF_WIRE))
+            extents += [x - HALF_WIRE, x + HALF_WIRE]
+        if extents and max(extents) - min(extents) > 2 * HALF_WIRE + 1e-9:
+            wire(net, min(extents), ty - HALF_WIRE, max(extents), ty + HALF_WIRE)
 
-    # diffusion contacts
-    _strap(cell, d_q, Y_LOW_CONTACT, 2)
-    _strap(cell, d_q, Y_Q_PMOS_CONTACTS, 3)
-    for x in (d_rail, d_qb, d_kn, d_rail2, d_kn2):
-        _strap(cell, x, Y_LOW_CONTACT)
-        _strap(cell, x, Y_HIGH_CONTACT)
-    half = tech.M1_A / 2
-    low_top = Y_LOW_CONTACT + tech.CNT_A / 2 + tech.M1_C1
-    high_bottom = Y_HIGH_CONTACT - tech.CNT_A / 2 - tech.M1_C1
+    # Metal2 crossings
+    for crossing in plan.crossings:
+        region = arrangement.regions[crossing.remote]
+        x = region.x
+        ends = []
+        for end in (crossing.remote, crossing.to):
+            if end in plans.RAIL_TERMINALS:
+                ends.append(0.0 if end == "vss" else tech.ROW_HEIGHT)
+                continue
+            if end.startswith("c") or abs(arrangement.regions[end].x - x) > 1e-9:
+                raise ParameterError(f"plan {plan.name}: the crossing of {crossing.net} from {crossing.remote} "
+                                     f"to {end} does not run straight up one region")
+            target = arrangement.regions[end]
+            y = _inner_contact(target)
+            ends.append(y)
 
-    # rails to sources
-    for x in (d_rail, d_rail2):
-        box(cell, tech.METAL1, x - half, 0, x + half, low_top)
-        box(cell, tech.METAL1, x - half, high_bottom, x + half, tech.ROW_HEIGHT)
+            # via landing grown inwards to the least Metal1 area
+            outer = y - HALF_VIA - tech.V1_C1 if target.row == "nmos" else y + HALF_VIA + tech.V1_C1
+            inner = outer + LANDING_LENGTH if target.row == "nmos" else outer - LANDING_LENGTH
+            wire(crossing.net, x - LANDING_HALF_WIDTH, min(outer, inner), x + LANDING_HALF_WIDTH, max(outer, inner))
+        for y in ends:
+            box(cell, tech.VIA1, x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
+        reach = HALF_VIA + tech.M2_C1
+        box(cell, tech.METAL2, x - tech.M2_A / 2, min(ends) - reach, x + tech.M2_A / 2, max(ends) + reach)
 
-    # keeper nodes between the two keeper diffusions
-    for x in (d_kn, d_kn2):
-        box(cell, tech.METAL1, x - half, low_top - 0.01, x + half, Y_KEEPER_N + half)
-        box(cell, tech.METAL1, x - half, Y_KEEPER_P - half, x + half, high_bottom + 0.01)
-    for y in (Y_KEEPER_N, Y_KEEPER_P):
-        box(cell, tech.METAL1, d_kn - half, y - half, d_kn2 + half, y + half)
+    # pin access pads on the routing grid
+    labels = {}
+    for net, pin in plan.pins.items():
+        x = round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) * tech.PIN_GRID_X
+        y = pin.row * tech.PIN_GRID_Y
+        half_x, half_y = tech.VIA1_FOOTPRINTS[pin.via]
+        wire(net, x - half_x, y - half_y, x + half_x, y + half_y)
+        labels[net] = (tech.snap(x), tech.snap(y))
 
-    # gate contacts
-    x_qb_gate, x_b_gate, x_a_gate, x_q_gate, x_a_keep, x_b_keep = (
-        centre + offset for centre, offset in zip(gate, TH22_PAD_OFFSETS))
-    for x, y, column in ((x_qb_gate, Y_PADS, 0), (x_b_gate, Y_PADS, 1), (x_a_gate, Y_A, 2),
-                         (x_q_gate, Y_Q, 3), (x_a_keep, Y_A, 4), (x_b_keep, Y_B, 5)):
-        _poly_contact(cell, x, y)
-        reach = tech.CNT_A / 2 + tech.CNT_D
-        box(cell, tech.GATPOLY, columns[column], y - reach, x, y + reach)
-
-    # Q: output strap and the line to the keeper gate
-    q_left, q_right = PIN_Q[0] - VIA_HALF_SHORT, PIN_Q[0] + VIA_HALF_SHORT
-    q_top = Y_Q_PMOS_CONTACTS + 2 * (tech.CNT_A + tech.CNT_B) + tech.CNT_A / 2 + tech.M1_C1
-    metal("Q", q_left, Y_LOW_CONTACT - tech.CNT_A / 2 - tech.M1_C1, q_right, q_top)
-    metal("Q", q_left, Y_Q - half, x_q_gate + half + tech.M1_C1, Y_Q + half)
-
-    # A: set gate, keeper gate and the pin pad
-    metal("A", x_a_gate - half - tech.M1_C1, Y_A - half, x_a_keep + half + tech.M1_C1, Y_A + half)
-    metal("A", PIN_A[0] - VIA_HALF_LONG, PIN_A[1] - VIA_HALF_SHORT, x_a_keep + half + tech.M1_C1,
-          PIN_A[1] + VIA_HALF_SHORT)
-
-    # B: set gate stub, line to the keeper gate and the pin pad
-    metal("B", x_b_gate - half, Y_PADS - half - tech.M1_C1, x_b_gate + half, Y_B + half)
-    metal("B", x_b_gate - half, Y_B - half, x_b_keep + half + tech.M1_C1, Y_B + half)
-    metal("B", PIN_B[0] - VIA_HALF_SHORT, PIN_B[1] - VIA_HALF_LONG, PIN_B[0] + VIA_HALF_SHORT,
-          PIN_B[1] + VIA_HALF_LONG)
-
-    # QB: output gate stub, line to Metal2, PMOS drain and the Metal2 crossing
-    box(cell, tech.METAL1, x_qb_gate - half, Y_PADS - half - tech.M1_C1, x_qb_gate + half, Y_QB + half)
-    box(cell, tech.METAL1, x_qb_gate - half, Y_QB - half, d_qb, Y_QB + half)
-    box(cell, tech.METAL1, d_qb - half, Y_QB - half, d_qb + half, high_bottom + 0.01)
-    _via1(cell, d_qb, Y_QB, metal1="horizontal", metal2="vertical")
-    _via1(cell, d_qb, Y_LOW_CONTACT, metal1="vertical", metal2="vertical")
-    landing = tech.M1_D / (tech.V1_A + 2 * tech.V1_C)
-    bottom = Y_LOW_CONTACT - tech.V1_A / 2 - tech.V1_C1
-    box(cell, tech.METAL1, d_qb - tech.V1_A / 2 - tech.V1_C, bottom, d_qb + tech.V1_A / 2 + tech.V1_C,
-        bottom + landing + 0.01)
-    box(cell, tech.METAL2, d_qb - tech.M2_A / 2, Y_LOW_CONTACT, d_qb + tech.M2_A / 2, Y_QB)
-
-    # pins and labels
-    for net, shapes in nets.items():
-        for left, bottom, right, top in shapes:
-            box(cell, tech.METAL1_PIN, left, bottom, right, top)
-    label_at = {"Q": PIN_Q, "A": PIN_A, "B": PIN_B,
-                "VSS": (width / 2, 0.0), "VDD": (width / 2, tech.ROW_HEIGHT)}
+    # Metal1, pins and labels
+    for net, shapes in metal.items():
+        for shape in shapes:
+            box(cell, tech.METAL1, *shape)
+            if net in plan.pins:
+                box(cell, tech.METAL1_PIN, *shape)
+    labels["VSS"] = (width / 2, 0.0)
+    labels["VDD"] = (width / 2, tech.ROW_HEIGHT)
     for rail_y in (0.0, tech.ROW_HEIGHT):
         box(cell, tech.METAL1_PIN, 0, rail_y - tech.RAIL_WIDTH / 2, width, rail_y + tech.RAIL_WIDTH / 2)
     text_layer = cell.layout().layer(*tech.METAL1_LABEL)
-    for name, (x, y) in label_at.items():
+    for name, (x, y) in labels.items():
         cell.shapes(text_layer).insert(db.DText(name, db.DTrans(x, y)))
+    return arrangement

@@ -53,8 +53,8 @@ def _threshold_gate_class():
             return f"TH{self.threshold}({self.weights}) {self.topology} {self.output} X{self.drive}"
 
         def produce_impl(self):
-            gates.check_gate(self.threshold, self.weights, self.topology, self.output, self.drive)
-            gates.draw_th22_su(self.cell)
+            plan = gates.check_gate(self.threshold, self.weights, self.topology, self.output, self.drive)
+            gates.render(self.cell, plan)
 
     return ThresholdGate
 

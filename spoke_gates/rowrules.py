@@ -22,13 +22,9 @@ RULES = (
 
 POWER_NAMES = ("VDD", "VSS")
 
-# Metal1 footprints of the tech LEF vias. Either one may
-# serve, because the narrow output pins of the kit (0.23 um in sg13g2_inv_1)
-# only take Via1_YY.
-VIA_FOOTPRINTS = {
-    "Via1_XX": tech.VIA1_XX_M1_HALF,
-    "Via1_YY": tech.VIA1_YY_M1_HALF,
-}
+# Either via footprint may serve, because the narrow output pins of the kit
+# (0.23 um in sg13g2_inv_1) only take Via1_YY.
+VIA_FOOTPRINTS = tech.VIA1_FOOTPRINTS
 
 KIT_GDS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
@@ -354,3 +350,26 @@ def check_gds(path, cell_name):
     if not layout.has_cell(cell_name):
         raise RowRuleError(f"cell {cell_name} not found in {path}")
     return violations(measure(layout, cell_name))
+
+
+def activ_margin(layout, cell):
+    """Least distance in um from device Activ to a side of the prBoundary.
+
+    The tie strips run the full width on purpose, so only Activ between them counts.
+    """
+    if isinstance(cell, str):
+        if not layout.has_cell(cell):
+            raise RowRuleError(f"cell {cell} not found in the layout")
+        cell = layout.cell(cell)
+    dbu = layout.dbu
+    boundary = layer_region(layout, cell, tech.PR_BOUNDARY)
+    if boundary.is_empty():
+        raise RowRuleError(f"cell {cell.name} has no prBoundary on {tech.PR_BOUNDARY}")
+    box = boundary.bbox()
+    half_tie = to_dbu(tech.TIE_HEIGHT, dbu) // 2
+    band = db.Region(db.Box(-FAR, box.bottom + half_tie, FAR, box.top - half_tie))
+    devices = layer_region(layout, cell, tech.ACTIV) & band
+    if devices.is_empty():
+        raise RowRuleError(f"cell {cell.name} has no device Activ between its ties")
+    extent = devices.bbox()
+    return min(extent.left - box.left, box.right - extent.right) * dbu

@@ -61,6 +61,7 @@ V1_C = 0.01      # Metal1 enclosure of Via1
 V1_C1 = 0.05     # Metal1 end cap over Via1
 VIA1_XX_M1_HALF = (0.145, 0.105)   # Metal1 of the tech LEF's Via1_XX, half sizes
 VIA1_YY_M1_HALF = (0.105, 0.145)   # the same via turned
+VIA1_FOOTPRINTS = {"Via1_XX": VIA1_XX_M1_HALF, "Via1_YY": VIA1_YY_M1_HALF}
 M2_A = 0.20      # Metal2 width
 M2_B = 0.21      # Metal2 space
 M2_C = 0.005     # Metal2 enclosure of Via1

@@ -6,19 +6,20 @@ import klayout.db as db
 import pytest
 
 from spoke_gates import catalog, draw, gates, rowrules, tech
+from spoke_gates.primitives import box
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "spk_th22_su_1"
-SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
+DRIVE_2 = dict(catalog.CELLS[CELL], drive=2)
 
 
 @pytest.fixture(scope="module")
 def drawn():
-    return draw.draw(CELL, catalog.CELLS[CELL], str(SCHEMATIC))
+    return draw.draw(CELL, catalog.CELLS[CELL])
 
 
 def draw_main(tmp_path):
-    return draw.main(["--out", str(tmp_path / "gds"), "--schematics", str(ROOT / "cells"), CELL])
+    return draw.main(["--out", str(tmp_path / "gds"), CELL])
 
 
 def test_transistor_count(drawn):
@@ -57,39 +58,6 @@ def test_main_writes_checked_gds(tmp_path):
     assert rowrules.check_gds(str(path), CELL) == []
 
 
-def test_cdl_devices():
-    count = draw.cdl_devices(str(SCHEMATIC), CELL)
-    print(f"{SCHEMATIC.name}: {count} devices")
-    assert count == 12
-
-
-def test_one_device_short(tmp_path):
-    lines = SCHEMATIC.read_text().splitlines(keepends=True)
-    dropped = next(index for index, line in enumerate(lines) if line.startswith("MN5 "))
-    schematic = tmp_path / f"{CELL}.cdl"
-    schematic.write_text("".join(lines[:dropped] + lines[dropped + 1:]))
-    print(f"dropped {lines[dropped].split()[0]}, {draw.cdl_devices(str(schematic), CELL)} devices left")
-    with pytest.raises(draw.DrawError, match=r"12 transistors drawn, 11 in ") as caught:
-        draw.draw(CELL, catalog.CELLS[CELL], str(schematic))
-    print(f"  {caught.value}")
-
-
-def test_missing_schematic(tmp_path):
-    schematic = tmp_path / f"{CELL}.cdl"
-    with pytest.raises(draw.DrawError, match=r"not found") as caught:
-        draw.draw(CELL, catalog.CELLS[CELL], str(schematic))
-    print(caught.value)
-
-
-def test_schematic_without_subckt(tmp_path):
-    schematic = tmp_path / f"{CELL}.cdl"
-    text = SCHEMATIC.read_text().replace(f".SUBCKT {CELL}", ".SUBCKT spk_other_1")
-    schematic.write_text(text)
-    with pytest.raises(draw.DrawError, match=rf"no \.SUBCKT {CELL}") as caught:
-        draw.draw(CELL, catalog.CELLS[CELL], str(schematic))
-    print(caught.value)
-
-
 def own_variant(monkeypatch, weights):
     """Catalogue entry for CELL with its own weight spelling, also set in the catalogue."""
     params = dict(catalog.CELLS[CELL], weights=weights)
@@ -99,16 +67,16 @@ def own_variant(monkeypatch, weights):
 
 
 def test_error_layer_shape(tmp_path, monkeypatch):
-    def broken(cell):
+    def broken(cell, plan):
         raise RuntimeError("drawing failed on purpose")
 
     # KLayout catches the exception in produce_impl and draws it on the error layer.
     # The library keeps a variant for as long as a layout holds it, so the broken
     # drawing gets a weight spelling of its own to avoid reaching other tests.
     params = own_variant(monkeypatch, "1, 1")
-    monkeypatch.setattr(gates, "draw_th22_su", broken)
+    monkeypatch.setattr(gates, "render", broken)
     with pytest.raises(draw.DrawError, match=r"error layer") as caught:
-        draw.draw(CELL, params, str(SCHEMATIC))
+        draw.draw(CELL, params)
     print(caught.value)
 
     status = draw_main(tmp_path)
@@ -119,12 +87,90 @@ def test_error_layer_shape(tmp_path, monkeypatch):
 
 def test_empty_cell(tmp_path, monkeypatch):
     params = own_variant(monkeypatch, "1 ,1")
-    monkeypatch.setattr(gates, "draw_th22_su", lambda cell: None)
+    monkeypatch.setattr(gates, "render", lambda cell, plan: None)
     with pytest.raises(draw.DrawError, match=r"empty") as caught:
-        draw.draw(CELL, params, str(SCHEMATIC))
+        draw.draw(CELL, params)
     print(caught.value)
 
     status = draw_main(tmp_path)
     print(f"draw.main returned {status}")
     assert status != 0
     assert list(tmp_path.rglob("*.gds*")) == []
+
+
+def test_no_transistor(tmp_path, monkeypatch):
+    def frame_only(cell, plan):
+        box(cell, tech.PR_BOUNDARY, 0, 0, 3.84, tech.ROW_HEIGHT)
+
+    params = own_variant(monkeypatch, " 1,1")
+    monkeypatch.setattr(gates, "render", frame_only)
+    with pytest.raises(draw.DrawError, match=r"no transistor") as caught:
+        draw.draw(CELL, params)
+    print(caught.value)
+
+
+# Activ keeps half of Act.b from each side, so abutted cells keep Act.b between them
+@pytest.mark.parametrize("name", list(catalog.CELLS))
+def test_activ_inside_boundary(name):
+    layout, top = draw.draw(name, catalog.CELLS[name])
+    margin = rowrules.activ_margin(layout, top)
+    print(f"{name}: device Activ {margin:.3f} um inside prBoundary, at least {tech.ACT_B / 2:.3f} um")
+    assert margin >= tech.ACT_B / 2 - 1e-9
+
+
+def margin_case(left, right):
+    """A 3.84 um cell with one device Activ left um and right um inside its sides."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("margin_case")
+    box(cell, tech.PR_BOUNDARY, 0, 0, 3.84, tech.ROW_HEIGHT)
+    box(cell, tech.ACTIV, 0, -0.15, 3.84, 0.15)
+    box(cell, tech.ACTIV, left, 0.48, 3.84 - right, 1.22)
+    return layout, cell
+
+
+@pytest.mark.parametrize("left, right, least", [
+    (0.105, 0.30, 0.105),
+    (0.30, 0.105, 0.105),
+    (0.11, 0.20, 0.11),
+    (0.20, 0.11, 0.11),
+    (0.10, 0.30, 0.10),
+    (0.30, 0.10, 0.10),
+])
+def test_activ_margin_measure(left, right, least):
+    margin = rowrules.activ_margin(*margin_case(left, right))
+    print(f"Activ {left} um and {right} um inside: least {margin:.3f} um")
+    assert margin == pytest.approx(least)
+    assert (margin >= tech.ACT_B / 2 - 1e-9) == (least >= 0.105)
+
+
+def test_activ_margin_needs_boundary():
+    layout, cell = margin_case(0.2, 0.2)
+    layout.clear_layer(layout.layer(*tech.PR_BOUNDARY))
+    with pytest.raises(rowrules.RowRuleError, match=r"no prBoundary") as caught:
+        rowrules.activ_margin(layout, cell)
+    print(caught.value)
+
+
+def test_activ_margin_needs_devices():
+    layout, cell = margin_case(0.2, 0.2)
+    cell.shapes(layout.layer(*tech.ACTIV)).clear()
+    box(cell, tech.ACTIV, 0, -0.15, 3.84, 0.15)
+    with pytest.raises(rowrules.RowRuleError, match=r"no device Activ") as caught:
+        rowrules.activ_margin(layout, cell)
+    print(caught.value)
+
+
+# Drive 2 is drawn here only; no X2 cell is in the catalogue yet
+def test_drive_2():
+    layout, top = draw.draw("spk_th22_su_2", DRIVE_2)
+    count = draw.gate_count(layout, top)
+    width = top.dbbox().width() - 2 * tech.NWELL_OVERHANG
+    margin = rowrules.activ_margin(layout, top)
+    print(f"spk_th22_su_2: {count} transistors, {width:.2f} um, Activ {margin:.3f} um inside")
+
+    # the output inverter becomes two fingers of the X1 widths
+    assert count == 14
+    assert width == pytest.approx(9 * tech.SITE_WIDTH)
+    assert margin >= tech.ACT_B / 2 - 1e-9
+    assert "spk_th22_su_2" not in catalog.CELLS

@@ -1,14 +1,11 @@
 # Threshold-gate parameter tests
 
 import itertools
-from pathlib import Path
 
 import pytest
 
 from spoke_gates import catalog, draw, gates
 from spoke_gates.primitives import ParameterError
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # Gates that must never be drawn, with the text of the refusal
 REFUSED = {
@@ -18,11 +15,10 @@ REFUSED = {
     "threshold above weight sum": (4, (1, 1, 1), r"threshold 4 exceeds the weight sum 3"),
 }
 
-# Valid gates that the PCell cannot draw yet
+# Valid gates that no plan draws yet
 UNDRAWN = {
     "van Berkel TH22": (2, (1, 1), "vb", "inverter", 1),
     "Schmitt output": (2, (1, 1), "su", "schmitt", 1),
-    "drive 2": (2, (1, 1), "su", "inverter", 2),
     "TH23": (2, (1, 1, 1), "su", "inverter", 1),
 }
 
@@ -43,7 +39,7 @@ def test_refused_parameters(case, tmp_path, monkeypatch, capsys):
     entry = {"pcell": "ThresholdGate", "threshold": threshold, "weights": ",".join(map(str, weights)),
              "topology": "su", "output": "inverter", "drive": 1}
     monkeypatch.setattr(catalog, "CELLS", {"spk_refused_1": entry})
-    status = draw.main(["--out", str(tmp_path / "gds"), "--schematics", str(ROOT / "cells")])
+    status = draw.main(["--out", str(tmp_path / "gds")])
     error = capsys.readouterr().err
     print(f"  draw.main returned {status}: {error.strip()}")
     assert status != 0
@@ -54,9 +50,11 @@ def test_refused_parameters(case, tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("case", list(UNDRAWN))
 def test_not_drawn_yet(case):
     print(f"{case}: {UNDRAWN[case]}")
+    threshold, weights, topology, output, drive = UNDRAWN[case]
     with pytest.raises(ParameterError, match=r"valid gate that the PCell does not draw yet") as caught:
         gates.check_gate(*UNDRAWN[case])
     print(f"  refused: {caught.value}")
+    assert f"topology {topology}, output {output}, drive {drive}" in str(caught.value)
 
 
 @pytest.mark.parametrize("topology, output, drive, message", [
@@ -71,10 +69,12 @@ def test_unknown_choices(topology, output, drive, message):
     print(f"  refused: {caught.value}")
 
 
-def test_drawn_set_accepted():
-    key = gates.check_gate(2, "1,1", "su", "inverter", 1)
-    print(f"accepted {key}")
-    assert key in gates.DRAWN
+@pytest.mark.parametrize("drive", [1, 2])
+def test_planned_sets_accepted(drive):
+    plan = gates.check_gate(2, "1,1", "su", "inverter", drive)
+    print(f"drive {drive}: {plan.name}, columns {' '.join(plan.columns)}")
+    assert plan.name == f"Sutherland TH22 with inverter X{drive}"
+    assert plan.columns == ("A", "B", "Q", "A", "B") + ("QB",) * drive
 
 
 def test_th22_truth_table():

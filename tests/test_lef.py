@@ -20,6 +20,16 @@ INNER_WIRE = (0.24, 2.3, 0.56, 3.0)
 VIAS = [(0.305, 2.555, 0.495, 2.745), (0.905, 2.555, 1.095, 2.745)]
 STRAP = (0.3, 2.55, 1.1, 2.75)
 
+# one gate under pin A (0.13 by 0.50 um) and one drain under pin Q (0.20 by 0.50 um)
+GATE_ACTIV = (0.1, 0.6, 0.7, 1.1)
+GATE_POLY = (0.35, 0.45, 0.48, 1.6)
+GATE_PAD = (0.3, 1.5, 0.5, 1.76)
+GATE_CONTACT = (0.32, 1.55, 0.48, 1.71)
+DRAIN_ACTIV = (0.9, 0.7, 1.1, 1.2)
+DRAIN_CONTACT = (0.92, 0.8, 1.08, 0.96)
+GATE_AREA = 0.13 * 0.50
+DRAIN_AREA = 0.20 * 0.50
+
 
 def dbu(value):
     return round(value * 1000)
@@ -47,6 +57,9 @@ class Case:
         for via in VIAS:
             self.box(tech.VIA1, *via)
         self.box(tech.METAL2, *STRAP)
+        for layer, rect in ((tech.ACTIV, GATE_ACTIV), (tech.GATPOLY, GATE_POLY), (tech.GATPOLY, GATE_PAD),
+                            (tech.CONT, GATE_CONTACT), (tech.ACTIV, DRAIN_ACTIV), (tech.CONT, DRAIN_CONTACT)):
+            self.box(layer, *rect)
 
     def box(self, layer, left, bottom, right, top):
         shapes = self.cell.shapes(self.layout.layer(*layer))
@@ -110,6 +123,8 @@ def parse_macro(text, name):
                 pin["rects"].append(rect)
         elif pin is not None and words[0] in ("DIRECTION", "USE", "SHAPE"):
             pin[words[0].lower()] = words[1]
+        elif pin is not None and words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL"):
+            pin[words[0].lower()] = words[1] if words[0] == "ANTENNAMODEL" else float(words[1])
     assert inside, f"macro {name} not found"
     return macro
 
@@ -254,8 +269,26 @@ def shorted_pins(case):
     case.save()
 
 
+def input_gates_nothing(case):
+    case.layout.clear_layer(case.layout.layer(*tech.CONT))
+    case.box(tech.CONT, *DRAIN_CONTACT)
+    case.save()
+
+
+def output_without_drain(case):
+    case.layout.clear_layer(case.layout.layer(*tech.CONT))
+    case.box(tech.CONT, *GATE_CONTACT)
+    case.save()
+
+
+def garbled_gds(case):
+    case.save()
+    case.gds.write_bytes(b"not a stream file\n" * 8)
+
+
 FAILURES = [shorted_pins, no_gds, no_cdl, two_top_cells, port_without_pin, pin_without_label, label_on_no_pin,
-            two_labels_on_one_shape, subckt_name_differs, no_prboundary, boundary_off_row]
+            two_labels_on_one_shape, subckt_name_differs, no_prboundary, boundary_off_row, input_gates_nothing,
+            output_without_drain, garbled_gds]
 
 
 @pytest.mark.parametrize("failure", FAILURES, ids=[failure.__name__ for failure in FAILURES])
@@ -269,30 +302,42 @@ def test_failure_writes_nothing(case, failure):
     assert sorted(case.folder.iterdir()) == before
 
 
-# Compare with the kit's own abstract of sg13g2_nand2_1
+# Compare with the kit's own abstracts
+KIT_CELLS = {
+    "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
+    "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+    "sg13g2_inv_2": ["Y", "A", "VDD", "VSS"],
+}
+
+
 @pytest.fixture(scope="module")
-def kit_nand2(tmp_path_factory):
+def kit_library():
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.skip("PDK_ROOT is not set")
+    assert pdk_root, "PDK_ROOT must be set to compare with the kit's LEF"
     library = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     kit_gds = library / "gds" / "sg13g2_stdcell.gds"
     kit_lef = library / "lef" / "sg13g2_stdcell.lef"
-    if not kit_gds.is_file() or not kit_lef.is_file():
-        pytest.skip(f"stdcell GDS or LEF missing under {library}")
-
-    # extract the one cell, since the kit GDS holds the whole library
-    folder = tmp_path_factory.mktemp("kit")
+    assert kit_gds.is_file() and kit_lef.is_file(), f"stdcell GDS or LEF missing under {library}"
     layout = db.Layout()
     layout.read(str(kit_gds))
-    gds = folder / f"{KIT_CELL}.gds"
-    cdl = folder / f"{KIT_CELL}.cdl"
-    layout.cell(KIT_CELL).write(str(gds))
-    write_cdl(cdl, KIT_CELL, KIT_PORTS)
+    return layout, kit_lef.read_text()
 
-    ours = lef.write(gds, cdl, folder / f"{KIT_CELL}.lef", output_port="Y")
-    print(f"wrote LEF of {KIT_CELL} from {kit_gds}")
-    return parse_macro(ours, KIT_CELL), parse_macro(kit_lef.read_text(), KIT_CELL)
+
+def kit_macros(kit_library, folder, name):
+    """Our LEF of one kit cell beside the kit's own."""
+    layout, kit_text = kit_library
+    gds = folder / f"{name}.gds"
+    cdl = folder / f"{name}.cdl"
+    layout.cell(name).write(str(gds))
+    write_cdl(cdl, name, KIT_CELLS[name])
+    ours = lef.write(gds, cdl, folder / f"{name}.lef", output_port="Y")
+    print(f"wrote LEF of {name} from the kit's GDS")
+    return parse_macro(ours, name), parse_macro(kit_text, name)
+
+
+@pytest.fixture(scope="module")
+def kit_nand2(kit_library, tmp_path_factory):
+    return kit_macros(kit_library, tmp_path_factory.mktemp("kit"), KIT_CELL)
 
 
 def test_kit_nand2_size(kit_nand2):
@@ -315,6 +360,68 @@ def test_kit_nand2_pin_box(kit_nand2, pin):
     theirs = bounding_box(kit["pins"][pin]["rects"])
     print(f"pin {pin} box ours {mine} kit {theirs}")
     assert mine == theirs
+
+
+# The kit's figures are a second measurement of the same areas.
+@pytest.mark.parametrize("name", list(KIT_CELLS))
+def test_kit_antenna_figures(kit_library, tmp_path, name):
+    ours, kit = kit_macros(kit_library, tmp_path, name)
+    for port in KIT_CELLS[name]:
+        if port in ("VDD", "VSS"):
+            continue
+        key = "antennadiffarea" if port == "Y" else "antennagatearea"
+        print(f"{name} {port} {key}: ours {ours['pins'][port].get(key)} kit {kit['pins'][port].get(key)}")
+        assert ours["pins"][port][key] == pytest.approx(kit["pins"][port][key], abs=1e-4)
+        if port != "Y":
+            assert ours["pins"][port]["antennamodel"] == kit["pins"][port]["antennamodel"] == "OXIDE1"
+
+
+def test_antenna_figures(case):
+    pins = parse_macro(lef.write(case.save().gds, case.cdl, case.out), CELL)["pins"]
+    print(f"A gate {pins['A'].get('antennagatearea')} um2, Q drain {pins['Q'].get('antennadiffarea')} um2")
+    assert pins["A"]["antennagatearea"] == pytest.approx(GATE_AREA, rel=1e-6)
+    assert pins["Q"]["antennadiffarea"] == pytest.approx(DRAIN_AREA, rel=1e-6)
+    assert "antennadiffarea" not in pins["A"] and "antennagatearea" not in pins["Q"]
+    assert "antennagatearea" not in pins["VDD"] and "antennadiffarea" not in pins["VSS"]
+
+
+def cdl_gate_area(path, cell, net):
+    """W times L summed over the devices of a CDL subcircuit whose gate is net, in um2."""
+    scale = {"u": 1.0, "n": 1e-3}
+    total, inside = 0.0, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper() == ".SUBCKT":
+            inside = words[1] == cell
+        elif words[0].upper() == ".ENDS":
+            inside = False
+        elif inside and words[0].upper().startswith("M") and words[2] == net:
+            sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+            width, length = (float(sizes[key][:-1]) * scale[sizes[key][-1]] for key in ("w", "l"))
+            total += width * length
+    return total
+
+
+def test_th22_antenna_figures(tmp_path):
+    name = "spk_th22_su_1"
+    build = ROOT / "build" / "gds" / f"{name}.gds"
+    assert build.is_file(), f"run make first: {build} is missing"
+    cdl = ROOT / "cells" / f"{name}.cdl"
+    pins = parse_macro(lef.write(build, cdl, tmp_path / f"{name}.lef"), name)["pins"]
+
+    # A and B each gate a stack device and a hold device in both rows: 0.13 x (0.74 + 1.12 + 0.42 + 0.42)
+    for port in ("A", "B"):
+        expected = cdl_gate_area(cdl, name, port)
+        print(f"{port}: LEF {pins[port]['antennagatearea']} um2, CDL {expected:.4f} um2")
+        assert expected == pytest.approx(0.351)
+        assert pins[port]["antennagatearea"] == pytest.approx(expected, rel=1e-6)
+
+    # Q drains the output inverter only, from its end region 0.34 um long (Cnt.c + Cnt.a + Cnt.f)
+    drain = (tech.CNT_C + tech.CNT_A + tech.CNT_F) * (0.74 + 1.12)
+    print(f"Q: LEF {pins['Q']['antennadiffarea']} um2, drawn regions {drain:.4f} um2")
+    assert pins["Q"]["antennadiffarea"] == pytest.approx(drain, rel=1e-6)
 
 
 def test_pin_takes_whole_net(case):

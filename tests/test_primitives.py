@@ -2,22 +2,21 @@
 
 import pytest
 
-from spoke_gates import draw, gates, tech
+from spoke_gates import draw, gates, plans, tech
 from spoke_gates.primitives import ParameterError
-from spoke_gates.primitives import pcell_list as listed
 
 NMOS, PMOS = tech.NMOS, tech.PMOS
+
+# the two strips of spk_th22_su_1, as its renderer places them
+TH22_STRIPS = {row: params for row, params, _ in
+               gates.stack_parameters(gates.arrange(plans.compose(plans.TH22_SU, plans.INVERTER)))}
 
 
 # Parameter sets that must draw, most of them on a limit
 DRAWN = {
     "single nmos": ("MosStack", {"device": NMOS, "widths": "0.74", "gaps": "0.34,0.34"}),
-    "th22 nmos strip": ("MosStack", {"device": NMOS, "widths": listed(gates.TH22_NMOS),
-                                     "gaps": listed(gates.TH22_GAPS), "contacted": listed(gates.TH22_CONTACTED),
-                                     "jogs": listed(gates.TH22_JOGS)}),
-    "th22 pmos strip": ("MosStack", {"device": PMOS, "widths": listed(gates.TH22_PMOS), "align": "top",
-                                     "gaps": listed(gates.TH22_GAPS), "contacted": listed(gates.TH22_CONTACTED),
-                                     "jogs": listed(gates.TH22_JOGS)}),
+    "th22 nmos strip": ("MosStack", TH22_STRIPS["nmos"]),
+    "th22 pmos strip": ("MosStack", TH22_STRIPS["pmos"]),
     "width at Act.a": ("MosStack", {"device": NMOS, "widths": "0.15", "gaps": "0.23,0.23", "contacted": "0,0"}),
     "nmos at row limit": ("MosStack", {"device": NMOS, "widths": "0.96", "gaps": "0.34,0.34"}),
     "pmos at row limit": ("MosStack", {"device": PMOS, "widths": "1.24", "gaps": "0.34,0.34"}),

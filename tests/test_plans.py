@@ -1,0 +1,182 @@
+# Gate plan tests
+
+from dataclasses import replace
+
+import pytest
+
+from spoke_gates import gates, plans, tech
+from spoke_gates.plans import BREAK, Crossing, Device, Pad, Pin, Plan, Track
+from spoke_gates.primitives import ParameterError
+
+TH22 = plans.TH22_SU
+
+
+def with_row(plan, row, index, **changes):
+    entries = list(getattr(plan, row))
+    entries[index] = replace(entries[index], **changes)
+    return replace(plan, **{row: tuple(entries)})
+
+
+def composed(gate=TH22, fragment=plans.INVERTER, drive=1):
+    return plans.compose(gate, fragment, drive)
+
+
+@pytest.mark.parametrize("drive", [1, 2, 3])
+def test_catalogue_plans_compose(drive):
+    plan = composed(drive=drive)
+    count = sum(device is not None for row in plans.ROWS for device in plans.devices(plan, row)[0])
+    print(f"{plan.name}: {len(plan.columns)} columns, {count} devices")
+    assert count == 10 + 2 * drive
+
+
+# Each plan fault must name the plan and what is wrong
+FAULTS = {
+    "net with no track": (
+        lambda: replace(TH22, tracks={net: track for net, track in TH22.tracks.items() if net != "B"}),
+        r"plan Sutherland TH22 with inverter X1: net B has no track \(c1, c4 must be joined\)"),
+    "device past the last column": (
+        lambda: replace(TH22, nmos=TH22.nmos + (Device("VSS", "A", "keep_n", "keeper"),)),
+        r"nmos device 5 \(gate A\) has no column, the plan has 5"),
+    "gate on another net's column": (
+        lambda: with_row(TH22, "pmos", 3, gate="B"),
+        r"pmos device 3 has gate B, but column 3 carries A, so gate B has no column there"),
+    "region with two nets": (
+        lambda: with_row(TH22, "nmos", 4, left="set2"),
+        r"nmos diffusion region between columns 3 and 4 has two nets, set1 and set2"),
+    "fewer devices than columns": (
+        lambda: replace(TH22, pmos=TH22.pmos[:4]),
+        r"pmos row gives 4 devices for 5 columns"),
+    "unknown size": (
+        lambda: with_row(TH22, "nmos", 0, size="huge"),
+        r"nmos device 0 has size 'huge'"),
+    "supply in the other row": (
+        lambda: with_row(with_row(TH22, "nmos", 0, right="VDD"), "nmos", 1, left="VDD"),
+        r"VDD region n1 in the nmos row has no crossing to its rail"),
+    "crossing to a missing terminal": (
+        lambda: replace(TH22, crossings=(Crossing("QB", "n3", "p9"),)),
+        r"crossing of QB names terminal p9, which the plan does not have"),
+    "crossing off its net": (
+        lambda: replace(TH22, crossings=(Crossing("QB", "n3", "p2"),)),
+        r"crossing of QB names terminal p2, which is not on net QB"),
+    "track of an unused net": (
+        lambda: replace(TH22, tracks=dict(TH22.tracks, Z=Track(1.0))),
+        r"track for net Z, which the plan does not use"),
+    "pin at a missing anchor": (
+        lambda: replace(TH22, pins=dict(TH22.pins, A=Pin("c9", 4))),
+        r"pin A is anchored at c9, which the plan does not have"),
+    "unknown via": (
+        lambda: replace(TH22, pins=dict(TH22.pins, A=Pin("c1", 4, "Via9"))),
+        r"pin A names via 'Via9'"),
+    "contacts on a missing region": (
+        lambda: replace(TH22, contacts={"p12": 1}),
+        r"contact count for p12, which is no diffusion region of the plan"),
+}
+
+
+@pytest.mark.parametrize("case", list(FAULTS))
+def test_plan_fault(case):
+    build, message = FAULTS[case]
+    with pytest.raises(ParameterError, match=message) as caught:
+        composed(build())
+    print(f"{case}: {caught.value}")
+
+
+def test_break_separates_nets():
+    # QX, used once, is a plain end after the break; the QB drain ends the strip before it
+    nmos = list(TH22.nmos)
+    nmos[3] = Device("QX", "A", "set1", "stack")
+    plan = replace(TH22, nmos=tuple(nmos[:3]) + tuple(nmos[3:]))
+    with pytest.raises(ParameterError, match=r"has two nets, QB and QX"):
+        composed(plan)
+    plan = replace(TH22, nmos=tuple(nmos[:3]) + (BREAK,) + tuple(nmos[3:]),
+                   crossings=(Crossing("QB", "n3l", "p3"),))
+    arrangement = gates.arrange(composed(plan))
+    print(f"gap 3 with a break: {arrangement.gaps[3]} um, regions "
+          f"{sorted(terminal for terminal in arrangement.regions if terminal.startswith('n3'))}")
+    assert arrangement.gaps[3] == pytest.approx(gates.CONTACT_END + tech.ACT_B + gates.PLAIN_END)
+    assert {"n3l", "n3r"} <= set(arrangement.regions)
+    assert arrangement.regions["n3l"].contacted and not arrangement.regions["n3r"].contacted
+
+
+def test_too_many_contacts():
+    plan = composed(replace(TH22, contacts={"n1": 2}))
+    with pytest.raises(ParameterError, match=r"2 contacts do not fit region n1, 0.42 um wide") as caught:
+        gates.arrange(plan)
+    print(caught.value)
+
+
+# Width rule of finding 25, worked by hand for spk_th22_su_1:
+# contacted ends 0.34, contacted gaps 0.38, the plain set-stack gap widened to
+# 0.35 by the A and B pads beside each other, and the gap before the output
+# widened to 0.35 + 0.115 by the output pad shifted 0.115 um to the left.
+def test_th22_width_rule():
+    expected = [0.34, 0.38, 0.38, 0.38, 0.35, 0.465, 0.34]
+    arrangement = gates.arrange(composed())
+    rule = sum(expected) + 6 * tech.GAT_A + tech.ACT_B
+    print(f"gaps {arrangement.gaps}, rule width {arrangement.rule_width} um "
+          f"({arrangement.rule_width / tech.SITE_WIDTH:.2f} sites), cell {arrangement.width} um")
+    assert arrangement.gaps == pytest.approx(expected)
+    assert arrangement.rule_width == pytest.approx(rule) == pytest.approx(3.625)
+    assert arrangement.width == pytest.approx(8 * tech.SITE_WIDTH)
+
+
+# Two series devices in each row between ends on net Y, with one pad on each column
+def pair(left_pad, right_pad, nmos_contacted=False, pmos_contacted=False):
+    middle = {"nmos": "mid_n", "pmos": "mid_p"}
+    pins = {}
+    if nmos_contacted:
+        middle["nmos"] = "Y"
+    if pmos_contacted:
+        middle["pmos"] = "Y"
+    return Plan(
+        name="pair",
+        columns=("A", "B"),
+        nmos=(Device("Y", "A", middle["nmos"]), Device(middle["nmos"], "B", "VSS")),
+        pmos=(Device("Y", "A", middle["pmos"]), Device(middle["pmos"], "B", "VDD")),
+        tracks={"Y": Track(2.5)},
+        pads={0: left_pad, 1: right_pad},
+        pins=pins,
+    )
+
+
+def middle_gap(plan):
+    return gates.arrange(plans.check_plan(plan)).gaps[1]
+
+
+@pytest.mark.parametrize("left, right, least", [
+    (Pad(1.44), Pad(1.92), gates.PAD_TO_GATE),
+    (Pad(1.92), Pad(1.44), gates.PAD_TO_GATE),
+    (Pad(1.44), Pad(1.915), gates.PAD_TO_PAD),
+    (Pad(1.915), Pad(1.44), gates.PAD_TO_PAD),
+    (Pad(1.44, shift=0.05), Pad(1.92), gates.PAD_TO_GATE + 0.05),
+    (Pad(1.44), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 0.05),
+    (Pad(1.44, shift=0.05), Pad(1.92, shift=-0.08), gates.PAD_TO_GATE + 0.08),
+    (Pad(1.44, shift=0.08), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 0.08),
+    (Pad(1.44, shift=-0.05), Pad(1.44), gates.PAD_TO_PAD - 0.05),
+])
+def test_pad_gap(left, right, least):
+    gap = middle_gap(pair(left, right))
+    print(f"pads {left} and {right}: gap {gap} um, expected {least:.3f}")
+    assert gap == pytest.approx(tech.snap(least))
+
+
+@pytest.mark.parametrize("nmos_contacted, pmos_contacted", [(True, False), (False, True)])
+def test_contacted_row_sets_gap(nmos_contacted, pmos_contacted):
+    plan = pair(Pad(1.44), Pad(1.92), nmos_contacted, pmos_contacted)
+    gap = middle_gap(plan)
+    print(f"nmos contacted {nmos_contacted}, pmos contacted {pmos_contacted}: gap {gap} um")
+    assert gap == pytest.approx(gates.CONTACT_GAP)
+
+
+def test_plan_length_only_widens():
+    plan = pair(Pad(1.44), Pad(1.92))
+    wider = replace(plan, lengths={1: 0.40})
+    narrower = replace(plan, lengths={1: 0.20})
+    print(f"override 0.40 gives {middle_gap(wider)}, override 0.20 gives {middle_gap(narrower)}")
+    assert middle_gap(wider) == pytest.approx(0.40)
+    assert middle_gap(narrower) == pytest.approx(gates.PAD_TO_GATE)
+
+
+def test_schmitt_has_no_plan_yet():
+    assert plans.plan_for(2, (1, 1), "su", "schmitt", 1) is None
+    assert plans.plan_for(2, (1, 1), "vb", "inverter", 1) is None
