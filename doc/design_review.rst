@@ -84,15 +84,17 @@ work that will cover it.
        top cell and exited 0. The empty cell passes DRC, so a broken fault
        patch would still count as caught.
      - medium
-     - A plain function checks the parameters before the cell is created. The
-       draw step fails on any error-layer shape, on an empty cell and on a
-       device count that differs from the CDL.
-     - ``tests/test_draw.py`` (an error-layer shape, an empty cell and a
-       device count other than the CDL's each fail the draw step) and
+     - A plain function checks the parameters and the gate plan before the
+       cell is created. The draw step fails on any error-layer shape, on an
+       empty cell and on a cell with no transistor. It does not count devices
+       against the CDL, because LVS in ``signoff run`` judges that and a
+       fault that removes a device must still draw so that LVS can catch it.
+     - ``tests/test_draw.py`` (an error-layer shape, an empty cell and a cell
+       with no transistor each fail the draw step and leave no GDS) and
        ``tests/test_catalog.py::test_bad_entry_fails_make`` (a catalogue entry
-       with threshold 4 on weights (1, 1, 1) makes ``make`` fail). The
-       device-count check on the Schmitt fault's copy is not covered yet and
-       comes with the Schmitt cell.
+       with threshold 4 on weights (1, 1, 1) makes ``make`` fail). The test
+       that a fault's patched cell still draws, one device short, is not
+       written yet and comes with the Schmitt and keeper faults.
    * - 7
      - The cell table gave TH23w2 threshold 3, which is TH33w2. Driving A=1
        with B=C=0 from NULL must set Q, yet the planned cell would hold 0 and
@@ -180,10 +182,10 @@ work that will cover it.
      - 8 sites is the floor for the Sutherland TH22, with NMOS at most
        0.96 um and PMOS at most 1.24 um wide. Metal2 may be used inside a
        cell with OBS over it in the LEF, and pins stay on Metal1.
-     - ``spk_th22_su_1`` is drawn 8 sites wide with Metal2 inside
-       the cell for cross-wiring, OBS over it in the LEF and its pins on
-       Metal1. The drawn checks of ``signoff run`` (drc, abutment, lvs, lef)
-       cover it.
+     - ``spk_th22_su_1`` is drawn 8 sites wide from its gate plan, with QB
+       crossing to the PMOS row on Metal2, OBS over it in the LEF and its
+       pins on Metal1. The drawn checks of ``signoff run`` (drc, abutment,
+       lvs, lef) cover it.
    * - 15
      - A sweep "over a factor" with no stated settings can grow to thousands
        of runs. Four settings on the Schmitt cell at two corners already cost
@@ -291,3 +293,49 @@ work that will cover it.
        testbench and the CI budget measurement on 2 cores. The lock failure
        is handled now by the rule that a cell enters the sign-off
        configuration only once its drawn checks pass.
+   * - 25
+     - The rule "column pitches rounded up to whole sites" gives
+       ``spk_th22_su_1`` six columns at 0.51 um, 3.06 um and 7 sites, while
+       its strip alone is 3.37 um. Activ would cross the boundary, and beside
+       ``sg13g2_o21ai_1``, whose Activ starts 0.11 um inside its edge, the
+       space would be under Act.b (0.21 um).
+     - medium
+     - A cell is as wide as its strips (0.34 um at each contacted end, the
+       plan's gaps, 0.13 um a gate, and 0.21 um with two contacted ends for
+       each break) plus 0.105 um at each side, rounded up to whole sites.
+       A draw test holds device Activ 0.105 um inside the prBoundary.
+     - The renderer places every cell by this rule.
+       ``tests/test_plans.py::test_th22_width_rule`` compares the gaps of
+       ``spk_th22_su_1`` with a hand calculation (3.625 um, so 8 sites).
+       ``tests/test_draw.py::test_activ_inside_boundary`` holds every
+       catalogue cell to 0.105 um, and ``test_activ_margin_measure`` checks
+       the measurement at 0.105 um and 0.100 um, with the near side on
+       either side. The abutment check of ``signoff run`` places the cell
+       beside itself and the kit's cells.
+   * - 26
+     - In the Schmitt TH22, N1 (VSS to x), N2 (x to Q) and N3 (x to VDD) all
+       need x beside them, so one unbroken strip shorts a device. N3 and P3
+       also need VDD in the NMOS row and VSS in the PMOS row, and a Metal1
+       line between two contacts of the other row leaves 0.095 um each side,
+       under M1.b.
+     - medium
+     - Each output stage is a plan fragment of its own, with its break or
+       extra column, its joins and a Metal2 drop for the feedback rails, and
+       the renderer places it after the gate's columns. The Schmitt cell's
+       site count is stated when it is drawn.
+     - The inverter is a fragment that ``plans.compose`` places after the
+       TH22 plan. Plans carry strip breaks
+       (``tests/test_plans.py::test_break_separates_nets``) and Metal2
+       crossings, and a supply region in the other row without a crossing to
+       its rail is refused (``test_plan_fault``, case "supply in the other
+       row"). The Schmitt fragment itself is not drawn yet and comes with
+       ``spk_th22_su_st_1``.
+   * - 27
+     - Re-rendering ``spk_th22_su_1`` from its plan moves pin A, so the hunk
+       of ``tests/faults/stale_view.patch`` no longer applies, and a fault
+       whose patch fails is no catch, so the faults check fails.
+     - low
+     - The patch is regenerated in the commit that re-renders the cell.
+     - The patch was regenerated with the re-rendered cell and still moves
+       the A pin pad one site to the left. The faults check of
+       ``signoff run`` reports ``stale_view`` caught by ``rebuilt``.

@@ -6,9 +6,11 @@ You place a library cell where you would otherwise build a C-element from kit ga
 
 ## Cells
 
-| Cell | Function | Topology | Output stage | Transistors | Width | Area |
-|---|---|---|---|---|---|---|
-| spk_th22_su_1 | 2-input C-element (TH22) | Sutherland static | inverter | 12 | 3.84 um (8 sites) | 14.52 um2 |
+| Cell | Function | Topology | Output stage | Transistors | Width | Width rule | Area |
+|---|---|---|---|---|---|---|---|
+| spk_th22_su_1 | 2-input C-element (TH22) | Sutherland static | inverter | 12 | 3.84 um (8 sites) | 3.625 um (7.55 sites) | 14.52 um2 |
+
+The width rule column is what the rule of the section "Gate plans" gives for the cell's plan before rounding up to whole sites.
 
 For comparison, the C-element that is built today from `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` with Q fed back takes 23.59 um2 in 13 sites. The area of spk_th22_su_1 is the figure `spk_th22_su_1.area_um2` of `signoff run signoff/spoke_gates.toml`.
 
@@ -32,7 +34,13 @@ Q rises when A and B are both high, falls when both are low, and holds otherwise
 | set and reset stacks, each device | 0.74 / 0.13 | 1.12 / 0.13 |
 | keeper and hold devices | 0.42 / 0.13 | 0.42 / 0.13 |
 
-The NMOS and PMOS rows are each one unbroken diffusion strip with the gate columns QB, B, A, Q, A, B from the left, and every gate is a straight poly column shared by both rows. The keeper devices are narrow, so each keeper diffusion and the keeper gate carry exactly one contact. QB crosses between the rows on a short Metal2 strap, which lets Q, A and B run underneath on Metal1. The LEF covers that strap with an obstruction, and every pin is on Metal1.
+The NMOS and PMOS rows are each one unbroken diffusion strip with the gate columns A, B, Q, A, B and then the output inverter's QB, and every gate is a straight poly column shared by both rows. The two hold devices share their supply region at the left, the keeper gate Q follows, and the set (or reset) stack ends on the supply region that the output inverter shares. The keeper devices are narrow, so each keeper diffusion and the keeper gate carry exactly one contact. QB crosses from its NMOS drain to its PMOS drain on a Metal2 strap, which lets A, B and Q run over that column on Metal1. The LEF covers the strap with an obstruction, and every pin is on Metal1.
+
+| Pin | Access point (um) | LEF antenna figure |
+|---|---|---|
+| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
+| B | (1.44, 2.10), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
+| Q | (3.36, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
 
 ## Setting up and running
 
@@ -40,11 +48,11 @@ You need the SG13G2 kit under `PDK_ROOT`, Python 3 with venv, GNU make, Icarus V
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout 0.30.12 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, and writes its LEF into `build/lef/` |
+| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, and writes its LEF into `build/lef/` |
 | `make check` | runs the tests (`pytest`) and `signoff run signoff/spoke_gates.toml` on what `make` built |
 | `make views` | copies the built LEF files into `lef/` when you mean to commit them |
 
-`make` writes only under `build/`. Run `make views` and commit the result whenever a layout changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
+The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. `make` writes only under `build/`. Run `make views` and commit the result whenever a layout changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -78,11 +86,12 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 |---|---|
 | `spoke_gates/tech.py` | layers, row rules and design-rule values, each named by its kit rule |
 | `spoke_gates/primitives.py` | PCells `MosStack`, `ContactRow` and `Tie`, each with a parameter check |
-| `spoke_gates/gates.py` | parameter check, truth table and layout of the threshold gate |
+| `spoke_gates/plans.py` | gate plans and output fragments as data, the plan check, and the composition of a gate with its output stage at a drive |
+| `spoke_gates/gates.py` | parameter check and truth table of the threshold gate, and the renderer that draws any plan from the primitives |
 | `spoke_gates/library.py` | loads the kit's `SG13_dev` and registers the library `SpokeGates` with the PCell `ThresholdGate` |
 | `spoke_gates/catalog.py` | the list of cells and their PCell parameters |
-| `spoke_gates/draw.py` | draws flat cells, refusing PCell errors, empty cells, a device count other than the CDL's and broken row rules |
-| `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL |
+| `spoke_gates/draw.py` | draws flat cells, refusing PCell errors, empty cells, cells with no transistor and broken row rules |
+| `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL, with the antenna figures measured from the layout |
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
 | `cells/` | hand-written CDL netlists |
 | `verilog/` | behavioural models |
@@ -91,6 +100,32 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `tests/` | pytest tests, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/design_review.rst` | the review of the plan and what covers each finding |
 
+## Gate plans
+
+Every threshold gate is drawn by one renderer from a gate plan, and a new cell needs a new plan in `spoke_gates/plans.py` and no new drawing code. A plan is data. It lists the gate columns from left to right and, for each row, the device under every column as its left diffusion net, gate net, right diffusion net and size class (stack, keeper or output). Two neighbouring devices share the diffusion between them, so their nets must agree unless the row has a break (`BREAK`) there. The plan also gives a Metal1 track height for each net that joins more than one place, the gate contact pads that do not sit on their net's track, any Metal2 crossing, contact counts where the default would block a track, and the pin access points.
+
+The plan of `spk_th22_su_1` reads as follows. Regions between the gates are written between the columns.
+
+| Row | | A | | B | | Q | | A | | B | | QB (output) | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PMOS | keep_p | keeper | VDD | keeper | keep_p | keeper | QB | stack | reset1 | stack | VDD | output | Q |
+| NMOS | keep_n | keeper | VSS | keeper | keep_n | keeper | QB | stack | set1 | stack | VSS | output | Q |
+
+| Net | Track (um) | Joins |
+|---|---|---|
+| keep_n | 1.02 | the two keep_n regions, over the narrow keeper devices |
+| Q | 1.36 | the keeper gate (pad moved 0.05 um left) and the output drains |
+| A | 1.70 | both A gates |
+| B | 2.10 | both B gates, the stack gate through a stub from its pad at 1.75 |
+| QB | 2.52 | the PMOS drain and the output gate, through a stub from its pad at 1.75; the NMOS drain comes up on Metal2 |
+| keep_p | 2.76 | the two keep_p regions |
+
+The output stage is a fragment of its own, which the renderer places after the gate's columns. It shares the gate's last supply region when the nets agree and starts a new strip when they do not. The drive scales the fragment's output devices, and a device wider than the row allows (0.96 um NMOS, 1.24 um PMOS) is split into fingers, each a column, whose gates are joined in GatPoly. The keeper stays at minimum width at every drive. Drive 2 of `spk_th22_su_1` draws with 14 transistors in 9 sites, but no X2 cell is in the catalogue yet.
+
+The renderer derives everything else from the plan. A region is contacted when its net is a supply or appears anywhere else in the cell. Contacts start at the device edge nearest the rail, as many as the narrower neighbouring device holds. Gaps are the least that the contacts, the width steps between devices and the gate pads beside them allow: 0.38 um for a contacted gap, 0.35 um between gate pads side by side, and 0.265 um plus any pad shift beside a lone pad. A cell is as wide as its strips (0.34 um at each contacted end, the gaps, 0.13 um a gate, and 0.21 um with two contacted ends for each break) plus 0.105 um at each side, rounded up to whole sites, and the strips are centred in it.
+
+A plan is checked before anything is drawn. A plan that names a net with no track, a gate with no column or a diffusion region with two nets is refused with an error that names the plan and the fault. The renderer does not check spacing itself, so run the drawn checks of `signoff run` on every new plan.
+
 ## Using the PCells in KLayout
 
-The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector, and names any valid set that it does not draw yet.
+The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector. It draws the sets that have a gate plan and an output fragment (at present the Sutherland TH22 with an inverter output, at any drive), and names any other valid set as one that no plan covers yet.
