@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from spoke_gates import plans, tech
-from spoke_gates.primitives import ParameterError, box, pcell_list
+from spoke_gates.primitives import CONTACT_END, CONTACT_GAP, ParameterError, box, pcell_list
 
 TOPOLOGIES = ("su", "vb")
 OUTPUTS = ("inverter", "schmitt")
@@ -70,8 +70,6 @@ def check_gate(threshold, weights, topology, output, drive):
 
 
 # Fixed lengths of the strips
-CONTACT_END = tech.CNT_C + tech.CNT_A + tech.CNT_F          # 0.34
-CONTACT_GAP = 2 * tech.CNT_F + tech.CNT_A                     # 0.38
 PLAIN_END = tech.ACT_C                                         # 0.23
 EDGE_CLEARANCE = tech.ACT_B / 2                                # 0.105
 

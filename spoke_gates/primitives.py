@@ -34,6 +34,10 @@ def _on_grid(value, name):
 
 # MOS stack
 
+CONTACT_END = tech.CNT_C + tech.CNT_A + tech.CNT_F     # contacted strip end, 0.34 um
+CONTACT_GAP = 2 * tech.CNT_F + tech.CNT_A              # contacted region between gates, 0.38 um
+
+
 def check_mos_stack(device, widths, gaps, length=tech.GAT_A, contacted=None, align="bottom", jogs=None):
     """Return the checked stack parameters as plain lists, or raise ParameterError."""
     if device not in tech.DEVICES:
@@ -66,13 +70,11 @@ def check_mos_stack(device, widths, gaps, length=tech.GAT_A, contacted=None, ali
         if width > limit + 1e-9:
             raise ParameterError(f"device {index} width {width} um is above the {limit} um that the row allows")
 
-    contact_end = tech.CNT_C + tech.CNT_A + tech.CNT_F
-    contact_gap = 2 * tech.CNT_F + tech.CNT_A
     for index, (gap, flag) in enumerate(zip(gaps, contacted)):
         _on_grid(gap, f"diffusion length {index}")
         end = index in (0, len(gaps) - 1)
         if flag:
-            least = contact_end if end else contact_gap
+            least = CONTACT_END if end else CONTACT_GAP
         else:
             least = tech.ACT_C if end else tech.GAT_B
         if gap < least - 1e-9:
