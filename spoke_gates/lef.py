@@ -30,11 +30,12 @@ def antenna_areas(layout, cell):
     """Gate area and drain diffusion area in um2 of every labelled net, from the layout's own wiring."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
+    def index(spec):
+        found = layout.find_layer(*spec)
+        return layout.layer(*spec) if found is None else found
+
     def layer(spec, name):
-        index = layout.find_layer(*spec)
-        if index is None:
-            index = layout.layer(*spec)
-        return l2n.make_layer(index, name)
+        return l2n.make_layer(index(spec), name)
 
     # layers and their connections
     activ = layer(tech.ACTIV, "activ")
@@ -44,9 +45,7 @@ def antenna_areas(layout, cell):
     l2n.register(metal1, "metal1_all")
     via1 = layer(tech.VIA1, "via1")
     metal2 = layer(tech.METAL2, "metal2")
-    label_index = layout.find_layer(*tech.METAL1_LABEL)
-    labels = l2n.make_text_layer(label_index if label_index is not None else layout.layer(*tech.METAL1_LABEL),
-                                 "labels")
+    labels = l2n.make_text_layer(index(tech.METAL1_LABEL), "labels")
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
     for region in (poly, diffusion, contact, metal1, via1, metal2):
