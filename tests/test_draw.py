@@ -1,14 +1,11 @@
 # Draw step tests
 
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from spoke_gates import catalog, draw, gates, rowrules, tech
 from spoke_gates.primitives import box
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "spk_th22_su_1"
 DRIVE_2 = dict(catalog.CELLS[CELL], drive=2)
 
