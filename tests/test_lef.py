@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from spoke_gates import lef, tech
+from spoke_gates import catalog, draw, lef, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sg_lef_test"
@@ -406,10 +406,10 @@ def cdl_gate_area(path, cell, net):
 
 def test_th22_antenna_figures(tmp_path):
     name = "spk_th22_su_1"
-    build = ROOT / "build" / "gds" / f"{name}.gds"
-    assert build.is_file(), f"run make first: {build} is missing"
+    gds = tmp_path / f"{name}.gds"
+    draw.write(*draw.draw(name, catalog.CELLS[name]), gds)
     cdl = ROOT / "cells" / f"{name}.cdl"
-    pins = parse_macro(lef.write(build, cdl, tmp_path / f"{name}.lef"), name)["pins"]
+    pins = parse_macro(lef.write(gds, cdl, tmp_path / f"{name}.lef"), name)["pins"]
 
     # A and B each gate a stack device and a hold device in both rows: 0.13 x (0.74 + 1.12 + 0.42 + 0.42)
     for port in ("A", "B"):

@@ -123,7 +123,6 @@ def test_th22_width_rule():
 # Two series devices in each row between ends on net Y, with one pad on each column
 def pair(left_pad, right_pad, nmos_contacted=False, pmos_contacted=False):
     middle = {"nmos": "mid_n", "pmos": "mid_p"}
-    pins = {}
     if nmos_contacted:
         middle["nmos"] = "Y"
     if pmos_contacted:
@@ -135,7 +134,6 @@ def pair(left_pad, right_pad, nmos_contacted=False, pmos_contacted=False):
         pmos=(Device("Y", "A", middle["pmos"]), Device(middle["pmos"], "B", "VDD")),
         tracks={"Y": Track(2.5)},
         pads={0: left_pad, 1: right_pad},
-        pins=pins,
     )
 
 
