@@ -92,9 +92,13 @@ work that will cover it.
      - ``tests/test_draw.py`` (an error-layer shape, an empty cell and a cell
        with no transistor each fail the draw step and leave no GDS) and
        ``tests/test_catalog.py::test_bad_entry_fails_make`` (a catalogue entry
-       with threshold 4 on weights (1, 1, 1) makes ``make`` fail). The test
-       that a fault's patched cell still draws, one device short, is not
-       written yet and comes with the Schmitt and keeper faults.
+       with threshold 4 on weights (1, 1, 1) makes ``make`` fail).
+       ``tests/test_faults.py::test_patched_cell_still_draws`` plants each
+       layout fault in a copy of the package and draws its cell there:
+       ``schmitt_feedback`` leaves ``spk_th22_su_st_1`` with 15 of its 16
+       transistors, and ``keeper_contact`` leaves ``spk_th22_su_1`` with 11
+       nets where the clean cell has 10. The faults check of ``signoff run``
+       reports both caught by ``lvs``.
    * - 7
      - The cell table gave TH23w2 threshold 3, which is TH33w2. Driving A=1
        with B=C=0 from NULL must set Q, yet the planned cell would hold 0 and
@@ -103,9 +107,9 @@ work that will cover it.
      - Threshold 2 with weights A=2, B=1, C=1, and a test that checks the
        truth table of each catalogue entry against its name.
      - ``tests/test_catalog.py::test_truth_tables`` checks the truth table of
-       each catalogue entry against its name. The catalogue holds only
-       ``spk_th22_su_1`` so far, so TH23w2 itself is not covered yet and will
-       be when it is added.
+       each catalogue entry against its name. The catalogue holds the four
+       release 1 cells, so TH23w2 itself is not covered yet and will be when
+       it is added.
    * - 8
      - ``spk_th22_su_1`` has 48 strikes over 4 held states. Its upset search
        costs 174 runs, or 300 with a transient-charge search, and the linear
@@ -184,8 +188,10 @@ work that will cover it.
        cell with OBS over it in the LEF, and pins stay on Metal1.
      - ``spk_th22_su_1`` is drawn 8 sites wide from its gate plan, with QB
        crossing to the PMOS row on Metal2, OBS over it in the LEF and its
-       pins on Metal1. The drawn checks of ``signoff run`` (drc, abutment,
-       lvs, lef) cover it.
+       pins on Metal1. The other release 1 cells use Metal2 in the same way
+       (``spk_th22_vb_1`` 10 sites, ``spk_th22_su_st_1`` 12,
+       ``spk_th23_su_1`` 13). The drawn checks of ``signoff run`` (drc,
+       abutment, lvs, lef) cover all four.
    * - 15
      - A sweep "over a factor" with no stated settings can grow to thousands
        of runs. Four settings on the Schmitt cell at two corners already cost
@@ -292,7 +298,10 @@ work that will cover it.
      - The run cost is not covered yet and comes with the charge-injection
        testbench and the CI budget measurement on 2 cores. The lock failure
        is handled now by the rule that a cell enters the sign-off
-       configuration only once its drawn checks pass.
+       configuration only once its drawn checks pass. ``spk_th22_vb_1``,
+       ``spk_th22_su_st_1`` and ``spk_th23_su_1`` passed drc, abutment,
+       lvs, pex, lef and original in a separate configuration before they
+       were added.
    * - 25
      - The rule "column pitches rounded up to whole sites" gives
        ``spk_th22_su_1`` six columns at 0.51 um, 3.06 um and 7 sites, while
@@ -306,7 +315,9 @@ work that will cover it.
        A draw test holds device Activ 0.105 um inside the prBoundary.
      - The renderer places every cell by this rule.
        ``tests/test_plans.py::test_th22_width_rule`` compares the gaps of
-       ``spk_th22_su_1`` with a hand calculation (3.625 um, so 8 sites).
+       ``spk_th22_su_1`` with a hand calculation (3.625 um, so 8 sites), and
+       ``test_new_cell_width_rule`` does the same for the other three
+       release 1 cells (10, 12 and 13 sites).
        ``tests/test_draw.py::test_activ_inside_boundary`` holds every
        catalogue cell to 0.105 um, and ``test_activ_margin_measure`` checks
        the measurement at 0.105 um and 0.100 um, with the near side on
@@ -323,13 +334,22 @@ work that will cover it.
        extra column, its joins and a Metal2 drop for the feedback rails, and
        the renderer places it after the gate's columns. The Schmitt cell's
        site count is stated when it is drawn.
-     - The inverter is a fragment that ``plans.compose`` places after the
-       TH22 plan. Plans carry strip breaks
-       (``tests/test_plans.py::test_break_separates_nets``) and Metal2
-       crossings, and a supply region in the other row without a crossing to
-       its rail is refused (``test_plan_fault``, case "supply in the other
-       row"). The Schmitt fragment itself is not drawn yet and comes with
-       ``spk_th22_su_st_1``.
+     - The inverter and the Schmitt stage are fragments that
+       ``plans.compose`` places after the gate's columns. The Schmitt
+       fragment breaks its NMOS row, so N1 and N2 share x and N3 has x
+       beside it in a strip of its own, and ``spk_th22_su_st_1`` is 12 sites
+       wide and passes the drawn checks of ``signoff run``. The Metal2 drop
+       to the rails was drawn and failed the abutment check of
+       ``signoff run``, because a via on a rail comes within 0.03 um of the
+       via of a cell in the next row, and centred on the rail line it meets
+       the vias of cells placed at other offsets. The feedback devices
+       therefore have a column each with the other row left empty, and
+       their VDD and VSS regions run straight to the far rail in Metal1
+       through that room. A plan that sends a crossing to a rail in Metal2
+       is refused (``tests/test_plans.py::test_crossing_fault``, case
+       "Metal2 to a rail"), and so is a supply region in the other row with
+       no crossing (``test_plan_fault``). This change to the plan has not
+       had a review of its own.
    * - 27
      - Re-rendering ``spk_th22_su_1`` from its plan moves pin A, so the hunk
        of ``tests/faults/stale_view.patch`` no longer applies, and a fault

@@ -3,6 +3,12 @@
 CELLS = {
     "spk_th22_su_1": {"pcell": "ThresholdGate", "threshold": 2, "weights": "1,1", "topology": "su",
                       "output": "inverter", "drive": 1},
+    "spk_th22_vb_1": {"pcell": "ThresholdGate", "threshold": 2, "weights": "1,1", "topology": "vb",
+                      "output": "inverter", "drive": 1},
+    "spk_th22_su_st_1": {"pcell": "ThresholdGate", "threshold": 2, "weights": "1,1", "topology": "su",
+                         "output": "schmitt", "drive": 1},
+    "spk_th23_su_1": {"pcell": "ThresholdGate", "threshold": 2, "weights": "1,1,1", "topology": "su",
+                      "output": "inverter", "drive": 1},
 }
 
 

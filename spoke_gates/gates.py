@@ -83,6 +83,9 @@ CONTACT_INSET = tech.CNT_C + HALF_CONTACT                     # device edge to f
 HALF_VIA = tech.V1_A / 2
 LANDING_HALF_WIDTH = HALF_VIA + tech.V1_C
 LANDING_LENGTH = tech.snap(math.ceil(tech.M1_D / (2 * LANDING_HALF_WIDTH) / tech.GRID) * tech.GRID)
+VIA_CAP = HALF_VIA + tech.V1_C1                               # Metal1 capped past a via
+M2_CAP = HALF_VIA + tech.M2_C1                                # Metal2 capped past a via
+M2_SIDE = HALF_VIA + tech.M2_C                                # Metal2 beside a via
 
 # Pads of neighbouring columns keep Gat.b from each other and from the other gate.
 PAD_TO_GATE = HALF_PAD + tech.GAT_B - HALF_GATE               # least gap beside an unshifted pad
@@ -141,18 +144,17 @@ def _gap_need(plan, gap, row_regions, slots):
             ends = [CONTACT_END if region.contacted else PLAIN_END for region in here]
             need = max(need, sum(ends) + (tech.ACT_B if len(here) == 2 else 0.0))
 
-    # pads beside the gap
+    # pads beside the gap, where the column has one
     padless = plans.barred(plan)
-    if 0 < gap < count and not {gap - 1, gap} & padless:
-        left = plan.pads.get(gap - 1)
-        right = plan.pads.get(gap)
-        left_shift = left.shift if left else 0.0
-        right_shift = right.shift if right else 0.0
-        need = max(need, PAD_TO_GATE + left_shift, PAD_TO_GATE - right_shift)
-        left_y = pad_y(plan, gap - 1)
-        right_y = pad_y(plan, gap)
-        if abs(left_y - right_y) < 2 * HALF_PAD + tech.GAT_B - 1e-9:
-            need = max(need, PAD_TO_PAD + left_shift - right_shift)
+    if 0 < gap < count:
+        left = None if gap - 1 in padless else plan.pads.get(gap - 1, plans.Pad(pad_y(plan, gap - 1)))
+        right = None if gap in padless else plan.pads.get(gap, plans.Pad(pad_y(plan, gap)))
+        if left is not None:
+            need = max(need, PAD_TO_GATE + left.shift)
+        if right is not None:
+            need = max(need, PAD_TO_GATE - right.shift)
+        if left is not None and right is not None and abs(left.y - right.y) < 2 * HALF_PAD + tech.GAT_B - 1e-9:
+            need = max(need, PAD_TO_PAD + left.shift - right.shift)
     return tech.snap(max(need, plan.lengths.get(gap, 0.0)))
 
 
@@ -302,6 +304,28 @@ def _inner_contact(region):
     return max(region.contacts) if region.row == "nmos" else min(region.contacts)
 
 
+def _region_landing(wire, net, region, x):
+    """Draw the Metal1 under a via on a region and return the via height.
+
+    The via sits at the strap's end nearest the rail, capped within the strap where it is tall
+    enough. A one-contact strap is too short for that, so its landing is capped sideways and
+    widened to the Metal1 area instead, and a track can still pass just past the strap.
+    """
+    bottom = min(region.contacts) - HALF_CONTACT - tech.M1_C1
+    top = max(region.contacts) + HALF_CONTACT + tech.M1_C1
+    if top - bottom >= 2 * VIA_CAP - 1e-9:
+        y = bottom + VIA_CAP if region.row == "nmos" else top - VIA_CAP
+        wire(net, x - LANDING_HALF_WIDTH, y - VIA_CAP, x + LANDING_HALF_WIDTH, y + VIA_CAP)
+        return tech.snap(y)
+    half = max(VIA_CAP, math.ceil(tech.M1_D / (top - bottom) / 2 / tech.GRID - 1e-6) * tech.GRID)
+    wire(net, x - half, bottom, x + half, top)
+    return _outer_contact(region)
+
+
+def _outer_contact(region):
+    return min(region.contacts) if region.row == "nmos" else max(region.contacts)
+
+
 def render(cell, plan):
     """Draw a checked plan into cell from the library's primitives."""
     arrangement = arrange(plan)
@@ -310,6 +334,10 @@ def render(cell, plan):
 
     def wire(net, left, bottom, right, top):
         metal.setdefault(net, []).append((left, bottom, right, top))
+
+    # Metal1 joined to the rest of its net only through Metal2 carries no pin purpose
+    def island(net, left, bottom, right, top):
+        box(cell, tech.METAL1, left, bottom, right, top)
 
     # frame, wells and ties
     box(cell, tech.PR_BOUNDARY, 0, 0, width, tech.ROW_HEIGHT)
@@ -360,7 +388,9 @@ def render(cell, plan):
                region.x - HALF_CONTACT, min(region.contacts) - HALF_CONTACT)
         strap_bottom = min(region.contacts) - HALF_CONTACT - tech.M1_C1
         strap_top = max(region.contacts) + HALF_CONTACT + tech.M1_C1
-        wire(region.net, region.x - HALF_WIRE, strap_bottom, region.x + HALF_WIRE, strap_top)
+        joined = region.net in plans.SUPPLIES or region.terminal in plans.track_terminals(plan, region.net)
+        (wire if joined else island)(region.net, region.x - HALF_WIRE, strap_bottom, region.x + HALF_WIRE,
+                                     strap_top)
         if region.net == plans.SUPPLY[region.row]:
             rail = 0.0 if region.row == "nmos" else tech.ROW_HEIGHT
             wire(region.net, region.x - HALF_WIRE, min(rail, strap_bottom), region.x + HALF_WIRE,
@@ -386,42 +416,99 @@ def render(cell, plan):
             inner = _inner_contact(region)
             wire(net, x - HALF_WIRE, min(inner, ty - HALF_WIRE), x + HALF_WIRE, max(inner, ty + HALF_WIRE))
             extents += [x - HALF_WIRE, x + HALF_WIRE]
+        for crossing in plan.crossings:
+            if crossing.net == net and crossing.to == plans.TRACK_END:
+                x = arrangement.regions[crossing.remote].x
+                extents += [x - VIA_CAP, x + VIA_CAP]
         if extents and max(extents) - min(extents) > 2 * HALF_WIRE + 1e-9:
             wire(net, min(extents), ty - HALF_WIRE, max(extents), ty + HALF_WIRE)
 
     # Metal2 crossings
+    vias = set()
+    metal2 = []
     for crossing in plan.crossings:
         region = arrangement.regions[crossing.remote]
         x = region.x
-        ends = []
-        for end in (crossing.remote, crossing.to):
-            if end in plans.RAIL_TERMINALS:
-                ends.append(0.0 if end == "vss" else tech.ROW_HEIGHT)
-                continue
-            if end.startswith("c") or abs(arrangement.regions[end].x - x) > 1e-9:
+        end = crossing.to
+
+        # Metal1 straight to the rail, through room left free in the other row
+        if end in plans.RAIL_TERMINALS and crossing.leg == "Metal1":
+            rail = 0.0 if end == "vss" else tech.ROW_HEIGHT
+            wire(crossing.net, x - HALF_WIRE, min([rail, *region.contacts]), x + HALF_WIRE,
+                 max([rail, *region.contacts]))
+            continue
+
+        start = _region_landing(island, crossing.net, region, x)
+        vias.add((x, start))
+
+        # Metal2 along the row between two regions of one net
+        if end in arrangement.regions and arrangement.regions[end].row == region.row:
+            target = arrangement.regions[end]
+            y = _region_landing(island, crossing.net, target, target.x)
+            vias.add((target.x, y))
+            metal2.append((min(x, target.x) - M2_CAP, min(y, start) - M2_SIDE, max(x, target.x) + M2_CAP,
+                           max(y, start) + M2_SIDE))
+            continue
+
+        # Metal2 up or down from the region, capped past the via at the far end
+        cap = M2_CAP
+        if end == plans.TRACK_END:
+            y = plan.tracks[crossing.net].y
+            vias.add((x, y))
+            wire(crossing.net, x - VIA_CAP, y - LANDING_HALF_WIDTH, x + VIA_CAP, y + LANDING_HALF_WIDTH)
+        elif end.startswith("c"):
+            column = int(end[1:])
+            pad = pad_y(plan, column)
+            y = pad if crossing.height is None else crossing.height
+            pad_x = _terminal_x(arrangement, end)
+            cap = M2_SIDE
+            if crossing.leg == "Metal2":
+                vias.add((pad_x, y))
+
+                # landing from the pad's contact to the via, at least the Metal1 area
+                low = min(pad - HALF_CONTACT - tech.M1_C1, y - HALF_VIA - tech.V1_C1)
+                high = max(pad + HALF_CONTACT + tech.M1_C1, y + HALF_VIA + tech.V1_C1)
+                grow = max(0.0, LANDING_LENGTH - (high - low)) / 2
+                wire(crossing.net, pad_x - LANDING_HALF_WIDTH, low - grow, pad_x + LANDING_HALF_WIDTH, high + grow)
+                if pad_x > x:
+                    metal2.append((x - tech.M2_A / 2, y - M2_SIDE, pad_x + M2_CAP, y + M2_SIDE))
+                else:
+                    metal2.append((pad_x - M2_CAP, y - M2_SIDE, x + tech.M2_A / 2, y + M2_SIDE))
+            else:
+                vias.add((x, y))
+                wire(crossing.net, x - VIA_CAP, y - LANDING_HALF_WIDTH, x + VIA_CAP, y + LANDING_HALF_WIDTH)
+                reach = HALF_CONTACT + tech.M1_C1
+                wire(crossing.net, min(x, pad_x - reach), y - HALF_WIRE, max(x, pad_x + reach), y + HALF_WIRE)
+        else:
+            target = arrangement.regions[end]
+            if abs(target.x - x) > 1e-9:
                 raise ParameterError(f"plan {plan.name}: the crossing of {crossing.net} from {crossing.remote} "
                                      f"to {end} does not run straight up one region")
-            target = arrangement.regions[end]
-            y = _inner_contact(target)
-            ends.append(y)
-
-            # via landing grown inwards to the least Metal1 area
-            outer = y - HALF_VIA - tech.V1_C1 if target.row == "nmos" else y + HALF_VIA + tech.V1_C1
-            inner = outer + LANDING_LENGTH if target.row == "nmos" else outer - LANDING_LENGTH
-            wire(crossing.net, x - LANDING_HALF_WIDTH, min(outer, inner), x + LANDING_HALF_WIDTH, max(outer, inner))
-        for y in ends:
-            box(cell, tech.VIA1, x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
-        reach = HALF_VIA + tech.M2_C1
-        box(cell, tech.METAL2, x - tech.M2_A / 2, min(ends) - reach, x + tech.M2_A / 2, max(ends) + reach)
+            joined = end in plans.track_terminals(plan, crossing.net) and crossing.net in plan.tracks
+            y = _region_landing(wire if joined else island, crossing.net, target, x)
+            vias.add((x, y))
+        if y < start:
+            metal2.append((x - tech.M2_A / 2, y - cap, x + tech.M2_A / 2, start + M2_CAP))
+        else:
+            metal2.append((x - tech.M2_A / 2, start - M2_CAP, x + tech.M2_A / 2, y + cap))
+    for x, y in sorted(vias):
+        box(cell, tech.VIA1, x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
+    for shape in metal2:
+        box(cell, tech.METAL2, *shape)
 
     # pin access pads on the routing grid
     labels = {}
     for net, pin in plan.pins.items():
-        x = round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) * tech.PIN_GRID_X
+        x = (round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) + pin.sites) * tech.PIN_GRID_X
         y = pin.row * tech.PIN_GRID_Y
         half_x, half_y = tech.VIA1_FOOTPRINTS[pin.via]
         wire(net, x - half_x, y - half_y, x + half_x, y + half_y)
         labels[net] = (tech.snap(x), tech.snap(y))
+
+        # reach a region's strap along the grid row when the grid point misses it
+        if not pin.anchor.startswith("c"):
+            anchor = _terminal_x(arrangement, pin.anchor)
+            wire(net, min(x, anchor - HALF_WIRE), y - half_y, max(x, anchor + HALF_WIRE), y + half_y)
 
     # Metal1, pins and labels
     for net, shapes in metal.items():

@@ -26,8 +26,10 @@ class LefError(Exception):
     """A cell that cannot be turned into a LEF macro."""
 
 
-def antenna_areas(layout, cell):
-    """Gate area and drain diffusion area in um2 of every labelled net, from the layout's own wiring."""
+def wiring(layout, cell):
+    """Extract the nets of a cell's own wiring; return the extractor, its poly and its diffusion."""
+    if cell.bbox().empty():
+        raise LefError(f"cell {cell.name} holds no shapes")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def index(spec):
@@ -54,6 +56,18 @@ def antenna_areas(layout, cell):
         l2n.connect(lower, upper)
     l2n.connect(metal1, labels)
     l2n.extract_netlist()
+    return l2n, poly, diffusion
+
+
+def net_count(layout, cell):
+    """Number of nets that the cell's wiring forms, supplies and unlabelled nets included."""
+    l2n, _, _ = wiring(layout, cell)
+    return sum(1 for _ in l2n.netlist().circuit_by_name(cell.name).each_net())
+
+
+def antenna_areas(layout, cell):
+    """Gate area and drain diffusion area in um2 of every labelled net, from the layout's own wiring."""
+    l2n, poly, diffusion = wiring(layout, cell)
 
     # measure each labelled net
     circuit = l2n.netlist().circuit_by_name(cell.name)

@@ -9,18 +9,23 @@ from spoke_gates.primitives import ParameterError
 # Device size classes, NMOS and PMOS width in um at drive 1
 SIZES = {
     "stack": (0.74, 1.12),
+    "split": (0.42, 0.56),
+    "stack3": (0.74, 1.00),
     "keeper": (0.42, 0.42),
     "output": (0.74, 1.12),
+    "feedback": (0.42, 0.42),
 }
 
 # Classes that scale with the drive; the keeper stays at minimum width.
-SCALED = ("output",)
+SCALED = ("output", "feedback")
 
 ROWS = ("nmos", "pmos")
 ROW_PREFIX = {"nmos": "n", "pmos": "p"}
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 SUPPLIES = ("VSS", "VDD")
 RAIL_TERMINALS = {"vss": "VSS", "vdd": "VDD"}
+TRACK_END = "track"
+LEGS = ("Metal1", "Metal2")
 
 # A strip ends here and the next one starts after Activ space.
 BREAK = "|"
@@ -51,18 +56,27 @@ class Pad:
 
 @dataclass(frozen=True)
 class Crossing:
-    """Metal2 from a terminal that no Metal1 track reaches (remote) to another terminal or a rail."""
+    """Metal2 up or down from a region that no Metal1 track reaches (remote).
+
+    It ends on another region, on the net's track, or at the height of a gate pad (or at `height`,
+    with a Metal1 stub down or up to the pad), from where the leg runs across to the pad in Metal1
+    or Metal2. A crossing to a rail runs in Metal1 through room left free in the other row.
+    """
     net: str
     remote: str
     to: str
+    leg: str = "Metal2"
+    height: float = None
 
 
 @dataclass(frozen=True)
 class Pin:
-    """Access point at the grid column nearest the anchor terminal, on grid row `row`."""
+    """Access point at the grid column nearest the anchor terminal, moved by `sites` grid columns,
+    on grid row `row`."""
     anchor: str
     row: int
     via: str = "Via1_XX"
+    sites: int = 0
 
 
 @dataclass(frozen=True)
@@ -125,6 +139,114 @@ TH22_SU = Plan(
     pins={"A": Pin("c1", 4), "B": Pin("n2", 5)},
 )
 
+# van Berkel TH22
+#
+# Two set stacks (A over B, and B over A) and two reset stacks both switch and
+# hold QB, and the minimum feedback pair gated by Q joins their middle nodes.
+# Each stack is about half as wide as the Sutherland stack. The feedback device sits
+# in a strip of its own between the stacks, so that the two middle nets each
+# join two neighbouring regions on the lowest track of their row. QB has a
+# region on each side of that strip in both rows and runs in Metal2 up to the
+# output stage's gate (column 5), because every Metal1 track passes over it.
+TH22_VB = Plan(
+    name="van Berkel TH22",
+    columns=("B", "A", "Q", "B", "A"),
+    nmos=(
+        Device("VSS", "B", "set_a", "split"),
+        Device("set_a", "A", "QB", "split"),
+        BREAK,
+        Device("set_a", "Q", "set_b", "keeper"),
+        BREAK,
+        Device("QB", "B", "set_b", "split"),
+        Device("set_b", "A", "VSS", "split"),
+    ),
+    pmos=(
+        Device("VDD", "B", "reset_a", "split"),
+        Device("reset_a", "A", "QB", "split"),
+        BREAK,
+        Device("reset_a", "Q", "reset_b", "keeper"),
+        BREAK,
+        Device("QB", "B", "reset_b", "split"),
+        Device("reset_b", "A", "VDD", "split"),
+    ),
+    tracks={
+        "set_a": Track(1.02),
+        "set_b": Track(1.02),
+        "A": Track(1.70),
+        "B": Track(2.05),
+        "Q": Track(2.40),
+        "reset_a": Track(2.76),
+        "reset_b": Track(2.76),
+    },
+    crossings=(
+        Crossing("QB", "n2l", "c5"),
+        Crossing("QB", "p2l", "c5"),
+        Crossing("QB", "n3r", "c5"),
+        Crossing("QB", "p3r", "c5"),
+    ),
+    pins={"A": Pin("c1", 4), "B": Pin("c0", 5)},
+)
+
+# Sutherland TH23
+#
+# The HOLD1 devices (A, C and B in parallel) share their supply regions under
+# the reset stack (A, C and B in series), and the keeper follows. After a break
+# the set network A(B+C) + BC shares its columns with HOLD0, the same network
+# of PMOS, and ends on the supply region that the output stage takes. The two
+# middle nets of those networks join along their rows in Metal2. QB has a
+# region in each part and reaches the output stage's gate (column 9) in Metal2,
+# above the tracks of C and Q. The input tracks rise from C to A, so that A's
+# first gate climbs to its track past the others. The reset stack is 1.00 um
+# wide, so that B's first pad sits on its track below the stack. The Q pin
+# takes Q's track above the lone set2 region, where no contact strap is near,
+# because the grid column nearest the output drains misses them.
+TH23_SU = Plan(
+    name="Sutherland TH23",
+    columns=("A", "C", "B", "Q", "B", "C", "A", "B", "C"),
+    nmos=(
+        Device("VSS", "A", "keep_n", "keeper"),
+        Device("keep_n", "C", "VSS", "keeper"),
+        Device("VSS", "B", "keep_n", "keeper"),
+        Device("keep_n", "Q", "QB", "keeper"),
+        BREAK,
+        Device("set1", "B", "VSS", "stack"),
+        Device("VSS", "C", "set1", "stack"),
+        Device("set1", "A", "QB", "stack"),
+        Device("QB", "B", "set2", "stack"),
+        Device("set2", "C", "VSS", "stack"),
+    ),
+    pmos=(
+        Device("VDD", "A", "reset1", "stack3"),
+        Device("reset1", "C", "reset2", "stack3"),
+        Device("reset2", "B", "QB", "stack3"),
+        Device("QB", "Q", "keep_p", "keeper"),
+        BREAK,
+        Device("hold0_1", "B", "VDD", "keeper"),
+        Device("VDD", "C", "hold0_1", "keeper"),
+        Device("hold0_1", "A", "keep_p", "keeper"),
+        Device("keep_p", "B", "hold0_2", "keeper"),
+        Device("hold0_2", "C", "VDD", "keeper"),
+    ),
+    tracks={
+        "keep_n": Track(1.02),
+        "Q": Track(1.36),
+        "C": Track(1.70),
+        "B": Track(2.05),
+        "A": Track(2.39),
+        "keep_p": Track(2.76),
+    },
+    pads={0: Pad(1.70)},
+    contacts={"p0": 2},
+    crossings=(
+        Crossing("set1", "n4r", "n6"),
+        Crossing("hold0_1", "p4r", "p6"),
+        Crossing("QB", "n4l", "c9", height=2.10),
+        Crossing("QB", "n7", "c9", height=2.10),
+        Crossing("QB", "p3", "c9", height=2.10),
+    ),
+    pins={"A": Pin("c1", 6), "B": Pin("c7", 5), "C": Pin("c1", 4), "Q": Pin("c7", 3)},
+)
+
 # Output stages, placed after the gate's columns
 
 INVERTER = Plan(
@@ -136,12 +258,49 @@ INVERTER = Plan(
     pins={"Q": Pin("n1", 2, "Via1_YY")},
 )
 
+# Six-transistor Schmitt trigger with both feedback devices. The series pairs
+# follow the gate on its supply regions and end on Q, whose drains are joined
+# straight up in Metal1 with every contact. Each feedback device has a column
+# to itself with the other row empty, so that its supply region runs straight
+# to the far rail in Metal1. The two internal nets pass under Q and that run in
+# Metal2. The feedback gate's pad is moved left onto Q's drains, clear of the
+# VDD run, and a GatPoly bar takes Q on to the PMOS feedback gate.
+SCHMITT = Plan(
+    name="Schmitt trigger",
+    columns=("QB", "QB", "Q", "Q"),
+    nmos=(
+        Device("VSS", "QB", "schmitt_n", "output"),
+        Device("schmitt_n", "QB", "Q", "output"),
+        BREAK,
+        Device("VDD", "Q", "schmitt_n", "feedback"),
+        None,
+    ),
+    pmos=(
+        Device("VDD", "QB", "schmitt_p", "output"),
+        Device("schmitt_p", "QB", "Q", "output"),
+        None,
+        Device("schmitt_p", "Q", "VSS", "feedback"),
+    ),
+    pads={0: Pad(1.75, shift=-0.115), 2: Pad(1.75, shift=-0.645)},
+    bars=(Bar(0, 1, 1.75), Bar(2, 3, 1.75)),
+    crossings=(
+        Crossing("schmitt_n", "n1", "n3l"),
+        Crossing("schmitt_p", "p1", "p3r"),
+        Crossing("VDD", "n2r", "vdd", "Metal1"),
+        Crossing("VSS", "p4", "vss", "Metal1"),
+    ),
+    pins={"Q": Pin("n2l", 2, "Via1_YY")},
+)
+
 GATE_PLANS = {
     (2, (1, 1), "su"): TH22_SU,
+    (2, (1, 1), "vb"): TH22_VB,
+    (2, (1, 1, 1), "su"): TH23_SU,
 }
 
 OUTPUT_PLANS = {
     "inverter": INVERTER,
+    "schmitt": SCHMITT,
 }
 
 
@@ -275,16 +434,26 @@ def check_plan(plan):
 
     # crossings
     for crossing in plan.crossings:
+        if crossing.remote not in region_nets:
+            fail(f"crossing of {crossing.net} must start at a diffusion region, not {crossing.remote}")
+        if crossing.leg not in LEGS:
+            fail(f"crossing of {crossing.net} has leg {crossing.leg!r}, expected one of {', '.join(LEGS)}")
+        if crossing.height is not None and (not crossing.to.startswith("c") or crossing.leg != "Metal2"):
+            fail(f"crossing of {crossing.net} gives a height, which only a Metal2 leg to a gate pad takes")
         for end in (crossing.remote, crossing.to):
             if end in RAIL_TERMINALS:
                 if RAIL_TERMINALS[end] != crossing.net:
                     fail(f"crossing of {crossing.net} ends on the {RAIL_TERMINALS[end]} rail")
+                if crossing.leg != "Metal1":
+                    fail(f"crossing of {crossing.net} reaches its rail in {crossing.leg}, but a via on the rail "
+                         "meets the vias of cells in the next row, so it must run in Metal1")
+            elif end == TRACK_END:
+                if crossing.net not in plan.tracks:
+                    fail(f"crossing of {crossing.net} ends on its track, but {crossing.net} has none")
             elif end not in terminals:
                 fail(f"crossing of {crossing.net} names terminal {end}, which the plan does not have")
             elif end not in places.get(crossing.net, ()):
                 fail(f"crossing of {crossing.net} names terminal {end}, which is not on net {crossing.net}")
-        if crossing.remote.startswith("c") or crossing.remote in RAIL_TERMINALS:
-            fail(f"crossing of {crossing.net} must start at a diffusion region, not {crossing.remote}")
 
     # supplies reach their rails
     for terminal, (row, net) in region_nets.items():
@@ -340,7 +509,7 @@ def check_plan(plan):
 
 def _rename(terminal, offset, mirror_span=None):
     """Shift a terminal of a fragment copy by offset columns, mirroring it within the copy if asked."""
-    if terminal in RAIL_TERMINALS:
+    if terminal in RAIL_TERMINALS or terminal == TRACK_END:
         return terminal
     prefix = terminal[0]
     body = terminal[1:]
@@ -425,10 +594,12 @@ def compose(gate, fragment, drive=1):
             for gap, length in fragment.lengths.items():
                 lengths[offset + gap] = length
             for net, pin in fragment.pins.items():
-                pins[net] = replace(pin, anchor=_rename(pin.anchor, offset))
-        elif fragment.crossings:
-            raise ParameterError(f"the {fragment.name} stage has Metal2 crossings, so no plan draws it "
-                                 f"in {copies} fingers at drive {drive}")
+                pins.setdefault(net, replace(pin, anchor=_rename(pin.anchor, offset)))
+            for bar in fragment.bars:
+                bars.append(replace(bar, first=offset + bar.first, last=offset + bar.last))
+        elif fragment.crossings or fragment.bars:
+            raise ParameterError(f"the {fragment.name} stage has Metal2 crossings or GatPoly bars, so no plan "
+                                 f"draws it in {copies} fingers at drive {drive}")
         for crossing in fragment.crossings:
             crossings.append(replace(crossing, remote=_rename(crossing.remote, offset),
                                      to=_rename(crossing.to, offset)))

@@ -1,11 +1,14 @@
 # Draw step tests
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from spoke_gates import catalog, draw, gates, rowrules, tech
+from spoke_gates import catalog, draw, gates, lef, rowrules, tech
 from spoke_gates.primitives import box
 
+ROOT = Path(__file__).resolve().parents[1]
 CELL = "spk_th22_su_1"
 DRIVE_2 = dict(catalog.CELLS[CELL], drive=2)
 
@@ -17,6 +20,27 @@ def drawn():
 
 def draw_main(tmp_path):
     return draw.main(["--out", str(tmp_path / "gds"), CELL])
+
+
+def schematic_counts(name):
+    """Devices and nets of a cell's hand-written CDL."""
+    devices, nets = 0, set()
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("M"):
+            devices += 1
+            nets.update(words[1:5])
+    return devices, len(nets)
+
+
+# Each drawn cell holds the devices and nets of its schematic
+@pytest.mark.parametrize("name", list(catalog.CELLS))
+def test_devices_and_nets(name):
+    layout, top = draw.draw(name, catalog.CELLS[name])
+    devices, nets = schematic_counts(name)
+    drawn_devices, drawn_nets = draw.gate_count(layout, top), lef.net_count(layout, top)
+    print(f"{name}: {drawn_devices} transistors and {drawn_nets} nets drawn, the CDL has {devices} and {nets}")
+    assert (drawn_devices, drawn_nets) == (devices, nets)
 
 
 def test_transistor_count(drawn):

@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from spoke_gates import catalog, draw, gates
+from spoke_gates import catalog, draw, gates, plans
 from spoke_gates.primitives import ParameterError
 
 # Gates that must never be drawn, with the text of the refusal
@@ -17,9 +17,17 @@ REFUSED = {
 
 # Valid gates that no plan draws yet
 UNDRAWN = {
-    "van Berkel TH22": (2, (1, 1), "vb", "inverter", 1),
-    "Schmitt output": (2, (1, 1), "su", "schmitt", 1),
-    "TH23": (2, (1, 1, 1), "su", "inverter", 1),
+    "TH33": (3, (1, 1, 1), "su", "inverter", 1),
+    "TH23w2": (2, (2, 1, 1), "su", "inverter", 1),
+    "van Berkel TH23": (2, (1, 1, 1), "vb", "inverter", 1),
+}
+
+# Composed sets at their catalogue drive: columns, and devices in each row
+PLANNED = {
+    ("su", "inverter", (1, 1)): (("A", "B", "Q", "A", "B", "QB"), 6),
+    ("vb", "inverter", (1, 1)): (("B", "A", "Q", "B", "A", "QB"), 6),
+    ("su", "schmitt", (1, 1)): (("A", "B", "Q", "A", "B", "QB", "QB", "Q", "Q"), 8),
+    ("su", "inverter", (1, 1, 1)): (("A", "C", "B", "Q", "B", "C", "A", "B", "C", "QB"), 10),
 }
 
 
@@ -67,6 +75,23 @@ def test_unknown_choices(topology, output, drive, message):
     with pytest.raises(ParameterError, match=message) as caught:
         gates.check_gate(2, (1, 1), topology, output, drive)
     print(f"  refused: {caught.value}")
+
+
+@pytest.mark.parametrize("topology, output, weights", list(PLANNED))
+def test_new_sets_accepted(topology, output, weights):
+    columns, per_row = PLANNED[(topology, output, weights)]
+    plan = gates.check_gate(2, weights, topology, output, 1)
+    counts = [sum(device is not None for device in plans.devices(plan, row)[0]) for row in plans.ROWS]
+    print(f"{topology} {output} {weights}: {plan.name}, columns {' '.join(plan.columns)}, devices {counts}")
+    assert plan.columns == columns
+    assert counts == [per_row, per_row]
+
+
+def test_schmitt_refused_in_fingers():
+    with pytest.raises(ParameterError, match=r"the Schmitt trigger stage has Metal2 crossings or GatPoly bars, "
+                                             r"so no plan draws it in 2 fingers at drive 2") as caught:
+        gates.check_gate(2, (1, 1), "su", "schmitt", 2)
+    print(f"refused: {caught.value}")
 
 
 @pytest.mark.parametrize("drive", [1, 2])

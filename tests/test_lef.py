@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from spoke_gates import catalog, draw, lef, tech
+from spoke_gates import catalog, draw, gates, lef, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sg_lef_test"
@@ -404,6 +404,21 @@ def cdl_gate_area(path, cell, net):
     return total
 
 
+# Every input's gate area, against the W times L of its CDL devices
+@pytest.mark.parametrize("name", list(catalog.CELLS))
+def test_input_antenna_figures(tmp_path, name):
+    gds = tmp_path / f"{name}.gds"
+    draw.write(*draw.draw(name, catalog.CELLS[name]), gds)
+    cdl = ROOT / "cells" / f"{name}.cdl"
+    pins = parse_macro(lef.write(gds, cdl, tmp_path / f"{name}.lef"), name)["pins"]
+    inputs = [port for port in pins if port not in ("Q", "VDD", "VSS")]
+    assert inputs
+    for port in inputs:
+        expected = cdl_gate_area(cdl, name, port)
+        print(f"{name} {port}: LEF {pins[port]['antennagatearea']} um2, CDL {expected:.4f} um2")
+        assert pins[port]["antennagatearea"] == pytest.approx(expected, rel=1e-6)
+
+
 def test_th22_antenna_figures(tmp_path):
     name = "spk_th22_su_1"
     gds = tmp_path / f"{name}.gds"
@@ -432,3 +447,31 @@ def test_pin_takes_whole_net(case):
     print("Q rects:", macro["pins"]["Q"]["rects"])
     assert bounding_box(macro["pins"]["Q"]["rects"])[2] == 1.3
     assert all(rect[2] <= 0.56 for rect in macro["obs"]["Metal1"])
+
+
+# Net count of the draw step's fault checks
+def test_net_count_empty_cell():
+    layout = db.Layout()
+    cell = layout.create_cell("empty")
+    with pytest.raises(lef.LefError, match=r"cell empty holds no shapes") as caught:
+        lef.net_count(layout, cell)
+    print(caught.value)
+
+
+def test_net_count_sees_a_cut_contact():
+    name = "spk_th22_su_1"
+    layout, top = draw.draw(name, catalog.CELLS[name])
+    before = lef.net_count(layout, top)
+
+    # cut the one contact on the keeper's gate pad, at the Q column's pad
+    plan = gates.check_gate(2, "1,1", "su", "inverter", 1)
+    arrangement = gates.arrange(plan)
+    x = arrangement.column_x[2] + tech.GAT_A / 2 + plan.pads[2].shift
+    probe = db.DBox(x - 0.01, plan.pads[2].y - 0.01, x + 0.01, plan.pads[2].y + 0.01).to_itype(layout.dbu)
+    shapes = top.shapes(layout.layer(*tech.CONT))
+    cut = [shape for shape in shapes.each() if shape.bbox().overlaps(probe)]
+    assert len(cut) == 1
+    shapes.erase(cut[0])
+    after = lef.net_count(layout, top)
+    print(f"{name}: {before} nets, {after} with the keeper gate contact cut")
+    assert (before, after) == (10, 11)

@@ -175,6 +175,60 @@ def test_plan_length_only_widens():
     assert middle_gap(narrower) == pytest.approx(gates.PAD_TO_GATE)
 
 
-def test_schmitt_has_no_plan_yet():
-    assert plans.plan_for(2, (1, 1), "su", "schmitt", 1) is None
-    assert plans.plan_for(2, (1, 1), "vb", "inverter", 1) is None
+# Width rule of finding 25 for the other release 1 cells, worked by hand:
+#   spk_th22_vb_1: ends 0.34, gap 1 contacted 0.38, the two breaks 0.34 + 0.21
+#     + 0.34, gap 4 contacted 0.38, the output pad's gap 0.35 + 0.115 as in
+#     spk_th22_su_1; six gates
+#   spk_th22_su_st_1: spk_th22_su_1's gaps up to the output, gap 6 contacted
+#     0.38, gap 7 the feedback pad moved 0.645 um left beside a barred column,
+#     0.265 + 0.645, and the two ends of the last strips 0.34; nine gates
+#   spk_th23_su_1: contacted gaps 0.38, the break 0.89, gap 8 between the B
+#     and C pads 0.35, the output pad's gap 0.465; ten gates
+WIDTHS = {
+    ("vb", "inverter", (1, 1)): ([0.34, 0.38, 0.89, 0.89, 0.38, 0.465, 0.34], 6, 10),
+    ("su", "schmitt", (1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.35, 0.465, 0.38, 0.91, 0.34, 0.34], 9, 12),
+    ("su", "inverter", (1, 1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.89, 0.38, 0.38, 0.38, 0.35, 0.465, 0.34], 10, 13),
+}
+
+
+@pytest.mark.parametrize("topology, output, weights", list(WIDTHS))
+def test_new_cell_width_rule(topology, output, weights):
+    expected, gate_count, sites = WIDTHS[(topology, output, weights)]
+    arrangement = gates.arrange(gates.check_gate(2, weights, topology, output, 1))
+    rule = sum(expected) + gate_count * tech.GAT_A + tech.ACT_B
+    print(f"{topology} {output} {weights}: gaps {arrangement.gaps}, rule width {arrangement.rule_width} um, "
+          f"cell {arrangement.width} um")
+    assert arrangement.gaps == pytest.approx(expected)
+    assert arrangement.rule_width == pytest.approx(rule)
+    assert arrangement.width == pytest.approx(sites * tech.SITE_WIDTH)
+
+
+def test_gate_pin_wins():
+    plan = composed(plans.TH23_SU)
+    print(f"Q pin of {plan.name}: {plan.pins['Q']}")
+    assert plan.pins["Q"] == plans.TH23_SU.pins["Q"]
+    assert composed().pins["Q"] == replace(plans.INVERTER.pins["Q"], anchor="n6")
+
+
+# A crossing that the renderer cannot draw, with the text of its refusal
+VB = plans.TH22_VB
+CROSSING_FAULTS = {
+    "from a gate column": (Crossing("QB", "c5", "n2l"), r"must start at a diffusion region, not c5"),
+    "unknown leg": (Crossing("QB", "n2l", "c5", "Metal3"), r"has leg 'Metal3', expected one of Metal1, Metal2"),
+    "height off a gate leg": (Crossing("QB", "n2l", "p2l", height=2.1), r"gives a height, which only a Metal2 leg"),
+    "height on a Metal1 leg": (Crossing("QB", "n2l", "c5", "Metal1", height=2.1), r"gives a height"),
+    "Metal2 to a rail": (Crossing("VDD", "n0", "vdd"), r"reaches its rail in Metal2"),
+    "track of a net with none": (Crossing("QB", "n2l", "track"), r"ends on its track, but QB has none"),
+    "gate of another net": (Crossing("QB", "n2l", "c4"), r"names terminal c4, which is not on net QB"),
+}
+
+
+@pytest.mark.parametrize("case", list(CROSSING_FAULTS))
+def test_crossing_fault(case):
+    crossing, message = CROSSING_FAULTS[case]
+    plan = replace(VB, crossings=VB.crossings + (crossing,))
+    if crossing.net == "VDD":
+        plan = with_row(plan, "nmos", 0, left="VDD")
+    with pytest.raises(ParameterError, match=message) as caught:
+        composed(plan)
+    print(f"{case}: {caught.value}")

@@ -8,13 +8,16 @@ You place a library cell where you would otherwise build a C-element from kit ga
 
 | Cell | Function | Topology | Output stage | Transistors | Width | Width rule | Area |
 |---|---|---|---|---|---|---|---|
-| spk_th22_su_1 | 2-input C-element (TH22) | Sutherland static | inverter | 12 | 3.84 um (8 sites) | 3.625 um (7.55 sites) | 14.52 um2 |
+| spk_th22_su_1 | 2-input C-element (TH22) | Sutherland static | inverter | 12 | 3.84 um (8 sites) | 3.625 um (7.55 sites) | 14.515 um2 |
+| spk_th22_vb_1 | 2-input C-element (TH22) | van Berkel symmetric | inverter | 12 | 4.80 um (10 sites) | 4.675 um (9.74 sites) | 18.144 um2 |
+| spk_th22_su_st_1 | 2-input C-element (TH22) | Sutherland static | Schmitt trigger | 16 | 5.76 um (12 sites) | 5.645 um (11.76 sites) | 21.773 um2 |
+| spk_th23_su_1 | 2-of-3 threshold gate with hysteresis (TH23) | Sutherland static | inverter | 20 | 6.24 um (13 sites) | 6.175 um (12.86 sites) | 23.587 um2 |
 
-The width rule column is what the rule of the section "Gate plans" gives for the cell's plan before rounding up to whole sites.
+The width rule column is what the rule of the section "Gate plans" gives for the cell's plan before rounding up to whole sites. Each area is the figure `CELL.area_um2` of `signoff run signoff/spoke_gates.toml`.
 
-For comparison, the C-element that is built today from `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` with Q fed back takes 23.59 um2 in 13 sites. The area of spk_th22_su_1 is the figure `spk_th22_su_1.area_um2` of `signoff run signoff/spoke_gates.toml`.
+For comparison, the C-element that is built today from `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` with Q fed back takes 23.59 um2 in 13 sites.
 
-The other cells of the plan (the van Berkel and Schmitt-output TH22, TH23, TH23w2, TH33, the TH22 with reset, the H-trigger, the X2 drives, the mutex and the latch controller) are not drawn yet. Each is a row of `signoff/pending`.
+The other cells of the plan (TH23w2, TH33, the TH22 with reset, the H-trigger, the X2 drives, the mutex and the latch controller) are not drawn yet. Each is a row of `signoff/pending`.
 
 ### spk_th22_su_1
 
@@ -42,6 +45,71 @@ The NMOS and PMOS rows are each one unbroken diffusion strip with the gate colum
 | B | (1.44, 2.10), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
 | Q | (3.36, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
 
+### spk_th22_vb_1
+
+The van Berkel C-element has the function and ports of spk_th22_su_1. Its set network is two NMOS stacks in parallel, A over B and B over A, and its reset network is the same pair of PMOS stacks. A minimum device gated by Q joins the middle nodes of the two set stacks (set_a and set_b), and its PMOS twin joins those of the reset stacks (reset_a and reset_b). While Q is high and one input is high, QB is held low through one device of each stack and the joining device. While Q is low and one input is low, QB is held high the same way. The same networks therefore switch and hold QB, and the cell has no separate keeper.
+
+| Devices | NMOS W/L (um) | PMOS W/L (um) |
+|---|---|---|
+| output inverter | 0.74 / 0.13 | 1.12 / 0.13 |
+| stack devices, each | 0.42 / 0.13 | 0.56 / 0.13 |
+| joining devices (gate Q) | 0.42 / 0.13 | 0.42 / 0.13 |
+
+Each stack is about half as wide as the Sutherland stack, so the two in parallel switch QB about as strongly as the Sutherland stack does. The gate columns are B, A, Q, B, A and then the output inverter's QB. The joining devices sit in a strip of their own between the two pairs of stack devices, so that set_a and set_b each join two neighbouring regions on one low track, and reset_a and reset_b on one high track. QB has a drain region on each side of that strip in both rows. It reaches the output inverter's gate in Metal2, because every Metal1 track passes over it.
+
+| Pin | Access point (um) | LEF antenna figure |
+|---|---|---|
+| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.2548 um2 |
+| B | (0.48, 2.10), Via1_XX | ANTENNAGATEAREA 0.2548 um2 |
+| Q | (4.32, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
+
+### spk_th22_su_st_1
+
+This cell is spk_th22_su_1 with its output inverter replaced by a six-transistor Schmitt trigger that has both feedback devices. Two NMOS in series (gate QB) pull Q low through the node schmitt_n, and two PMOS in series pull Q high through schmitt_p. The NMOS feedback device (gate Q) lifts schmitt_n toward VDD while Q is high, and the PMOS feedback device lowers schmitt_p toward VSS while Q is low. The function and ports are those of spk_th22_su_1.
+
+| Devices | NMOS W/L (um) | PMOS W/L (um) |
+|---|---|---|
+| Schmitt series devices, each | 0.74 / 0.13 | 1.12 / 0.13 |
+| Schmitt feedback devices | 0.42 / 0.13 | 0.42 / 0.13 |
+| set, reset, keeper and hold devices | as in spk_th22_su_1 | as in spk_th22_su_1 |
+
+The series pairs follow the gate's columns on its supply regions and end on Q, whose drains are joined straight up with every contact. Each feedback device has a column to itself with the other row left empty there, and its supply region runs straight to the far rail in Metal1 through that room. schmitt_n and schmitt_p pass under Q and the VDD run in Metal2. The feedback gate's pad sits on Q's drain strap, and a GatPoly bar carries Q on to the PMOS feedback gate.
+
+| Pin | Access point (um) | LEF antenna figure |
+|---|---|---|
+| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
+| B | (1.44, 2.10), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
+| Q | (3.84, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
+
+### spk_th23_su_1
+
+Q rises when at least two of A, B and C are high, falls when all three are low, and holds otherwise. The set network is A(B + C) + BC in NMOS, with the middle nodes set1 and set2. The reset network is A, C and B in series in PMOS. The keeper inverter from Q is gated by HOLD1 (A, B and C in parallel, the complement of reset) and by HOLD0 (the set network's shape in PMOS, the complement of set, with the middle nodes hold0_1 and hold0_2).
+
+| Port | Direction | Description |
+|---|---|---|
+| A | input | data input |
+| B | input | data input |
+| C | input | data input |
+| Q | output | threshold gate output |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+| Devices | NMOS W/L (um) | PMOS W/L (um) |
+|---|---|---|
+| output inverter | 0.74 / 0.13 | 1.12 / 0.13 |
+| set network, each device | 0.74 / 0.13 | |
+| reset stack, each device | | 1.00 / 0.13 |
+| keeper, HOLD1 and HOLD0 devices | 0.42 / 0.13 | 0.42 / 0.13 |
+
+The HOLD1 devices share their supply regions under the reset stack, the keeper follows, and after a break the set network shares its columns with HOLD0 and ends on the supply region of the output inverter. set1 and hold0_1 each join two regions along their row in Metal2, and QB reaches the output inverter's gate in Metal2 above the tracks of C and Q. The input tracks rise from C to A, so that the first A gate climbs to its track past the others. The reset stack is 1.00 um wide, narrower than the 1.12 um of the two-high stacks, so that the first B gate's pad reaches the B track below it. By a first-order estimate (width over stack height, 0.33 um against 0.56 um) its reset stack is about 40% weaker than that of spk_th22_su_1. This has not been simulated yet.
+
+| Pin | Access point (um) | LEF antenna figure |
+|---|---|---|
+| A | (0.96, 2.52), Via1_XX | ANTENNAGATEAREA 0.3354 um2 |
+| B | (4.80, 2.10), Via1_XX | ANTENNAGATEAREA 0.4862 um2 |
+| C | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.4862 um2 |
+| Q | (4.80, 1.26), Via1_XX | ANTENNADIFFAREA 0.6324 um2 |
+
 ## Setting up and running
 
 You need the SG13G2 kit under `PDK_ROOT`, Python 3 with venv, GNU make, Icarus Verilog, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
@@ -58,7 +126,15 @@ The kit's PCell library imports psutil and prints a warning for every cell drawn
 
 `signoff run signoff/spoke_gates.toml` judges the library, and only a last line of SIGNOFF PASS means that it is signed off. The configuration is `signoff/spoke_gates.toml`, which includes the locked specification `signoff/spoke_gates.limits.toml` (corners `typ_1p20V_25C` and `slow_1p08V_125C`, and the `source_charge` row of the charge-injection source).
 
-Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`. Until that list is empty the run ends SIGNOFF OPEN. At present spk_th22_su_1 passes drc, abutment, lvs, pex, lef, original, logic and rebuilt, and the fault `stale_view` (a pin of the committed LEF moved by `tests/faults/stale_view.patch`) is caught by rebuilt. Liberty, the routed block and the charge-injection testbench are open.
+Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`. Until that list is empty the run ends SIGNOFF OPEN. At present the four release 1 cells pass drc, abutment, lvs, pex, lef, original, logic and rebuilt. Liberty, the routed block and the charge-injection testbench are open.
+
+| Fault | Patch | Build | Caught by |
+|---|---|---|---|
+| stale_view | moves a pin of the committed `lef/spk_th22_su_1.lef` | none | rebuilt |
+| schmitt_feedback | removes the NMOS feedback device of the Schmitt stage from the plans | `make build/gds/spk_th22_su_st_1.gds` | lvs of spk_th22_su_st_1 |
+| keeper_contact | leaves out the contact of every Q column's gate pad, which in spk_th22_su_1 is the keeper gate's only contact | `make build/gds/spk_th22_su_1.gds` | lvs of spk_th22_su_1 |
+
+The patches are in `tests/faults/`. `tests/test_faults.py` plants each layout fault in a copy of the package and checks that its cell still draws, with 15 of 16 transistors for schmitt_feedback and 11 nets where the clean cell has 10 for keeper_contact, so that a patch that breaks drawing is not counted as caught.
 
 A cell enters `signoff/spoke_gates.toml` only once its drawn checks pass, because a new failing check would need a pending row that the locked list does not hold.
 
@@ -120,7 +196,18 @@ The plan of `spk_th22_su_1` reads as follows. Regions between the gates are writ
 | QB | 2.52 | the PMOS drain and the output gate, through a stub from its pad at 1.75; the NMOS drain comes up on Metal2 |
 | keep_p | 2.76 | the two keep_p regions |
 
-The output stage is a fragment of its own, which the renderer places after the gate's columns. It shares the gate's last supply region when the nets agree and starts a new strip when they do not. The drive scales the fragment's output devices, and a device wider than the row allows (0.96 um NMOS, 1.24 um PMOS) is split into fingers, each a column, whose gates are joined in GatPoly. The keeper stays at minimum width at every drive. Drive 2 of `spk_th22_su_1` draws with 14 transistors in 9 sites, but no X2 cell is in the catalogue yet.
+The output stage is a fragment of its own, which the renderer places after the gate's columns. It shares the gate's last supply region when the nets agree and starts a new strip when they do not. The drive scales the fragment's output and Schmitt feedback devices, and a device wider than the row allows (0.96 um NMOS, 1.24 um PMOS) is split into fingers, each a column, whose gates are joined in GatPoly. The keeper stays at minimum width at every drive. Drive 2 of `spk_th22_su_1` draws with 14 transistors in 9 sites, but no X2 cell is in the catalogue yet. The Schmitt stage has Metal2 and GatPoly bars of its own, which the renderer cannot repeat for fingers, so drive 2 with a Schmitt output is refused until it has a plan.
+
+| Size class | NMOS W (um) | PMOS W (um) | Used for |
+|---|---|---|---|
+| stack | 0.74 | 1.12 | set and reset stacks of two devices |
+| split | 0.42 | 0.56 | each of the two parallel stacks of the van Berkel form |
+| stack3 | 0.74 | 1.00 | stacks of three devices, narrowed so that a gate pad reaches the track below the PMOS row |
+| keeper | 0.42 | 0.42 | keeper, HOLD0, HOLD1 and the van Berkel joining devices, at every drive |
+| output | 0.74 | 1.12 | output inverter and Schmitt series devices, times the drive |
+| feedback | 0.42 | 0.42 | Schmitt feedback devices, times the drive |
+
+A net that no Metal1 track can reach gets a crossing, which leaves a region through a via on its contact strap and runs in Metal2. A crossing ends on the region straight above or below, on another region of its own row (a Metal2 join along the row), on the net's Metal1 track, or on a gate pad, with its last leg in Metal1 or Metal2 and, when the plan gives a height, a Metal1 stub between that height and the pad. A supply region in the other row runs straight to its rail in Metal1 and needs the other row empty there. Vias on the rails are not used, because the abutment check of `signoff run` places cells above and below at other offsets, and a via on or beside the rail line then meets theirs. A plan may also join the gates of neighbouring columns of one net with a GatPoly bar, and a gate plan's pin takes the place of the output stage's pin of the same net.
 
 The renderer derives everything else from the plan. A region is contacted when its net is a supply or appears anywhere else in the cell. Contacts start at the device edge nearest the rail, as many as the narrower neighbouring device holds. Gaps are the least that the contacts, the width steps between devices and the gate pads beside them allow: 0.38 um for a contacted gap, 0.35 um between gate pads side by side, and 0.265 um plus any pad shift beside a lone pad. A cell is as wide as its strips (0.34 um at each contacted end, the gaps, 0.13 um a gate, and 0.21 um with two contacted ends for each break) plus 0.105 um at each side, rounded up to whole sites, and the strips are centred in it.
 
@@ -128,4 +215,4 @@ A plan is checked before anything is drawn. A plan that names a net with no trac
 
 ## Using the PCells in KLayout
 
-The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector. It draws the sets that have a gate plan and an output fragment (at present the Sutherland TH22 with an inverter output, at any drive), and names any other valid set as one that no plan covers yet.
+The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector. It draws the sets that have a gate plan and an output fragment, and names any other valid set as one that no plan covers yet. The gate plans are the Sutherland TH22 and TH23 and the van Berkel TH22. The output fragments are the inverter, at any drive, and the Schmitt trigger at drive 1. The four catalogue cells are the combinations that have passed the drawn checks of `signoff run`. Any other combination that the PCell accepts has not been checked, so run those checks on it before you use it.
