@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -34,7 +35,17 @@ def load_kit():
     if not db.Technology.has_technology("sg13g2"):
         technology = db.Technology.create_technology("sg13g2")
         technology.load(os.path.join(klayout_dir, "tech", "sg13g2.lyt"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Import the kit's PCells with a temporary folder of this process's own. The kit writes and
+    # then deletes files of fixed names there, so two processes importing it at once (two fault
+    # builds of one sign-off run) delete each other's files and one import fails.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycell_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
 
 def _threshold_gate_class():

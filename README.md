@@ -120,7 +120,7 @@ You need the SG13G2 kit under `PDK_ROOT`, Python 3 with venv, GNU make, Icarus V
 | `make check` | runs the tests (`pytest`) and `signoff run signoff/spoke_gates.toml` on what `make` built |
 | `make views` | copies the built LEF files into `lef/` when you mean to commit them |
 
-The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. `make` writes only under `build/`. Run `make views` and commit the result whenever a layout changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
+The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`. Run `make views` and commit the result whenever a layout changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
 
 ## Sign-off
 
