@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from spoke_gates import plans, tech
+from spoke_gates import catalog, plans, tech
 from spoke_gates.primitives import CONTACT_END, CONTACT_GAP, ParameterError, box, pcell_list
 
 TOPOLOGIES = ("su", "vb")
@@ -62,10 +62,16 @@ def check_gate(threshold, weights, topology, output, drive):
     if not isinstance(drive, int) or drive < 1:
         raise ParameterError(f"drive must be a whole number of 1 or more, got {drive!r}")
     plan = plans.plan_for(threshold, weights, topology, output, drive)
+    named = f"threshold {threshold}, weights {weights}, topology {topology}, output {output}, drive {drive}"
     if plan is None:
-        raise ParameterError(
-            f"threshold {threshold}, weights {weights}, topology {topology}, output {output}, drive {drive} "
-            "is a valid gate that the PCell does not draw yet, because no gate plan covers it")
+        raise ParameterError(f"{named} is a valid gate that the PCell does not draw yet, because no gate plan "
+                             "covers it")
+
+    # Only catalogue cells go through the drawn checks in CI, and plans composed otherwise
+    # (van Berkel or TH23 with the Schmitt stage, TH23 at X2) have drawn with DRC errors.
+    if catalog.holding(threshold, weights, topology, output, drive) is None:
+        raise ParameterError(f"{named} is a valid gate that the PCell does not draw yet, because no catalogue "
+                             "cell takes it through the drawn checks")
     return plan
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from spoke_gates import catalog, draw, gates, lef, rowrules, tech
-from spoke_gates.primitives import box
+from spoke_gates import catalog, draw, gates, lef, plans, rowrules, tech
+from spoke_gates.primitives import ParameterError, box
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "spk_th22_su_1"
@@ -182,16 +182,22 @@ def test_activ_margin_needs_devices():
     print(caught.value)
 
 
-# Drive 2 is drawn here only; no X2 cell is in the catalogue yet
+# Drive 2 composes, but the PCell refuses it until an X2 cell is in the catalogue
 def test_drive_2():
-    layout, top = draw.draw("spk_th22_su_2", DRIVE_2)
-    count = draw.gate_count(layout, top)
-    width = top.dbbox().width() - 2 * tech.NWELL_OVERHANG
-    margin = rowrules.activ_margin(layout, top)
-    print(f"spk_th22_su_2: {count} transistors, {width:.2f} um, Activ {margin:.3f} um inside")
+    with pytest.raises(ParameterError, match=r"drive 2 is a valid gate that the PCell does not draw yet, "
+                                             r"because no catalogue cell") as caught:
+        draw.draw("spk_th22_su_2", DRIVE_2)
+    print(f"refused: {caught.value}")
 
-    # the output inverter becomes two fingers of the X1 widths
+    # the plan itself: the output inverter becomes two fingers of the X1 widths
+    arrangement = gates.arrange(plans.compose(plans.TH22_SU, plans.INVERTER, 2))
+    count = sum(device is not None for row in plans.ROWS for device in plans.devices(arrangement.plan, row)[0])
+    strips = [strip for row in plans.ROWS for strip in arrangement.strips[row]]
+    left = min(strip["x"] for strip in strips)
+    right = max(strip["x"] + sum(strip["gaps"]) + len(strip["columns"]) * tech.GAT_A for strip in strips)
+    margin = min(left, arrangement.width - right)
+    print(f"spk_th22_su_2 plan: {count} transistors, {arrangement.width:.2f} um, Activ {margin:.3f} um inside")
     assert count == 14
-    assert width == pytest.approx(9 * tech.SITE_WIDTH)
+    assert arrangement.width == pytest.approx(9 * tech.SITE_WIDTH)
     assert margin >= tech.ACT_B / 2 - 1e-9
     assert "spk_th22_su_2" not in catalog.CELLS

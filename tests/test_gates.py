@@ -94,12 +94,31 @@ def test_schmitt_refused_in_fingers():
     print(f"refused: {caught.value}")
 
 
-@pytest.mark.parametrize("drive", [1, 2])
-def test_planned_sets_accepted(drive):
-    plan = gates.check_gate(2, "1,1", "su", "inverter", drive)
-    print(f"drive {drive}: {plan.name}, columns {' '.join(plan.columns)}")
-    assert plan.name == f"Sutherland TH22 with inverter X{drive}"
-    assert plan.columns == ("A", "B", "Q", "A", "B") + ("QB",) * drive
+def test_planned_sets_accepted():
+    plan = gates.check_gate(2, "1,1", "su", "inverter", 1)
+    print(f"{plan.name}, columns {' '.join(plan.columns)}")
+    assert plan.name == "Sutherland TH22 with inverter X1"
+    assert plan.columns == ("A", "B", "Q", "A", "B", "QB")
+
+
+# Sets that a plan composes but no catalogue cell takes through the drawn checks
+UNCHECKED = {
+    "Sutherland TH22 X2": (2, (1, 1), "su", "inverter", 2),
+    "van Berkel TH22 with Schmitt output": (2, (1, 1), "vb", "schmitt", 1),
+    "TH23 with Schmitt output": (2, (1, 1, 1), "su", "schmitt", 1),
+    "TH23 X2": (2, (1, 1, 1), "su", "inverter", 2),
+}
+
+
+@pytest.mark.parametrize("case", list(UNCHECKED))
+def test_unchecked_sets_refused(case):
+    threshold, weights, topology, output, drive = UNCHECKED[case]
+    assert plans.plan_for(*UNCHECKED[case]) is not None
+    with pytest.raises(ParameterError, match=r"valid gate that the PCell does not draw yet, because no catalogue "
+                                             r"cell takes it through the drawn checks") as caught:
+        gates.check_gate(*UNCHECKED[case])
+    print(f"{case}: {caught.value}")
+    assert f"topology {topology}, output {output}, drive {drive}" in str(caught.value)
 
 
 def test_th22_truth_table():

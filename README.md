@@ -165,7 +165,7 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/plans.py` | gate plans and output fragments as data, the plan check, and the composition of a gate with its output stage at a drive |
 | `spoke_gates/gates.py` | parameter check and truth table of the threshold gate, and the renderer that draws any plan from the primitives |
 | `spoke_gates/library.py` | loads the kit's `SG13_dev` and registers the library `SpokeGates` with the PCell `ThresholdGate` |
-| `spoke_gates/catalog.py` | the list of cells and their PCell parameters |
+| `spoke_gates/catalog.py` | the list of cells and their PCell parameters, which are the only sets the PCell draws |
 | `spoke_gates/draw.py` | draws flat cells, refusing PCell errors, empty cells, cells with no transistor and broken row rules |
 | `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL, with the antenna figures measured from the layout |
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
@@ -196,7 +196,7 @@ The plan of `spk_th22_su_1` reads as follows. Regions between the gates are writ
 | QB | 2.52 | the PMOS drain and the output gate, through a stub from its pad at 1.75; the NMOS drain comes up on Metal2 |
 | keep_p | 2.76 | the two keep_p regions |
 
-The output stage is a fragment of its own, which the renderer places after the gate's columns. It shares the gate's last supply region when the nets agree and starts a new strip when they do not. The drive scales the fragment's output and Schmitt feedback devices, and a device wider than the row allows (0.96 um NMOS, 1.24 um PMOS) is split into fingers, each a column, whose gates are joined in GatPoly. The keeper stays at minimum width at every drive. Drive 2 of `spk_th22_su_1` draws with 14 transistors in 9 sites, but no X2 cell is in the catalogue yet. The Schmitt stage has Metal2 and GatPoly bars of its own, which the renderer cannot repeat for fingers, so drive 2 with a Schmitt output is refused until it has a plan.
+The output stage is a fragment of its own, which the renderer places after the gate's columns. It shares the gate's last supply region when the nets agree and starts a new strip when they do not. The drive scales the fragment's output and Schmitt feedback devices, and a device wider than the row allows (0.96 um NMOS, 1.24 um PMOS) is split into fingers, each a column, whose gates are joined in GatPoly. The keeper stays at minimum width at every drive. Drive 2 of `spk_th22_su_1` composes to 14 transistors in 9 sites. The Schmitt stage has Metal2 and GatPoly bars of its own, which the renderer cannot repeat for fingers, so no plan composes drive 2 with a Schmitt output yet.
 
 | Size class | NMOS W (um) | PMOS W (um) | Used for |
 |---|---|---|---|
@@ -215,4 +215,4 @@ A plan is checked before anything is drawn. A plan that names a net with no trac
 
 ## Using the PCells in KLayout
 
-The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector. It draws the sets that have a gate plan and an output fragment, and names any other valid set as one that no plan covers yet. The gate plans are the Sutherland TH22 and TH23 and the van Berkel TH22. The output fragments are the inverter, at any drive, and the Schmitt trigger at drive 1. The four catalogue cells are the combinations that have passed the drawn checks of `signoff run`. Any other combination that the PCell accepts has not been checked, so run those checks on it before you use it.
+The PCells load in a KLayout session with technology sg13g2 beside the kit's `SG13_dev`. Start KLayout with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, make sure `spoke_gates` is importable by KLayout's Python, and run `import spoke_gates.library; spoke_gates.library.load()` in the macro console. The library `SpokeGates` then offers `ThresholdGate`, `MosStack`, `ContactRow` and `Tie`. `ThresholdGate` refuses a threshold below 1 or above the weight sum, a weight below 1, and any parameter set with no hold vector. It draws a parameter set only when a gate plan and an output fragment compose it and the catalogue holds it, because CI takes every catalogue cell through the drawn checks of `signoff run`. It names any other valid set as one that it does not draw yet, and says which of the two is missing. Some sets that the plans compose have drawn with DRC errors (the van Berkel TH22 or the TH23 with the Schmitt stage, and the TH23 at X2). The Sutherland and van Berkel TH22 at X2 passed drc, abutment and lvs in a separate configuration, and are drawn once their cells enter the catalogue with release 2.
