@@ -422,10 +422,6 @@ def render(cell, plan):
             inner = _inner_contact(region)
             wire(net, x - HALF_WIRE, min(inner, ty - HALF_WIRE), x + HALF_WIRE, max(inner, ty + HALF_WIRE))
             extents += [x - HALF_WIRE, x + HALF_WIRE]
-        for crossing in plan.crossings:
-            if crossing.net == net and crossing.to == plans.TRACK_END:
-                x = arrangement.regions[crossing.remote].x
-                extents += [x - VIA_CAP, x + VIA_CAP]
         if extents and max(extents) - min(extents) > 2 * HALF_WIRE + 1e-9:
             wire(net, min(extents), ty - HALF_WIRE, max(extents), ty + HALF_WIRE)
 
@@ -437,8 +433,9 @@ def render(cell, plan):
         x = region.x
         end = crossing.to
 
-        # Metal1 straight to the rail, through room left free in the other row
-        if end in plans.RAIL_TERMINALS and crossing.leg == "Metal1":
+        # Metal1 straight to the rail, through room left free in the other row, because a via on
+        # the rail line would meet the vias of cells placed above or below at other offsets
+        if end in plans.RAIL_TERMINALS:
             rail = 0.0 if end == "vss" else tech.ROW_HEIGHT
             wire(crossing.net, x - HALF_WIRE, min([rail, *region.contacts]), x + HALF_WIRE,
                  max([rail, *region.contacts]))
@@ -458,33 +455,25 @@ def render(cell, plan):
 
         # Metal2 up or down from the region, capped past the via at the far end
         cap = M2_CAP
-        if end == plans.TRACK_END:
-            y = plan.tracks[crossing.net].y
-            vias.add((x, y))
-            wire(crossing.net, x - VIA_CAP, y - LANDING_HALF_WIDTH, x + VIA_CAP, y + LANDING_HALF_WIDTH)
-        elif end.startswith("c"):
+        if end.startswith("c"):
             column = int(end[1:])
             pad = pad_y(plan, column)
             y = pad if crossing.height is None else crossing.height
             pad_x = _terminal_x(arrangement, end)
             cap = M2_SIDE
-            if crossing.leg == "Metal2":
-                vias.add((pad_x, y))
+            vias.add((pad_x, y))
 
-                # landing from the pad's contact to the via, at least the Metal1 area
-                low = min(pad - HALF_CONTACT - tech.M1_C1, y - HALF_VIA - tech.V1_C1)
-                high = max(pad + HALF_CONTACT + tech.M1_C1, y + HALF_VIA + tech.V1_C1)
-                grow = max(0.0, LANDING_LENGTH - (high - low)) / 2
-                wire(crossing.net, pad_x - LANDING_HALF_WIDTH, low - grow, pad_x + LANDING_HALF_WIDTH, high + grow)
-                if pad_x > x:
-                    metal2.append((x - tech.M2_A / 2, y - M2_SIDE, pad_x + M2_CAP, y + M2_SIDE))
-                else:
-                    metal2.append((pad_x - M2_CAP, y - M2_SIDE, x + tech.M2_A / 2, y + M2_SIDE))
+            # landing from the pad's contact to the via, at least the Metal1 area
+            low = min(pad - HALF_CONTACT - tech.M1_C1, y - VIA_CAP)
+            high = max(pad + HALF_CONTACT + tech.M1_C1, y + VIA_CAP)
+            grow = max(0.0, LANDING_LENGTH - (high - low)) / 2
+            wire(crossing.net, pad_x - LANDING_HALF_WIDTH, low - grow, pad_x + LANDING_HALF_WIDTH, high + grow)
+
+            # across to the pad at the via's height
+            if pad_x > x:
+                metal2.append((x - tech.M2_A / 2, y - M2_SIDE, pad_x + M2_CAP, y + M2_SIDE))
             else:
-                vias.add((x, y))
-                wire(crossing.net, x - VIA_CAP, y - LANDING_HALF_WIDTH, x + VIA_CAP, y + LANDING_HALF_WIDTH)
-                reach = HALF_CONTACT + tech.M1_C1
-                wire(crossing.net, min(x, pad_x - reach), y - HALF_WIRE, max(x, pad_x + reach), y + HALF_WIRE)
+                metal2.append((pad_x - M2_CAP, y - M2_SIDE, x + tech.M2_A / 2, y + M2_SIDE))
         else:
             target = arrangement.regions[end]
             if abs(target.x - x) > 1e-9:
@@ -505,7 +494,7 @@ def render(cell, plan):
     # pin access pads on the routing grid
     labels = {}
     for net, pin in plan.pins.items():
-        x = (round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) + pin.sites) * tech.PIN_GRID_X
+        x = round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) * tech.PIN_GRID_X
         y = pin.row * tech.PIN_GRID_Y
         half_x, half_y = tech.VIA1_FOOTPRINTS[pin.via]
         wire(net, x - half_x, y - half_y, x + half_x, y + half_y)

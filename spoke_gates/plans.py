@@ -24,8 +24,6 @@ ROW_PREFIX = {"nmos": "n", "pmos": "p"}
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 SUPPLIES = ("VSS", "VDD")
 RAIL_TERMINALS = {"vss": "VSS", "vdd": "VDD"}
-TRACK_END = "track"
-LEGS = ("Metal1", "Metal2")
 
 # A strip ends here and the next one starts after Activ space.
 BREAK = "|"
@@ -56,27 +54,25 @@ class Pad:
 
 @dataclass(frozen=True)
 class Crossing:
-    """Metal2 up or down from a region that no Metal1 track reaches (remote).
+    """A join of a region that no Metal1 track reaches (remote), made past the other tracks.
 
-    It ends on another region, on the net's track, or at the height of a gate pad (or at `height`,
-    with a Metal1 stub down or up to the pad), from where the leg runs across to the pad in Metal1
-    or Metal2. A crossing to a rail runs in Metal1 through room left free in the other row.
+    To a region in the other row it runs straight up or down in Metal2, and to a region of its own
+    row along the row in Metal2. To a gate pad it runs up or down in Metal2 to the pad's height, or
+    to `height` with a Metal1 stub to the pad, and across in Metal2. To a rail ("vss" or "vdd") it
+    runs straight in Metal1 through room that the plan leaves free in the other row.
     """
     net: str
     remote: str
     to: str
-    leg: str = "Metal2"
     height: float = None
 
 
 @dataclass(frozen=True)
 class Pin:
-    """Access point at the grid column nearest the anchor terminal, moved by `sites` grid columns,
-    on grid row `row`."""
+    """Access point at the grid column nearest the anchor terminal, on grid row `row`."""
     anchor: str
     row: int
     via: str = "Via1_XX"
-    sites: int = 0
 
 
 @dataclass(frozen=True)
@@ -286,8 +282,8 @@ SCHMITT = Plan(
     crossings=(
         Crossing("schmitt_n", "n1", "n3l"),
         Crossing("schmitt_p", "p1", "p3r"),
-        Crossing("VDD", "n2r", "vdd", "Metal1"),
-        Crossing("VSS", "p4", "vss", "Metal1"),
+        Crossing("VDD", "n2r", "vdd"),
+        Crossing("VSS", "p4", "vss"),
     ),
     pins={"Q": Pin("n2l", 2, "Via1_YY")},
 )
@@ -436,20 +432,12 @@ def check_plan(plan):
     for crossing in plan.crossings:
         if crossing.remote not in region_nets:
             fail(f"crossing of {crossing.net} must start at a diffusion region, not {crossing.remote}")
-        if crossing.leg not in LEGS:
-            fail(f"crossing of {crossing.net} has leg {crossing.leg!r}, expected one of {', '.join(LEGS)}")
-        if crossing.height is not None and (not crossing.to.startswith("c") or crossing.leg != "Metal2"):
-            fail(f"crossing of {crossing.net} gives a height, which only a Metal2 leg to a gate pad takes")
+        if crossing.height is not None and not crossing.to.startswith("c"):
+            fail(f"crossing of {crossing.net} gives a height, which only a crossing to a gate pad takes")
         for end in (crossing.remote, crossing.to):
             if end in RAIL_TERMINALS:
                 if RAIL_TERMINALS[end] != crossing.net:
                     fail(f"crossing of {crossing.net} ends on the {RAIL_TERMINALS[end]} rail")
-                if crossing.leg != "Metal1":
-                    fail(f"crossing of {crossing.net} reaches its rail in {crossing.leg}, but a via on the rail "
-                         "meets the vias of cells in the next row, so it must run in Metal1")
-            elif end == TRACK_END:
-                if crossing.net not in plan.tracks:
-                    fail(f"crossing of {crossing.net} ends on its track, but {crossing.net} has none")
             elif end not in terminals:
                 fail(f"crossing of {crossing.net} names terminal {end}, which the plan does not have")
             elif end not in places.get(crossing.net, ()):
@@ -509,7 +497,7 @@ def check_plan(plan):
 
 def _rename(terminal, offset, mirror_span=None):
     """Shift a terminal of a fragment copy by offset columns, mirroring it within the copy if asked."""
-    if terminal in RAIL_TERMINALS or terminal == TRACK_END:
+    if terminal in RAIL_TERMINALS:
         return terminal
     prefix = terminal[0]
     body = terminal[1:]

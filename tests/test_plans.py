@@ -214,11 +214,9 @@ def test_gate_pin_wins():
 VB = plans.TH22_VB
 CROSSING_FAULTS = {
     "from a gate column": (Crossing("QB", "c5", "n2l"), r"must start at a diffusion region, not c5"),
-    "unknown leg": (Crossing("QB", "n2l", "c5", "Metal3"), r"has leg 'Metal3', expected one of Metal1, Metal2"),
-    "height off a gate leg": (Crossing("QB", "n2l", "p2l", height=2.1), r"gives a height, which only a Metal2 leg"),
-    "height on a Metal1 leg": (Crossing("QB", "n2l", "c5", "Metal1", height=2.1), r"gives a height"),
-    "Metal2 to a rail": (Crossing("VDD", "n0", "vdd"), r"reaches its rail in Metal2"),
-    "track of a net with none": (Crossing("QB", "n2l", "track"), r"ends on its track, but QB has none"),
+    "height off a gate pad": (Crossing("QB", "n2l", "p2l", height=2.1),
+                              r"gives a height, which only a crossing to a gate pad takes"),
+    "rail of the other supply": (Crossing("VDD", "n0", "vss"), r"crossing of VDD ends on the VSS rail"),
     "gate of another net": (Crossing("QB", "n2l", "c4"), r"names terminal c4, which is not on net QB"),
 }
 

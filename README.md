@@ -207,7 +207,7 @@ The output stage is a fragment of its own, which the renderer places after the g
 | output | 0.74 | 1.12 | output inverter and Schmitt series devices, times the drive |
 | feedback | 0.42 | 0.42 | Schmitt feedback devices, times the drive |
 
-A net that no Metal1 track can reach gets a crossing, which leaves a region through a via on its contact strap and runs in Metal2. A crossing ends on the region straight above or below, on another region of its own row (a Metal2 join along the row), on the net's Metal1 track, or on a gate pad, with its last leg in Metal1 or Metal2 and, when the plan gives a height, a Metal1 stub between that height and the pad. A supply region in the other row runs straight to its rail in Metal1 and needs the other row empty there. Vias on the rails are not used, because the abutment check of `signoff run` places cells above and below at other offsets, and a via on or beside the rail line then meets theirs. A plan may also join the gates of neighbouring columns of one net with a GatPoly bar, and a gate plan's pin takes the place of the output stage's pin of the same net.
+A net that no Metal1 track can reach gets a crossing, which leaves a region through a via on its contact strap and runs in Metal2. A crossing ends on the region straight above or below, on another region of its own row (a Metal2 join along the row), or on a gate pad. To a gate pad it runs across in Metal2 at the pad's height, or at a height that the plan gives with a Metal1 stub down or up to the pad. A supply region in the other row runs straight to its rail in Metal1 and needs the other row empty there. Vias on the rails are not used, because the abutment check of `signoff run` places cells above and below at other offsets, and a via on or beside the rail line then meets theirs. A plan may also join the gates of neighbouring columns of one net with a GatPoly bar, and a gate plan's pin takes the place of the output stage's pin of the same net.
 
 The renderer derives everything else from the plan. A region is contacted when its net is a supply or appears anywhere else in the cell. Contacts start at the device edge nearest the rail, as many as the narrower neighbouring device holds. Gaps are the least that the contacts, the width steps between devices and the gate pads beside them allow: 0.38 um for a contacted gap, 0.35 um between gate pads side by side, and 0.265 um plus any pad shift beside a lone pad. A cell is as wide as its strips (0.34 um at each contacted end, the gaps, 0.13 um a gate, and 0.21 um with two contacted ends for each break) plus 0.105 um at each side, rounded up to whole sites, and the strips are centred in it.
 
