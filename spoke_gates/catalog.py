@@ -12,16 +12,6 @@ CELLS = {
 }
 
 
-def holding(threshold, weights, topology, output, drive):
-    """Name of the catalogue cell with these gate parameters, or None."""
-    for name, entry in CELLS.items():
-        spelled = tuple(int(weight) for weight in entry["weights"].split(","))
-        if (entry["threshold"], spelled, entry["topology"], entry["output"], entry["drive"]) == (
-                threshold, tuple(weights), topology, output, drive):
-            return name
-    return None
-
-
 def parameters(name):
     entry = dict(CELLS[name])
     entry.pop("pcell")

@@ -38,6 +38,16 @@ def truth_table(threshold, weights):
     return table
 
 
+def catalogue_cell(threshold, weights, topology, output, drive):
+    """Name of the catalogue cell with these gate parameters, or None."""
+    wanted = (threshold, parse_weights(weights), topology, output, drive)
+    for name, entry in catalog.CELLS.items():
+        if (entry["threshold"], parse_weights(entry["weights"]), entry["topology"], entry["output"],
+                entry["drive"]) == wanted:
+            return name
+    return None
+
+
 def check_gate(threshold, weights, topology, output, drive):
     """Return the plan of a parameter set, refused before any cell exists because KLayout turns a
     PCell error into an empty cell."""
@@ -69,7 +79,7 @@ def check_gate(threshold, weights, topology, output, drive):
 
     # Only catalogue cells go through the drawn checks in CI, and plans composed otherwise
     # (van Berkel or TH23 with the Schmitt stage, TH23 at X2) have drawn with DRC errors.
-    if catalog.holding(threshold, weights, topology, output, drive) is None:
+    if catalogue_cell(threshold, weights, topology, output, drive) is None:
         raise ParameterError(f"{named} is a valid gate that the PCell does not draw yet, because no catalogue "
                              "cell takes it through the drawn checks")
     return plan

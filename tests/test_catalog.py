@@ -121,19 +121,19 @@ def test_bad_entry_fails_make(tmp_path):
 
 
 # The catalogue entry that a parameter set belongs to
-def test_holding_finds_each_entry():
+def test_catalogue_cell_finds_each_entry():
     for name, entry in catalog.CELLS.items():
         weights = gates.parse_weights(entry["weights"])
-        found = catalog.holding(entry["threshold"], list(weights), entry["topology"], entry["output"],
-                                entry["drive"])
+        found = gates.catalogue_cell(entry["threshold"], list(weights), entry["topology"], entry["output"],
+                                     entry["drive"])
         print(f"{name}: found {found}")
         assert found == name
 
 
 @pytest.mark.parametrize("change", [{"drive": 2}, {"threshold": 3}, {"weights": (1, 2)}, {"output": "schmitt"},
                                     {"topology": "vb", "weights": (1, 1, 1)}])
-def test_holding_misses_other_sets(change):
+def test_catalogue_cell_misses_other_sets(change):
     params = dict(threshold=2, weights=(1, 1, 1), topology="su", output="inverter", drive=1)
     params.update(change)
-    print(f"{params}: {catalog.holding(**params)}")
-    assert catalog.holding(**params) is None
+    print(f"{params}: {gates.catalogue_cell(**params)}")
+    assert gates.catalogue_cell(**params) is None
