@@ -345,11 +345,14 @@ work that will cover it.
        the vias of cells placed at other offsets. The feedback devices
        therefore have a column each with the other row left empty, and
        their VDD and VSS regions run straight to the far rail in Metal1
-       through that room. A plan that sends a crossing to a rail in Metal2
-       is refused (``tests/test_plans.py::test_crossing_fault``, case
-       "Metal2 to a rail"), and so is a supply region in the other row with
-       no crossing (``test_plan_fault``). This change to the plan has not
-       had a review of its own.
+       through that room. A crossing to a rail always runs in Metal1, so a
+       plan cannot ask for a via on the rail. A crossing to the rail of the
+       other supply is refused (``tests/test_plans.py::test_crossing_fault``,
+       case "rail of the other supply"), and so is a supply region in the
+       other row with no crossing (``test_plan_fault``). The renderer does
+       not check that the other row is empty where such a run passes, and
+       the drc check of ``signoff run`` is what catches a plan that gets it
+       wrong. This change to the plan has not had a review of its own.
    * - 27
      - Re-rendering ``spk_th22_su_1`` from its plan moves pin A, so the hunk
        of ``tests/faults/stale_view.patch`` no longer applies, and a fault
