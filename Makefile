@@ -13,14 +13,20 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
 SOURCES := $(wildcard spoke_gates/*.py)
+CHARACTERISER := $(wildcard spoke_gates/characterise/*.py)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+LIB := $(foreach corner,$(CORNERS),build/lib/$(corner)/spoke_gates_$(corner).lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef views check test signoff clean
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
+
+.PHONY: all gds lef extracted lib compare views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef
+all: gds lef lib compare
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -40,9 +46,31 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/%.cdl $(VENV)/.installed
 	$(PYTHON) -m spoke_gates.lef $< cells/$*.cdl $@
 
+# extracted netlists, the ones that signoff simulates
+extracted: build/extracted/.done
+
+build/extracted/.done: $(GDS) $(CELLS:%=cells/%.cdl) signoff/spoke_gates.toml
+	signoff extract signoff/spoke_gates.toml --out build/extract $(CELLS) $(KIT_CELLS)
+	touch $@
+
+# Liberty per corner and Verilog with specify blocks
+lib: build/characterise/.done
+
+build/characterise/.done: build/extracted/.done $(LEF) $(CELLS:%=cells/%.v) $(CHARACTERISER) signoff/spoke_gates.limits.toml
+	$(PYTHON) -m spoke_gates.characterise
+	touch $@
+
+# FO4 comparison with the kit-built C-element, typical corner
+compare: build/compare/table.md
+
+build/compare/table.md: build/extracted/.done $(LEF) $(CHARACTERISER) signoff/spoke_gates.limits.toml
+	$(PYTHON) -m spoke_gates.characterise.compare
+
 # copy built views into their committed folders; never run in CI
 views: all
 	cp $(LEF) lef/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
+	cp $(MODELS) verilog/
 
 # tests and sign-off
 check: test signoff

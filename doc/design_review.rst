@@ -32,9 +32,10 @@ work that will cover it.
        holds ``lef/*.lef`` equal to ``build/lef/*.lef``. The ``[[fault]]``
        entry ``stale_view`` (patch ``tests/faults/stale_view.patch``) moves
        one pin rectangle of ``lef/spk_th22_su_1.lef`` and must fail the
-       ``rebuilt`` check of ``signoff run``. Liberty, Verilog and
-       critical-charge tables are not covered yet and get their pairs when
-       they are built.
+       ``rebuilt`` check of ``signoff run``. Two more pairs hold
+       ``lib/*/*.lib`` and ``verilog/*.v`` equal to their build/ copies.
+       The critical-charge tables are not covered yet and get their pair
+       when they are built.
    * - 2
      - The plan's release 2 figures for 8 cores (characterise 4 min, strike
        10 min, route 2 min, sign-off 1 min) come to 62.5 minutes on 2 cores,
@@ -176,7 +177,12 @@ work that will cover it.
      - The maximum step follows the output edge expected at each load. A test
        compares three grid points, the 1 fF corner among them, with a
        reference run at 0.5 ps or less and requires agreement within 1%.
-     - Not covered yet. It comes with the characteriser and Liberty views.
+     - The characteriser sets the maximum step to a tenth of the output edge
+       expected at the grid point's load and input transition.
+       ``test_time_step_agrees_with_a_half_picosecond_reference`` walks
+       ``spk_th22_su_1`` at 18.6 ps and 1 fF, 2.507 ns and 1 fF, and
+       174 ps and 180 fF, once at that step and once at 0.5 ps, and requires
+       every delay and slew within 1%.
    * - 14
      - At the kit's contacted poly pitch of 0.51 um, six gate columns in one
        strip need at least 3.37 um, just over 7 sites. A and B span
@@ -217,7 +223,10 @@ work that will cover it.
      - Every walk starts at the reset vector, where the operating point is
        unique, and the characteriser requires Q within 10% of its rail before
        the first edge. uic is never used.
-     - Not covered yet. It comes with the characteriser and Liberty views.
+     - Every walk of the characteriser starts from the operating point at
+       the reset vector, without uic. ``test_walk_started_off_its_rail_fails``
+       starts a walk 0.121 V and 0.52 V off its rail and requires a failure,
+       and 0.119 V passes.
    * - 18
      - The Schmitt TH22 at X1, slow corner, 300 fF load and 2.507 ns input
        transition gave an output slew of about 3.8 ns on a schematic
@@ -229,7 +238,13 @@ work that will cover it.
        run whose output has not settled within 5% of its rail fails. The
        max_capacitance of each output is the load at which its slow-corner
        slew reaches 2.507 ns.
-     - Not covered yet. It comes with the characteriser and Liberty views.
+     - Each settling time is three times a high estimate of the output
+       edge, and a run that has not settled is run again with twice the
+       time, at most twice, and then fails (``test_walk_that_has_not_settled_fails``).
+       The Schmitt cell's max_capacitance comes out below 300 fF, and
+       ``test_slow_slew_at_max_capacitance_is_the_kit_max_transition``
+       simulates it at that load and 2.507 ns and finds the slew within 3%
+       of 2.507 ns.
    * - 19
      - ``spk_th22r_su_1`` holds Q=1 at A=1, B=0 and RESET_B is pulled low.
        The reset PMOS pulls QB up while the HOLD1 path holds it down, and the
@@ -258,10 +273,14 @@ work that will cover it.
      - The runner scans every log for errors and failed measures and
        requires every expected figure. The Makefile, ``.ci/run`` and every
        deck set PDK=ihp-sg13g2 themselves.
-     - The Makefile and ``.ci/run`` set PDK=ihp-sg13g2 now. The log scan and
-       the decks are not covered yet. They come with the characteriser and
-       Liberty views, and with the charge-injection testbench for its own
-       decks.
+     - The Makefile and ``.ci/run`` set PDK=ihp-sg13g2, and so does the
+       environment of every ngspice run of the characteriser, which writes
+       the kit's .spiceinit into each run folder. The runner fails on any
+       error line of a log, on a data file that is missing, garbled or cut
+       short, and on a figure that a step lacks (``test_failing_log_fails``,
+       ``test_missing_or_garbled_data_fails``,
+       ``test_output_that_never_crosses_fails``). The charge-injection
+       testbench is not covered yet.
    * - 22
      - Called with ta = tb = 100 ps, the source generator divides by zero and
        writes a PWL of NaN, which ngspice rejects or reads as zero.

@@ -1,0 +1,141 @@
+# Walk decks
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from spoke_gates.characterise import corners
+
+SUPPLY, GROUND = "VDD", "VSS"
+
+# Expected output edge (20% to 80%) as ps, plus ps per fF of load, plus a share of the input
+# transition, per corner process. The low estimate sets the maximum step, the high one the time
+# left for Q to settle.
+EDGE_LOW = {"tt": (15.0, 2.5, 0.02), "ss": (20.0, 3.5, 0.02), "ff": (12.0, 2.0, 0.02)}
+EDGE_HIGH = {"tt": (60.0, 9.0, 0.1), "ss": (90.0, 14.0, 0.1), "ff": (50.0, 8.0, 0.1)}
+STEPS_PER_EDGE = 10
+LEAD_NS = 0.3
+HIDDEN_SETTLE_NS = 0.3
+
+
+@dataclass
+class Step:
+    pin: str
+    rising: bool
+    start: float
+    ramp: float
+    end: float
+    q_before: int
+    q_after: int
+    side: tuple
+    switches: bool
+
+    @property
+    def middle(self):
+        return self.start + self.ramp / 2
+
+
+@dataclass
+class Walk:
+    cell: str
+    corner: corners.Corner
+    transition: float
+    load: float
+    steps: list = field(default_factory=list)
+    max_step: float = 0.0
+    stop: float = 0.0
+    inputs: tuple = ()
+
+
+def subckt_ports(netlist, cell):
+    """Port names of the cell's .subckt line, refusing a netlist without one."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise FileNotFoundError(f"extracted netlist {path} not found; run signoff extract first")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match or not re.search(rf"^\.ends\b", text, re.IGNORECASE | re.MULTILINE):
+        raise ValueError(f"{path} holds no complete .subckt {cell}")
+    ports = match.group(1).split()
+    if not ports:
+        raise ValueError(f"{path}: .subckt {cell} has no ports")
+    return ports
+
+
+def ramp_time(transition):
+    """Full swing time of a straight ramp whose 20% to 80% time is the table's transition."""
+    return transition / (corners.SLEW_HIGH - corners.SLEW_LOW)
+
+
+def expected_edge(process, transition, load, high=False):
+    """Output edge in ns at an input transition (ns) and load (pF)."""
+    base, per_ff, share = (EDGE_HIGH if high else EDGE_LOW)[process]
+    return (base + per_ff * load * 1e3) * 1e-3 + share * transition
+
+
+def plan(function, cell, corner, transition, load, settle_scale=1.0):
+    """Times of every edge of the function's walk at one grid point (ns)."""
+    walk = Walk(cell, corner, transition, load, inputs=function.inputs)
+    ramp = ramp_time(transition)
+    settle = settle_scale * (0.1 + 3 * expected_edge(corner.process, transition, load, high=True))
+    time = LEAD_NS
+    for edge in function.walk():
+        end = time + ramp + (settle if edge.switches else settle_scale * HIDDEN_SETTLE_NS)
+        walk.steps.append(Step(edge.pin, edge.rising, time, ramp, end, edge.q_before, edge.q_after,
+                               edge.side, edge.switches))
+        time = end
+    walk.stop = time
+    walk.max_step = expected_edge(corner.process, transition, load) / STEPS_PER_EDGE
+    return walk
+
+
+def pwl(walk, pin, vdd):
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for step in walk.steps:
+        if step.pin != pin:
+            continue
+        target = vdd if step.rising else 0.0
+        points += [(step.start, level), (step.start + step.ramp, target)]
+        level = target
+    points.append((walk.stop + 1.0, level))
+    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+
+
+def text(walk, netlist, ports, load_lines=None, probes=(), data="walk.txt"):
+    """ngspice deck of a walk; load_lines replace the load capacitor (for a gate load), and probes
+    name more vectors to write."""
+    corner = walk.corner
+    vdd = corner.vdd
+    names = {port.upper(): port for port in ports}
+    for needed in walk.inputs + ("Q", SUPPLY, GROUND):
+        if needed not in names:
+            raise ValueError(f"{walk.cell} has no port {needed} (ports {' '.join(ports)})")
+
+    lines = [f"{walk.cell} walk at {corner.name}, transition {walk.transition * 1e3:.4g} ps, "
+             f"load {walk.load * 1e3:.4g} fF",
+             f".lib cornerMOSlv.lib {corner.section}",
+             f".include {Path(netlist).resolve()}",
+             f".temp {corner.temp:g}",
+             "",
+             "* supplies and inputs",
+             f"vsupply {SUPPLY} 0 {vdd:g}",
+             f"vground {GROUND} 0 0"]
+    for pin in walk.inputs:
+        lines.append(f"v{pin.lower()} {pin} 0 pwl({pwl(walk, pin, vdd)})")
+    lines += ["", "* cell and load", f"xdut {' '.join(names[port.upper()] for port in ports)} {walk.cell}"]
+    lines += load_lines if load_lines is not None else [f"cload Q 0 {walk.load * 1e3:.6g}f"]
+
+    vectors = ["v(q)"] + [f"v({pin.lower()})" for pin in walk.inputs] + ["i(vsupply)"]
+    vectors += [f"i(v{pin.lower()})" for pin in walk.inputs] + list(probes)
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=10",
+              f"tran {walk.max_step:.6g}n {walk.stop + 10 * walk.max_step:.6g}n 0 {walk.max_step:.6g}n",
+              f"wrdata {data} {' '.join(vectors)}",
+              "quit",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines), ["time"] + vectors

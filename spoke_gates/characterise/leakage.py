@@ -1,0 +1,63 @@
+# Leakage by state
+
+import re
+from pathlib import Path
+
+from spoke_gates.characterise import deck, measure, run
+
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def text(cell, corner, netlist, ports, inputs, vector, q):
+    """Operating point of one held state, with Q started at its rail so that a hold vector settles
+    in the state asked for."""
+    names = {port.upper(): port for port in ports}
+    for needed in tuple(inputs) + ("Q", deck.SUPPLY, deck.GROUND):
+        if needed not in names:
+            raise ValueError(f"{cell} has no port {needed} (ports {' '.join(ports)})")
+    vdd = corner.vdd
+    lines = [f"{cell} leakage at {corner.name}, inputs {''.join(map(str, vector))}, Q {q}",
+             f".lib cornerMOSlv.lib {corner.section}",
+             f".include {Path(netlist).resolve()}",
+             f".temp {corner.temp:g}",
+             "",
+             f"vsupply {deck.SUPPLY} 0 {vdd:g}",
+             f"vground {deck.GROUND} 0 0"]
+    lines += [f"v{pin.lower()} {pin} 0 {vdd * bit:g}" for pin, bit in zip(inputs, vector)]
+    lines += [f"xdut {' '.join(names[port.upper()] for port in ports)} {cell}",
+              f".nodeset v(Q)={vdd * q:g}",
+              "",
+              ".control",
+              "op",
+              "print v(q) i(vsupply) " + " ".join(f"i(v{pin.lower()})" for pin in inputs),
+              "quit",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(log, inputs):
+    """Printed values of an operating point log, each of them required."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise run.SimulationError(f"unreadable value in: {line.strip()}") from None
+    wanted = ["v(q)", "i(vsupply)"] + [f"i(v{pin.lower()})" for pin in inputs]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise run.SimulationError(f"the operating point printed no {', '.join(missing)}")
+    return found
+
+
+def power(values, corner, inputs, vector, q):
+    """Supply power and the power of all sources (W), after checking that Q holds its rail."""
+    vdd = corner.vdd
+    if abs(values["v(q)"] - vdd * q) > measure.START_TOLERANCE * vdd:
+        raise measure.MeasureError(f"Q settled at {values['v(q)']:.4g} V, not at {vdd * q:g} V")
+    supply = -vdd * values["i(vsupply)"]
+    total = supply - sum(vdd * bit * values[f"i(v{pin.lower()})"] for pin, bit in zip(inputs, vector))
+    return supply, total

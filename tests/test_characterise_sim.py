@@ -1,0 +1,203 @@
+# Characteriser tests against ngspice
+
+import json
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import libread
+import pytest
+
+from spoke_gates import catalog
+from spoke_gates.characterise import compare, corners, deck, flow, measure, run, verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+LIB = ROOT / "build" / "lib"
+CELL = "spk_th22_su_1"
+TYPICAL, SLOW = corners.load()
+
+
+def needs(path):
+    if not Path(path).exists():
+        pytest.fail(f"{path} not found; run make first")
+    return Path(path)
+
+
+def cell_of(corner, cell):
+    path = needs(LIB / corner.name / f"spoke_gates_{corner.name}.lib")
+    return libread.parse(path.read_text()).one("cell", cell)
+
+
+def walk_at(dut, corner, transition, load, folder, max_step=None, load_lines=None, probes=()):
+    plan = deck.plan(dut.function, dut.cell, corner, transition, load)
+    if max_step is not None:
+        plan.max_step = max_step
+    text, columns = deck.text(plan, dut.netlist, deck.subckt_ports(dut.netlist, dut.cell),
+                              load_lines=load_lines, probes=probes)
+    run.simulate(folder, text)
+    data = run.read_data(Path(folder) / "walk.txt", columns)
+    return plan, data, measure.walk(data, plan)
+
+
+# time step
+
+POINTS = [(0, 0), (6, 0), (2, 5)]
+
+
+def test_time_step_agrees_with_a_half_picosecond_reference(tmp_path):
+    dut = flow.dut_of(CELL, EXTRACTED)
+    needs(dut.netlist)
+
+    def both(point):
+        i, j = point
+        print(f"walking {CELL} at {corners.TRANSITIONS[i]} ns, {corners.LOADS[j]} pF and at a 0.5 ps step")
+        _, _, normal = walk_at(dut, TYPICAL, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"n{i}{j}")
+        _, _, reference = walk_at(dut, TYPICAL, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"r{i}{j}",
+                                  max_step=0.0005)
+        return point, normal, reference
+
+    with ThreadPoolExecutor(max_workers=len(POINTS) * 2) as pool:
+        results = list(pool.map(both, POINTS))
+    for point, normal, reference in results:
+        for ours, exact in zip(normal, reference):
+            if ours.switches:
+                assert ours.delay == pytest.approx(exact.delay, rel=0.01), point
+                assert ours.slew == pytest.approx(exact.slew, rel=0.01), point
+
+
+# internal power against the load's charge
+
+def test_internal_energy_matches_a_hand_calculation(tmp_path):
+    # At 96.6 ps and 108 fF, the supply gives a rising Q the load's C V^2 (155.5 fJ) plus the
+    # cell's own charge, so a lost or halved load term moves the entry by 78 fJ or more.
+    dut = flow.dut_of(CELL, EXTRACTED)
+    i, j = 1, 4
+    load = corners.LOADS[j]
+    lines = ["vmeter Q qload 0", f"cload qload 0 {load * 1e3:g}f"]
+    plan, data, figures = walk_at(dut, TYPICAL, corners.TRANSITIONS[i], load, tmp_path / "walk",
+                                  load_lines=lines, probes=["i(vmeter)"])
+    times = [time * 1e9 for time in data["time"]]
+    output = cell_of(TYPICAL, CELL).one("pin", "Q")
+
+    checked = 0
+    for step, figure in zip(plan.steps, figures):
+        if not figure.switches or figure.pin != "A":
+            continue
+        load_charge = measure.integral(times, data["i(vmeter)"], step.start, step.end) * 1e6
+        supply = -TYPICAL.vdd * measure.integral(times, data["i(vsupply)"], step.start, step.end) * 1e6
+        expected = supply - (TYPICAL.vdd * load_charge if figure.q_after else 0.0)
+        print(f"A {'rise' if figure.rising else 'fall'}: supply {supply:.2f} fJ, load charge "
+              f"{load_charge:.2f} fC, internal by hand {expected:.2f} fJ")
+        if figure.q_after:
+            assert load_charge == pytest.approx(load * 1e3 * TYPICAL.vdd, rel=0.02)
+        edge = "rise_power" if figure.rising else "fall_power"
+        written = [power.one(edge).values()[i][j] * 1e3 for power in output.find("internal_power", related_pin="A")
+                   if power.find(edge)]
+        assert len(written) == 1
+        # the leakage over the window, left in by hand, is below 0.01 fJ here
+        assert abs(written[0] - expected) <= 0.02 * abs(expected) + 0.05, (edge, written[0], expected)
+        checked += 1
+    assert checked == 2
+
+
+# max_capacitance against a second simulation
+
+def test_slow_slew_at_max_capacitance_is_the_kit_max_transition(tmp_path):
+    cell = "spk_th22_su_st_1"
+    reach = float(cell_of(SLOW, cell).one("pin", "Q").attributes["max_capacitance"])
+    print(f"{cell} max_capacitance {reach * 1e3:.1f} fF at {SLOW.name}")
+    assert reach < corners.LOADS[-1]
+    dut = flow.dut_of(cell, EXTRACTED)
+    _, _, figures = walk_at(dut, SLOW, corners.MAX_TRANSITION, reach, tmp_path / "walk")
+    worst = max(figure.slew for figure in figures if figure.switches)
+    assert worst == pytest.approx(corners.MAX_TRANSITION, rel=0.03)
+
+
+# failures in ngspice
+
+def test_netlist_that_ngspice_refuses_fails(tmp_path):
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} A B Q VDD VSS\nX0 Q A VSS VSS nokit_nmos w=1u l=0.13u\n.ends {CELL}\n")
+    dut = flow.Dut(CELL, str(netlist), 2, (1, 1))
+    with pytest.raises(run.SimulationError):
+        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    dut = flow.Dut(CELL, str(tmp_path / "absent.spice"), 2, (1, 1))
+    with pytest.raises(FileNotFoundError):
+        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
+
+
+# comparison table against the Liberty tables
+
+def interpolate(row, load):
+    loads = corners.LOADS
+    for j in range(1, len(loads)):
+        if load <= loads[j]:
+            fraction = (load - loads[j - 1]) / (loads[j] - loads[j - 1])
+            return row[j - 1] + fraction * (row[j] - row[j - 1])
+    raise ValueError(load)
+
+
+def test_fo4_figures_agree_with_the_liberty_tables():
+    table = json.loads(needs(ROOT / "build" / "compare" / "table.json").read_text())
+    row = next(row for row in table["rows"] if row["cell"] == CELL)
+    group = cell_of(TYPICAL, CELL)
+    output = group.one("pin", "Q")
+    # four inv_1 inputs, from the kit's typical Liberty
+    load = compare.FANOUT * 0.00286745
+    i = corners.TRANSITIONS.index(compare.TRANSITION)
+
+    def worst(kind, edge):
+        return max(interpolate(timing.one(edge).values()[i], load)
+                   for timing in output.find(kind) if timing.find(edge))
+
+    rise, fall = worst("timing", "cell_rise"), worst("timing", "cell_fall")
+    print(f"FO4 rise {row['rise_ns'] * 1e3:.1f} ps against {rise * 1e3:.1f} ps from Liberty, "
+          f"fall {row['fall_ns'] * 1e3:.1f} ps against {fall * 1e3:.1f} ps")
+    assert row["rise_ns"] == pytest.approx(rise, rel=0.05)
+    assert row["fall_ns"] == pytest.approx(fall, rel=0.05)
+
+    assert row["leakage_pw"] == pytest.approx(float(group.attributes["cell_leakage_power"]), rel=0.01)
+    capacitances = [float(group.one("pin", pin).attributes["capacitance"]) for pin in ("A", "B")]
+    assert row["input_pf"] == pytest.approx(sum(capacitances) / len(capacitances), rel=0.05)
+
+    # energy per transition: internal energy of a rise and a fall, and half the load's C V^2
+    energies = [interpolate(power.groups[0].values()[i], load) for power in output.find("internal_power")]
+    expected = sum(energies) / len(energies) + load * TYPICAL.vdd ** 2 / 2
+    print(f"energy per transition {row['energy_pj'] * 1e3:.2f} fJ against {expected * 1e3:.2f} fJ")
+    assert row["energy_pj"] == pytest.approx(expected, rel=0.10)
+
+
+# committed views
+
+def committed_cell(corner, cell):
+    path = needs(ROOT / "lib" / corner.name / f"spoke_gates_{corner.name}.lib")
+    return libread.parse(path.read_text()).one("cell", cell)
+
+
+@pytest.mark.parametrize("cell", list(catalog.CELLS))
+def test_specify_delays_are_the_stated_table_entries(cell):
+    text = needs(ROOT / "verilog" / f"{cell}.v").read_text()
+    i, j = verilog.SPECIFY_POINT
+    assert f"tables at {corners.TRANSITIONS[i] * 1e3:g} ps and {corners.LOADS[j] * 1e3:g} fF" in text
+    output = committed_cell(TYPICAL, cell).one("pin", "Q")
+    found = re.findall(r"\((\w+) => Q\) = \(([0-9.]+), ([0-9.]+)\);", text)
+    assert sorted(pin for pin, _, _ in found) == sorted(timing.attributes["related_pin"]
+                                                         for timing in output.find("timing", timing_sense="positive_unate")
+                                                         if timing.find("cell_rise"))
+    for pin, rise, fall in found:
+        for edge, value in (("cell_rise", rise), ("cell_fall", fall)):
+            entries = [timing.one(edge).values()[i][j] for timing in output.find("timing", related_pin=pin)
+                       if timing.find(edge)]
+            assert len(entries) == 1
+            assert float(value) == pytest.approx(entries[0], abs=0.0005), (pin, edge)
+
+
+@pytest.mark.parametrize("cell", list(catalog.CELLS))
+def test_max_capacitance_is_the_slow_corner_figure_at_both_corners(cell):
+    values = {corner.name: float(committed_cell(corner, cell).one("pin", "Q").attributes["max_capacitance"])
+              for corner in (TYPICAL, SLOW)}
+    assert values[TYPICAL.name] == values[SLOW.name]
