@@ -30,10 +30,6 @@ class Step:
     side: tuple
     switches: bool
 
-    @property
-    def middle(self):
-        return self.start + self.ramp / 2
-
 
 @dataclass
 class Walk:
@@ -54,7 +50,7 @@ def subckt_ports(netlist, cell):
         raise FileNotFoundError(f"extracted netlist {path} not found; run signoff extract first")
     text = path.read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match or not re.search(rf"^\.ends\b", text, re.IGNORECASE | re.MULTILINE):
+    if not match or not re.search(r"^\.ends\b", text, re.IGNORECASE | re.MULTILINE):
         raise ValueError(f"{path} holds no complete .subckt {cell}")
     ports = match.group(1).split()
     if not ports:
@@ -99,7 +95,7 @@ def pwl(walk, pin, vdd):
         points += [(step.start, level), (step.start + step.ramp, target)]
         level = target
     points.append((walk.stop + 1.0, level))
-    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.9g}n {value:.6g}" for time, value in points)
 
 
 def text(walk, netlist, ports, load_lines=None, probes=(), data="walk.txt"):
