@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from spoke_gates import catalog, library
-from spoke_gates.characterise import corners, deck, flow, leakage, liberty, logic, measure, run
+from spoke_gates.characterise import corners, deck, flow, liberty, logic, measure, run
 
 KIT_C_ELEMENT = "kit_c_element"
 KIT_PARTS = ("sg13g2_nand2_1", "sg13g2_o21ai_1")
@@ -59,23 +59,21 @@ def fanout_load(extracted, vdd):
     return lines
 
 
-def measure_fo4(name, netlist, function, corner, extracted, folder):
+def measure_fo4(dut, corner, extracted, folder):
     """FO4 figures of one cell: worst rise and fall delay, mean input capacitance, mean energy per
     output transition from the cell's supply, and mean leakage over its held states."""
-    ports = deck.subckt_ports(netlist, name)
-    plan = deck.plan(function, name, corner, TRANSITION, LOAD_ESTIMATE)
-    text, columns = deck.text(plan, netlist, ports, load_lines=fanout_load(extracted, corner.vdd))
+    function = dut.function
+    ports = deck.subckt_ports(dut.netlist, dut.cell)
+    plan = deck.plan(function, dut.cell, corner, TRANSITION, LOAD_ESTIMATE)
+    text, columns = deck.text(plan, dut.netlist, ports, load_lines=fanout_load(extracted, corner.vdd))
     run.simulate(Path(folder) / "walk", text)
     figures = measure.walk(run.read_data(Path(folder) / "walk" / "walk.txt", columns), plan)
 
     powers = {}
     for vector, q in function.states():
-        log = run.simulate(Path(folder) / f"leak_{''.join(map(str, vector))}_q{q}",
-                           leakage.text(name, corner, netlist, ports, function.inputs, vector, q), "leakage")
-        powers[(vector, q)] = leakage.power(leakage.parse(log, function.inputs), corner, function.inputs,
-                                            vector, q)
-
-    return summary(name, figures, powers, function, corner.vdd)
+        point = flow.leakage_job(dut, corner, vector, q, str(Path(folder) / flow.state_folder(vector, q)))
+        powers[(vector, q)] = (point["supply_w"], point["total_w"])
+    return summary(dut.cell, figures, powers, function, corner.vdd)
 
 
 def summary(name, figures, powers, function, vdd):
@@ -87,9 +85,8 @@ def summary(name, figures, powers, function, vdd):
         raise measure.MeasureError(f"{name}: the walk has no rising or no falling output")
     energies = []
     for figure in switching:
-        after = dict(figure.side)
-        after[figure.pin] = 1 if figure.rising else 0
-        supply, _ = powers[(tuple(after[pin] for pin in function.inputs), figure.q_after)]
+        vector = logic.vector_after(function.inputs, figure.pin, figure.rising, figure.side)
+        supply, _ = powers[(vector, figure.q_after)]
         energies.append(figure.supply_energy - supply * figure.window * 1e3)
     charges = [abs(figure.input_charge) for figure in figures]
     return {"cell": name,
@@ -104,7 +101,7 @@ def _job(arguments):
     return measure_fo4(*arguments)
 
 
-def table(rows, areas, corner):
+def table(rows, areas):
     lines = [f"| Cell | Area (um2) | FO4 rise (ps) | FO4 fall (ps) | Input capacitance (fF) | "
              f"Energy per output transition (fJ) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
@@ -140,13 +137,9 @@ def main(argv=None):
     corner = next(corner for corner in corners.load() if corner.process == "tt")
     cells = options.cells or list(catalog.CELLS)
     out = Path(options.out)
-    jobs = []
-    for cell in cells:
-        dut = flow.dut_of(cell, options.extracted)
-        jobs.append((cell, dut.netlist, dut.function, corner, options.extracted, str(out / cell)))
-    kit = kit_c_element(options.extracted, out)
-    jobs.append((KIT_C_ELEMENT, str(kit), logic.Function(2, (1, 1)), corner, options.extracted,
-                 str(out / KIT_C_ELEMENT)))
+    jobs = [(flow.dut_of(cell, options.extracted), corner, options.extracted, str(out / cell)) for cell in cells]
+    kit = flow.Dut(KIT_C_ELEMENT, str(kit_c_element(options.extracted, out)), 2, (1, 1))
+    jobs.append((kit, corner, options.extracted, str(out / KIT_C_ELEMENT)))
 
     with ProcessPoolExecutor(max_workers=flow.workers()) as pool:
         rows = list(pool.map(_job, jobs))
@@ -154,7 +147,7 @@ def main(argv=None):
     areas[KIT_C_ELEMENT] = kit_area(corner.name)
     (out / "table.json").write_text(json.dumps({"corner": corner.name, "transition_ns": TRANSITION,
                                                 "rows": rows, "areas": areas}, indent=1) + "\n")
-    (out / "table.md").write_text(table(rows, areas, corner))
+    (out / "table.md").write_text(table(rows, areas))
     print((out / "table.md").read_text(), end="")
     return 0
 

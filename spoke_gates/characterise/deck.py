@@ -98,28 +98,36 @@ def pwl(walk, pin, vdd):
     return " ".join(f"{time:.9g}n {value:.6g}" for time, value in points)
 
 
+def connect(cell, ports, inputs):
+    """Instance nets of the cell's ports, refusing a cell that lacks an input, Q or a supply."""
+    names = {port.upper(): port for port in ports}
+    for needed in tuple(inputs) + ("Q", SUPPLY, GROUND):
+        if needed not in names:
+            raise ValueError(f"{cell} has no port {needed} (ports {' '.join(ports)})")
+    return f"xdut {' '.join(names[port.upper()] for port in ports)} {cell}"
+
+
+def preamble(title, corner, netlist):
+    """Title, models, netlist, temperature and supplies of a deck."""
+    return [title,
+            f".lib cornerMOSlv.lib {corner.section}",
+            f".include {Path(netlist).resolve()}",
+            f".temp {corner.temp:g}",
+            "",
+            "* supplies and inputs",
+            f"vsupply {SUPPLY} 0 {corner.vdd:g}",
+            f"vground {GROUND} 0 0"]
+
+
 def text(walk, netlist, ports, load_lines=None, probes=(), data="walk.txt"):
     """ngspice deck of a walk; load_lines replace the load capacitor (for a gate load), and probes
     name more vectors to write."""
-    corner = walk.corner
-    vdd = corner.vdd
-    names = {port.upper(): port for port in ports}
-    for needed in walk.inputs + ("Q", SUPPLY, GROUND):
-        if needed not in names:
-            raise ValueError(f"{walk.cell} has no port {needed} (ports {' '.join(ports)})")
-
-    lines = [f"{walk.cell} walk at {corner.name}, transition {walk.transition * 1e3:.4g} ps, "
-             f"load {walk.load * 1e3:.4g} fF",
-             f".lib cornerMOSlv.lib {corner.section}",
-             f".include {Path(netlist).resolve()}",
-             f".temp {corner.temp:g}",
-             "",
-             "* supplies and inputs",
-             f"vsupply {SUPPLY} 0 {vdd:g}",
-             f"vground {GROUND} 0 0"]
+    instance = connect(walk.cell, ports, walk.inputs)
+    lines = preamble(f"{walk.cell} walk at {walk.corner.name}, transition {walk.transition * 1e3:.4g} ps, "
+                     f"load {walk.load * 1e3:.4g} fF", walk.corner, netlist)
     for pin in walk.inputs:
-        lines.append(f"v{pin.lower()} {pin} 0 pwl({pwl(walk, pin, vdd)})")
-    lines += ["", "* cell and load", f"xdut {' '.join(names[port.upper()] for port in ports)} {walk.cell}"]
+        lines.append(f"v{pin.lower()} {pin} 0 pwl({pwl(walk, pin, walk.corner.vdd)})")
+    lines += ["", "* cell and load", instance]
     lines += load_lines if load_lines is not None else [f"cload Q 0 {walk.load * 1e3:.6g}f"]
 
     vectors = ["v(q)"] + [f"v({pin.lower()})" for pin in walk.inputs] + ["i(vsupply)"]

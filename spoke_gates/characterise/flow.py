@@ -55,6 +55,10 @@ def walk_job(dut, corner, transition_index, load_index, folder, load_lines=None)
                 "points": len(data["time"]), "figures": [dataclasses.asdict(figure) for figure in figures]}
 
 
+def state_folder(vector, q):
+    return "leak_" + "".join(map(str, vector)) + f"_q{q}"
+
+
 def leakage_job(dut, corner, vector, q, folder):
     function = dut.function
     ports = deck.subckt_ports(dut.netlist, dut.cell)
@@ -85,9 +89,8 @@ def jobs_of(duts, corner_list, root):
         for dut in duts:
             base = Path(root) / corner.name / dut.cell
             for vector, q in dut.function.states():
-                name = "leak_" + "".join(map(str, vector)) + f"_q{q}"
                 leaks.append(((corner.name, dut.cell, "leakage"),
-                              ("leakage", (dut, corner, vector, q, str(base / name)))))
+                              ("leakage", (dut, corner, vector, q, str(base / state_folder(vector, q))))))
             for transition_index in range(len(corners.TRANSITIONS)):
                 for load_index in range(len(corners.LOADS)):
                     folder = base / f"walk_{transition_index}_{load_index}"

@@ -1,7 +1,6 @@
 # Leakage by state
 
 import re
-from pathlib import Path
 
 from spoke_gates.characterise import deck, measure, run
 
@@ -11,20 +10,12 @@ PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 def text(cell, corner, netlist, ports, inputs, vector, q):
     """Operating point of one held state, with Q started at its rail so that a hold vector settles
     in the state asked for."""
-    names = {port.upper(): port for port in ports}
-    for needed in tuple(inputs) + ("Q", deck.SUPPLY, deck.GROUND):
-        if needed not in names:
-            raise ValueError(f"{cell} has no port {needed} (ports {' '.join(ports)})")
+    instance = deck.connect(cell, ports, inputs)
     vdd = corner.vdd
-    lines = [f"{cell} leakage at {corner.name}, inputs {''.join(map(str, vector))}, Q {q}",
-             f".lib cornerMOSlv.lib {corner.section}",
-             f".include {Path(netlist).resolve()}",
-             f".temp {corner.temp:g}",
-             "",
-             f"vsupply {deck.SUPPLY} 0 {vdd:g}",
-             f"vground {deck.GROUND} 0 0"]
+    lines = deck.preamble(f"{cell} leakage at {corner.name}, inputs {''.join(map(str, vector))}, Q {q}",
+                          corner, netlist)
     lines += [f"v{pin.lower()} {pin} 0 {vdd * bit:g}" for pin, bit in zip(inputs, vector)]
-    lines += [f"xdut {' '.join(names[port.upper()] for port in ports)} {cell}",
+    lines += [instance,
               f".nodeset v(Q)={vdd * q:g}",
               "",
               ".control",

@@ -30,14 +30,14 @@ def lef_area(path):
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
-def table(name, template, rows, indent):
+def table(name, template, rows, indent, by_load=True):
+    """A table over input transition and, by_load, output load; a table over transition alone is
+    one row."""
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{",
              f'{pad}  index_1 ("{index(corners.TRANSITIONS)}");']
-    if len(rows[0]) > 1:
+    if by_load:
         lines.append(f'{pad}  index_2 ("{index(corners.LOADS)}");')
-    else:
-        rows = [[row[0] for row in rows]]
     body = [f'{pad}    "{index(row)}"' for row in rows]
     lines.append(f"{pad}  values ( \\")
     lines.append(", \\\n".join(body) + " \\")
@@ -119,7 +119,7 @@ def cell(tables, function, area, max_capacitance):
                   f"      max_transition : {number(corners.MAX_TRANSITION)};",
                   "      internal_power () {"]
         for edge, rising in (("rise", True), ("fall", False)):
-            lines += table(f"{edge}_power", HIDDEN_TEMPLATE, [[value] for value in tables.hidden[(pin, rising)]], 8)
+            lines += table(f"{edge}_power", HIDDEN_TEMPLATE, [tables.hidden[(pin, rising)]], 8, by_load=False)
         lines += ["      }", "    }"]
 
     lines += ["    pin (Q) {",

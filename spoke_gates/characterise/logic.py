@@ -125,12 +125,18 @@ class Function:
         return None
 
 
-def when(edge):
-    """Liberty side condition of an edge, such as 'B&!C'."""
-    return "&".join(name if bit else "!" + name for name, bit in edge.side)
+def vector_after(inputs, pin, rising, side):
+    """Input vector after an edge of pin, from the side inputs' levels."""
+    levels = {name: bit for name, bit in side}
+    levels[pin] = 1 if rising else 0
+    return tuple(levels[name] for name in inputs)
+
+
+def condition(levels):
+    """Liberty condition of (name, level) pairs, such as 'B&!C'."""
+    return "&".join(name if bit else "!" + name for name, bit in levels)
 
 
 def state_when(function, vector, q):
     """Liberty condition of a held state, over the inputs and Q."""
-    terms = [name if bit else "!" + name for name, bit in zip(function.inputs, vector)]
-    return "&".join(terms + ["Q" if q else "!Q"])
+    return condition(list(zip(function.inputs, vector)) + [("Q", q)])

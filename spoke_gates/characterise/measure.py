@@ -3,6 +3,8 @@
 import bisect
 from dataclasses import dataclass
 
+from spoke_gates.characterise import corners
+
 START_TOLERANCE = 0.10
 SETTLE_TOLERANCE = 0.05
 
@@ -71,10 +73,10 @@ def check_level(times, values, time, target, vdd, tolerance, what, error=Measure
     level = value_at(times, values, time)
     if abs(level - target) > tolerance * vdd:
         raise error(f"{what}: Q is {level:.4g} V at {time:.4g} ns, more than {tolerance:.0%} "
-                           f"of {vdd:g} V from {target:g} V")
+                    f"of {vdd:g} V from {target:g} V")
 
 
-def walk(data, walk_plan, low=0.2, high=0.8, middle=0.5):
+def walk(data, walk_plan, low=corners.SLEW_LOW, high=corners.SLEW_HIGH, middle=corners.DELAY_LEVEL):
     """Figures of every step of a walk from its waveforms (time in s, as ngspice writes)."""
     vdd = walk_plan.corner.vdd
     times = [time * 1e9 for time in data["time"]]

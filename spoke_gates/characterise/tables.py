@@ -48,16 +48,14 @@ def worst(values):
 
 def side_condition(sides):
     """Liberty condition that holds in exactly the given side states."""
-    terms = ["&".join(name if bit else "!" + name for name, bit in side) for side in sorted(sides)]
+    terms = [logic.condition(side) for side in sorted(sides)]
     if len(terms) == 1:
         return terms[0]
     return "|".join(f"({term})" for term in terms)
 
 
 def after_state(inputs, figure):
-    vector = {name: bit for name, bit in figure["side"]}
-    vector[figure["pin"]] = 1 if figure["rising"] else 0
-    return tuple(vector[name] for name in inputs), figure["q_after"]
+    return logic.vector_after(inputs, figure["pin"], figure["rising"], figure["side"]), figure["q_after"]
 
 
 def internal_energy(figure, supply_leakage, load, vdd):
