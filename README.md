@@ -140,7 +140,7 @@ The Verilog model is the hand-written UDP in `cells/CELL.v` with a specify block
 
 ### How the characteriser runs
 
-For each cell, corner and grid point, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 walk has 24. Each edge's window is the input ramp plus three times a high estimate of the output edge at that load and input transition. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because ngspice's own step control missed the short edges of the 1 fF column by up to 1,174%.
+For each cell, corner and grid point, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 walk has 24. Each edge's window is the input ramp plus 0.1 ns and three times a high estimate of the output edge at that load and input transition, or the ramp plus 0.3 ns where Q does not move. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because with ngspice's default step the delays of the 1 fF column were off by up to 1,174% (design review, finding 13).
 
 Every run has its own folder under `build/characterise/`, with the kit's .spiceinit and `set num_threads=1`, and a pool with one worker per core runs them. ngspice exits 0 after "Timestep too small" and after other errors, so the runner fails on any error line of the log and on a data file that is missing, garbled or cut short. A crossing that a step should hold but does not is a failure, never a zero.
 
