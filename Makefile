@@ -18,7 +18,6 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-LIB := $(foreach corner,$(CORNERS),build/lib/$(corner)/spoke_gates_$(corner).lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
