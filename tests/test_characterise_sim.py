@@ -201,3 +201,11 @@ def test_max_capacitance_is_the_slow_corner_figure_at_both_corners(cell):
     values = {corner.name: float(committed_cell(corner, cell).one("pin", "Q").attributes["max_capacitance"])
               for corner in (TYPICAL, SLOW)}
     assert values[TYPICAL.name] == values[SLOW.name]
+
+
+def test_readme_comparison_table_is_the_one_just_made():
+    made = needs(ROOT / "build" / "compare" / "table.md").read_text().splitlines()
+    rows = [line.replace("kit_c_element", "kit C-element") for line in made[2:]]
+    readme = (ROOT / "README.md").read_text().splitlines()
+    for row in rows:
+        assert row in readme, f"README lacks: {row}"

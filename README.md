@@ -158,7 +158,7 @@ The table compares the cells at the typical corner with the C-element that is bu
 | spk_th23_su_1 | 23.587 | 151.2 | 216.2 | 5.89 | 20.8 | 201 |
 | kit C-element | 23.587 | 125.4 | 201.0 | 5.44 | 22.4 | 284 |
 
-`spk_th22_su_1` takes 62% of the kit-built C-element's area, and its fall delay is 28% shorter, its leakage 45% lower and its input capacitance 25% lower. Its rise delay is 3% longer. `test_fo4_figures_agree_with_the_liberty_tables` holds the figures of `spk_th22_su_1` to its Liberty tables interpolated at the FO4 load, within 5% for the delays and the input capacitance, 1% for leakage and 10% for energy.
+`spk_th22_su_1` takes 62% of the kit-built C-element's area, and its fall delay is 28% shorter, its leakage 45% lower and its input capacitance 25% lower. Its rise delay is 3% longer. `test_fo4_figures_agree_with_the_liberty_tables` holds the figures of `spk_th22_su_1` to its Liberty tables interpolated at the FO4 load, within 5% for the delays and the input capacitance, 1% for leakage and 10% for energy, and `test_readme_comparison_table_is_the_one_just_made` fails when a row of this table differs from the one that `make` has just made.
 
 ## Setting up and running
 
