@@ -104,6 +104,8 @@ def test_deck_sets_one_thread_and_steps_from_the_output_edge(tmp_path, monkeypat
     slow = deck.plan(TH22, "spk_th22_su_1", TYPICAL, 0.0186, 0.3)
     assert fast.max_step < slow.max_step
     assert fast.max_step <= deck.expected_edge("tt", 0.0186, 0.001) / 10
+    with pytest.raises(ValueError, match="no output edge estimate"):
+        deck.expected_edge("ff", 0.0186, 0.001)
 
 
 def test_runs_name_the_kit_whatever_the_machine_default(monkeypatch):
@@ -168,7 +170,6 @@ def synthetic_walk(q_start=0.0, q_rise_to=1.2, vdd=1.2):
     plan = deck.Walk("spk_th22_su_1", TYPICAL, 0.06, 0.001, inputs=("A", "B"))
     plan.steps = [deck.Step("A", True, 1.0, 0.1, 2.0, 0, 1, (("B", 1),), True)]
     plan.stop = 2.0
-    times = [0.0, 1.0, 1.1, 1.1, 1.2, 2.0]
     times = [0.0, 0.5, 1.0, 1.05, 1.1, 1.15, 1.2, 2.0]
     a = [0.0, 0.0, 0.0, 0.6, vdd, vdd, vdd, vdd]
     q = [q_start, q_start, q_start, q_start, q_start, 0.6, q_rise_to, q_rise_to]

@@ -45,9 +45,3 @@ def load(path=LIMITS):
         raise ValueError(f"{path} holds no corner")
     return found
 
-
-def by_name(name, path=LIMITS):
-    for corner in load(path):
-        if corner.name == name:
-            return corner
-    raise ValueError(f"no corner {name} in {path}")

@@ -11,8 +11,8 @@ SUPPLY, GROUND = "VDD", "VSS"
 # Expected output edge (20% to 80%) as ps, plus ps per fF of load, plus a share of the input
 # transition, per corner process. The low estimate sets the maximum step, the high one the time
 # left for Q to settle.
-EDGE_LOW = {"tt": (15.0, 2.5, 0.02), "ss": (20.0, 3.5, 0.02), "ff": (12.0, 2.0, 0.02)}
-EDGE_HIGH = {"tt": (60.0, 9.0, 0.1), "ss": (90.0, 14.0, 0.1), "ff": (50.0, 8.0, 0.1)}
+EDGE_LOW = {"tt": (15.0, 2.5, 0.02), "ss": (20.0, 3.5, 0.02)}
+EDGE_HIGH = {"tt": (60.0, 9.0, 0.1), "ss": (90.0, 14.0, 0.1)}
 STEPS_PER_EDGE = 10
 LEAD_NS = 0.3
 HIDDEN_SETTLE_NS = 0.3
@@ -65,7 +65,10 @@ def ramp_time(transition):
 
 def expected_edge(process, transition, load, high=False):
     """Output edge in ns at an input transition (ns) and load (pF)."""
-    base, per_ff, share = (EDGE_HIGH if high else EDGE_LOW)[process]
+    estimates = EDGE_HIGH if high else EDGE_LOW
+    if process not in estimates:
+        raise ValueError(f"no output edge estimate for process {process}; characterise that corner first")
+    base, per_ff, share = estimates[process]
     return (base + per_ff * load * 1e3) * 1e-3 + share * transition
 
 

@@ -134,7 +134,7 @@ Input internal power is negative on a rising input and positive on a falling one
 | spk_th22_su_st_1 | 194.5 |
 | spk_th23_su_1 | 300 |
 
-The Schmitt cell's slow-corner rise slew at 300 fF and a 2.507 ns input is 3.83 ns, so its max_capacitance is the lowest. The same max_capacitance is written at both corners.
+The Schmitt cell's slow-corner rise slew at 300 fF and a 2.507 ns input is 3.83 ns (the last entry of its rise_transition tables in the slow library), so its max_capacitance is the lowest. The same max_capacitance is written at both corners.
 
 The Verilog model is the hand-written UDP in `cells/CELL.v` with a specify block added. Each path delay is the typical corner's table entry at 329.4 ps and 64.8 fF, and the generator refuses a delay that lies outside the range of its table at any corner. At 96.6 ps and 23.4 fF the typical delay of the TH23's A to Q fall lies below the least entry of its slow table, which is why the point sits in the middle of the grid.
 
