@@ -238,9 +238,12 @@ work that will cover it.
        run whose output has not settled within 5% of its rail fails. The
        max_capacitance of each output is the load at which its slow-corner
        slew reaches 2.507 ns.
-     - Each settling time is three times a high estimate of the output
-       edge, and a run that has not settled is run again with twice the
-       time, at most twice, and then fails (``test_walk_that_has_not_settled_fails``).
+     - Each settling time is 0.1 ns plus three times a high estimate of the
+       output edge. A walk whose Q is more than 5% from its rail at the end
+       of a window fails (``test_walk_that_has_not_settled_fails``), and is
+       run again with twice the time, at most twice, before the
+       characterisation fails
+       (``test_walk_that_never_settles_is_run_three_times_and_fails``).
        The Schmitt cell's max_capacitance comes out below 300 fF, and
        ``test_slow_slew_at_max_capacitance_is_the_kit_max_transition``
        simulates it at that load and 2.507 ns and finds the slew within 3%
@@ -275,7 +278,8 @@ work that will cover it.
        deck set PDK=ihp-sg13g2 themselves.
      - The Makefile and ``.ci/run`` set PDK=ihp-sg13g2, and so does the
        environment of every ngspice run of the characteriser, which writes
-       the kit's .spiceinit into each run folder. The runner fails on any
+       the kit's .spiceinit into each run folder
+       (``test_runs_name_the_kit_whatever_the_machine_default``). The runner fails on any
        error line of a log, on a data file that is missing, garbled or cut
        short, and on a figure that a step lacks (``test_failing_log_fails``,
        ``test_missing_or_garbled_data_fails``,
