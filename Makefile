@@ -11,6 +11,12 @@ export PDK_ROOT
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+
+# A second Python release draws the catalogue again, because float sums once
+# moved shapes between releases. Debian's own python3 is the second release
+# where the first comes from elsewhere.
+export SECOND_PYTHON ?= /usr/bin/python3
+SECOND_VENV := build/second/venv
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
 SOURCES := $(wildcard spoke_gates/*.py)
 CHARACTERISER := $(wildcard spoke_gates/characterise/*.py)
@@ -22,7 +28,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
 
-.PHONY: all gds lef extracted lib compare views check test signoff clean
+.PHONY: all gds lef extracted lib compare views check test second signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib compare
@@ -71,8 +77,23 @@ views: all
 	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
 	cp $(MODELS) verilog/
 
+# the same layouts under a second Python release
+second: build/second/.same
+
+$(SECOND_VENV)/.installed: pyproject.toml
+	rm -rf $(SECOND_VENV)
+	$(SECOND_PYTHON) -m venv $(SECOND_VENV)
+	$(SECOND_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+build/second/.same: $(GDS) $(SOURCES) $(SECOND_VENV)/.installed
+	rm -rf build/second/gds
+	$(SECOND_VENV)/bin/python -m spoke_gates.draw --out build/second/gds $(CELLS)
+	$(PYTHON) -m spoke_gates.samelayout build/gds build/second/gds --second-python $(SECOND_VENV)/bin/python $(CELLS)
+	touch $@
+
 # tests and sign-off
-check: test signoff
+check: test second signoff
 
 test: all
 	$(PYTHON) -m pytest -q tests

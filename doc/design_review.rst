@@ -7,7 +7,9 @@ and the plan. They worked concrete cases through it, several of them in ngspice
 and ``signoff`` on this machine, and reported only faults they could show. The
 plan was then fixed. The table gives each finding with the test or run that
 covers it today, and a finding that is not covered yet names the part of the
-work that will cover it.
+work that will cover it. Finding 28 was found when a clean clone built with
+Debian's Python failed sign-off, and findings 29 and 30 by a reviewer who read
+the landed release 1 cells and their LEF against the requirements and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +387,71 @@ work that will cover it.
      - The patch was regenerated with the re-rendered cell and still moves
        the A pin pad one site to the left. The faults check of
        ``signoff run`` reports ``stale_view`` caught by ``rebuilt``.
+   * - 28
+     - A clean clone whose ``.venv`` was made from Debian's ``python3``
+       (3.13) drew ``spk_th22_su_st_1`` with every column 5 nm left of the
+       layout that Python 3.11 draws, so ``rebuilt`` failed on its LEF and
+       ``lef`` found 17 Metal1 pieces under no pin or obstruction. The
+       renderer centred the strips with ``round()`` on float micrometres,
+       and Python 3.12 and later sum floats with compensation, so a
+       half-grid value rounded the other way.
+     - high
+     - Every coordinate is an integer in nanometres from the plan's values
+       onward, and the primitives refuse any other. A halved length gives
+       the smaller half to the left or bottom, and an access point midway
+       between grid columns takes the left one. ``make check`` draws every
+       catalogue cell under a second Python release and compares the
+       shapes.
+     - ``make second``, which ``make check`` and so ``.ci/run`` run, makes
+       ``build/second/venv`` from ``/usr/bin/python3`` (3.13.5 here), draws
+       the catalogue with it and runs ``python -m spoke_gates.samelayout``,
+       which printed both releases and found all four cells the same. Run on
+       the code before this change in a scratch copy, it named
+       ``spk_th22_su_st_1``, layer 1/0 and an Activ box 5 nm apart.
+       ``tests/test_samelayout.py`` covers a shape moved by one database
+       unit in either file, a changed text, a layer on one side only, a
+       missing, garbled or wrongly named GDS, and a second interpreter of the
+       same release or none. ``tests/test_primitives.py`` holds the
+       conversion, the halving rule and the refusal of a float or off-grid
+       coordinate.
+   * - 29
+     - QB's Metal2 crossing to the output gate of ``spk_th23_su_1`` ran at
+       y 2.00 um to 2.20 um from x 1.72 um to 5.73 um, over B's pad and most
+       of B's track, and no Via1 of any type fitted at any point of B.
+     - high
+     - The crossing runs at 2.60 um, so that B takes a Via1 on its track,
+       and the draw step refuses a cell in which any signal pin takes no
+       Via1 at its access point.
+     - ``spoke_gates.pinaccess``, called by the draw step, tries the kit's
+       four single-cut Via1 types at each label, with the Metal1 inside the
+       pin, the Metal2 0.21 um from every Metal2 shape (Euclidean) and the
+       cut 0.22 um from every Via1. ``tests/test_pin_access.py`` holds its
+       limits (0.205 um fails and 0.21 um passes, on both sides and at a
+       corner, and a cut at 0.215 um and 0.22 um), a via whose Metal1 leaves
+       the pin, an unlabelled pin, a label off the grid, a missing pin, the
+       nearest of two shapes in both orders, and the via definitions against
+       the kit's tech LEF. ``test_old_pins_refused`` draws the TH23 with the
+       crossing at 2.10 um and the draw step refuses pin B. B now takes only
+       Via1_XY, because the QB Metal2 from the set network passes 0.19 um
+       beside the Metal2 of Via1_XX. The routed block will be the run that
+       shows the pins reached.
+   * - 30
+     - The stated access points of Q (3.84, 0.84) and B (1.44, 2.10) of
+       ``spk_th22_su_st_1`` and of A (0.96, 1.68) of ``spk_th22_vb_1`` took
+       no legal Via1, and the README listed Via1_XX at pins where only
+       Via1_XY fits.
+     - medium
+     - Q of ``spk_th22_su_st_1`` moves to (3.84, 1.26). B of the Sutherland
+       TH22 plan moves to (2.40, 2.10) in ``spk_th22_su_1`` and
+       ``spk_th22_su_st_1``, which share it. The QB drains of
+       ``spk_th22_vb_1`` are joined in Metal2 along the NMOS row, only the
+       right pair turns to the output gate, and A moves to (1.92, 1.68).
+       Widths are unchanged. The README lists every via type that fits at
+       each pin.
+     - The same draw check as finding 29 passes every pin of the four cells,
+       and ``test_old_pins_refused`` refuses the three old pins.
+       ``test_readme_pin_table`` holds the README's access points and via
+       types to the check and its antenna figures to the committed LEF. The
+       drc, abutment and lvs checks of ``signoff run`` pass on the moved
+       pins. The ``stale_view`` patch still applies, because pin A of
+       ``spk_th22_su_1`` did not move.

@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from spoke_gates import catalog, gates, rowrules, tech
+from spoke_gates import catalog, gates, pinaccess, rowrules, tech
 from spoke_gates.primitives import ParameterError
 
 
@@ -46,8 +46,8 @@ def draw(name, params):
     pcell = params.get("pcell", "ThresholdGate")
     values = {key: value for key, value in params.items() if key != "pcell"}
     if pcell == "ThresholdGate":
-        gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
-                         values["drive"])
+        plan = gates.check_gate(values["threshold"], values["weights"], values["topology"], values["output"],
+                                values["drive"])
     else:
         raise DrawError(f"unknown PCell {pcell}")
 
@@ -61,6 +61,11 @@ def draw(name, params):
     found = rowrules.violations(rowrules.measure(layout, name))
     if found:
         raise DrawError("row rules broken:\n  " + "\n  ".join(found))
+
+    # check Via1 access at every signal pin
+    blocked = pinaccess.violations(layout, top, list(plan.pins))
+    if blocked:
+        raise DrawError("pin access broken:\n  " + "\n  ".join(blocked))
     return layout, top
 
 
@@ -105,7 +110,7 @@ def main(argv=None):
             continue
         try:
             layout, top = draw(name, catalog.CELLS[name])
-        except (ParameterError, DrawError, rowrules.RowRuleError) as error:
+        except (ParameterError, DrawError, rowrules.RowRuleError, pinaccess.PinAccessError) as error:
             print(f"draw: {name}: {error}", file=sys.stderr)
             failed += 1
             continue

@@ -1,13 +1,12 @@
 # Threshold-gate PCell
 
 import itertools
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from spoke_gates import catalog, plans, tech
-from spoke_gates.primitives import CONTACT_END, CONTACT_GAP, ParameterError, box, pcell_list
+from spoke_gates.primitives import CONTACT_END, CONTACT_GAP, ParameterError, box, flag_list, pcell_list
 
 TOPOLOGIES = ("su", "vb")
 OUTPUTS = ("inverter", "schmitt")
@@ -85,27 +84,43 @@ def check_gate(threshold, weights, topology, output, drive):
     return plan
 
 
+# Every length below is in nm.
+nm = tech.nm
+GAT_A = nm(tech.GAT_A)
+GAT_B = nm(tech.GAT_B)
+GAT_C = nm(tech.GAT_C)
+GAT_D = nm(tech.GAT_D)
+ACT_C = nm(tech.ACT_C)
+SITE = nm(tech.SITE_WIDTH)
+ROW_HEIGHT = nm(tech.ROW_HEIGHT)
+NMOS_GATE_BOTTOM = nm(tech.NMOS_GATE_BOTTOM)
+PMOS_TOP_LIMIT = nm(tech.PMOS_TOP_LIMIT)
+METAL1_AREA = round(tech.M1_D * 1000 * 1000)                 # 90000 nm2
+
 # Fixed lengths of the strips
-PLAIN_END = tech.ACT_C                                         # 0.23
-EDGE_CLEARANCE = tech.ACT_B / 2                                # 0.105
+PLAIN_END = ACT_C                                              # 230
+EDGE_CLEARANCE = nm(tech.ACT_B) // 2                           # 105
 
 # Half sizes of the drawn pieces
-HALF_CONTACT = tech.CNT_A / 2
-HALF_PAD = tech.CNT_A / 2 + tech.CNT_D                         # GatPoly pad over a gate contact
-HALF_GATE = tech.GAT_A / 2
-HALF_WIRE = tech.M1_A / 2
-CONTACT_PITCH = tech.CNT_A + tech.CNT_B
-CONTACT_INSET = tech.CNT_C + HALF_CONTACT                     # device edge to first contact centre
-HALF_VIA = tech.V1_A / 2
-LANDING_HALF_WIDTH = HALF_VIA + tech.V1_C
-LANDING_LENGTH = tech.snap(math.ceil(tech.M1_D / (2 * LANDING_HALF_WIDTH) / tech.GRID) * tech.GRID)
-VIA_CAP = HALF_VIA + tech.V1_C1                               # Metal1 capped past a via
-M2_CAP = HALF_VIA + tech.M2_C1                                # Metal2 capped past a via
-M2_SIDE = HALF_VIA + tech.M2_C                                # Metal2 beside a via
+HALF_CONTACT = nm(tech.CNT_A) // 2
+HALF_PAD = HALF_CONTACT + nm(tech.CNT_D)                       # GatPoly pad over a gate contact
+HALF_GATE = GAT_A // 2
+HALF_WIRE = nm(tech.M1_A) // 2
+M1_C1 = nm(tech.M1_C1)
+CONTACT_PITCH = nm(tech.CNT_A) + nm(tech.CNT_B)
+CONTACT_INSET = nm(tech.CNT_C) + HALF_CONTACT                  # device edge to first contact centre
+HALF_VIA = nm(tech.V1_A) // 2
+LANDING_HALF_WIDTH = HALF_VIA + nm(tech.V1_C)
+LANDING_LENGTH = tech.grid_ceil(-(-METAL1_AREA // (2 * LANDING_HALF_WIDTH)))
+VIA_CAP = HALF_VIA + nm(tech.V1_C1)                            # Metal1 capped past a via
+M2_CAP = HALF_VIA + nm(tech.M2_C1)                             # Metal2 capped past a via
+M2_SIDE = HALF_VIA + nm(tech.M2_C)                             # Metal2 beside a via
+HALF_METAL2 = nm(tech.M2_A) // 2
+GATE_OVERLAP = 10                                              # gate column past its pad and ends
 
 # Pads of neighbouring columns keep Gat.b from each other and from the other gate.
-PAD_TO_GATE = HALF_PAD + tech.GAT_B - HALF_GATE               # least gap beside an unshifted pad
-PAD_TO_PAD = 2 * HALF_PAD + tech.GAT_B - tech.GAT_A            # least gap between pads side by side
+PAD_TO_GATE = HALF_PAD + GAT_B - HALF_GATE                     # least gap beside an unshifted pad
+PAD_TO_PAD = 2 * HALF_PAD + GAT_B - GAT_A                      # least gap between pads side by side
 
 
 @dataclass
@@ -116,15 +131,16 @@ class Region:
     side: str
     net: str
     contacted: bool
-    x: float = 0.0
+    x: int = 0
     contacts: tuple = ()
 
 
 @dataclass
 class Arrangement:
+    """A plan placed in the cell, every length in nm."""
     plan: object
-    width: float
-    rule_width: float
+    width: int
+    rule_width: int
     gaps: list
     column_x: list
     regions: dict
@@ -134,13 +150,17 @@ class Arrangement:
 def device_width(device, row):
     if device.width is not None:
         return device.width
-    return plans.SIZES[device.size][plans.ROWS.index(row)]
+    return nm(plans.SIZES[device.size][plans.ROWS.index(row)])
+
+
+def shift_of(pad):
+    return nm(pad.shift) if pad is not None else 0
 
 
 def _gap_need(plan, gap, row_regions, slots):
     """Least length of one gap, from its regions, its jogs and the pads beside it."""
     count = len(plan.columns)
-    need = 0.0
+    need = 0
     for row in plans.ROWS:
         here = [region for region in row_regions[row] if region.gap == gap]
         devices, _ = slots[row]
@@ -152,41 +172,42 @@ def _gap_need(plan, gap, row_regions, slots):
         elif len(here) == 1 and here[0].side == "":
             region = here[0]
             left, right = devices[gap - 1], devices[gap]
-            least = CONTACT_GAP if region.contacted else tech.GAT_B
-            if abs(device_width(left, row) - device_width(right, row)) > 1e-9:
-                least = max(least, tech.ACT_C + tech.GAT_D)
+            least = CONTACT_GAP if region.contacted else GAT_B
+            if device_width(left, row) != device_width(right, row):
+                least = max(least, ACT_C + GAT_D)
             need = max(need, least)
         else:
             ends = [CONTACT_END if region.contacted else PLAIN_END for region in here]
-            need = max(need, sum(ends) + (tech.ACT_B if len(here) == 2 else 0.0))
+            need = max(need, sum(ends) + (nm(tech.ACT_B) if len(here) == 2 else 0))
 
     # pads beside the gap, where the column has one
     padless = plans.barred(plan)
     if 0 < gap < count:
-        left = None if gap - 1 in padless else plan.pads.get(gap - 1, plans.Pad(pad_y(plan, gap - 1)))
-        right = None if gap in padless else plan.pads.get(gap, plans.Pad(pad_y(plan, gap)))
+        left = None if gap - 1 in padless else (pad_y(plan, gap - 1), shift_of(plan.pads.get(gap - 1)))
+        right = None if gap in padless else (pad_y(plan, gap), shift_of(plan.pads.get(gap)))
         if left is not None:
-            need = max(need, PAD_TO_GATE + left.shift)
+            need = max(need, PAD_TO_GATE + left[1])
         if right is not None:
-            need = max(need, PAD_TO_GATE - right.shift)
-        if left is not None and right is not None and abs(left.y - right.y) < 2 * HALF_PAD + tech.GAT_B - 1e-9:
-            need = max(need, PAD_TO_PAD + left.shift - right.shift)
-    return tech.snap(max(need, plan.lengths.get(gap, 0.0)))
+            need = max(need, PAD_TO_GATE - right[1])
+        if left is not None and right is not None and abs(left[0] - right[0]) < 2 * HALF_PAD + GAT_B:
+            need = max(need, PAD_TO_PAD + left[1] - right[1])
+    return max(need, nm(plan.lengths.get(gap, 0)))
 
 
 def pad_y(plan, column):
+    """Height in nm of a column's gate contact."""
     pad = plan.pads.get(column)
     if pad is not None:
-        return pad.y
+        return nm(pad.y)
     track = plan.tracks.get(plan.columns[column])
     if track is None:
         raise ParameterError(f"plan {plan.name}: column {column} ({plan.columns[column]}) has neither a pad "
                              "nor a track to place its gate contact on")
-    return track.y
+    return nm(track.y)
 
 
 def contact_count(width):
-    return int((width - 2 * tech.CNT_C - tech.CNT_A) / CONTACT_PITCH + 1e-9) + 1
+    return (width - 2 * nm(tech.CNT_C) - nm(tech.CNT_A)) // CONTACT_PITCH + 1
 
 
 def arrange(plan):
@@ -200,24 +221,23 @@ def arrange(plan):
     # gap lengths and the cell width
     count = len(plan.columns)
     gaps = [_gap_need(plan, gap, row_regions, slots) for gap in range(count + 1)]
-    strip_length = sum(gaps) + count * tech.GAT_A
+    strip_length = sum(gaps) + count * GAT_A
     rule_width = strip_length + 2 * EDGE_CLEARANCE
-    sites = math.ceil(rule_width / tech.SITE_WIDTH - 1e-9)
-    width = tech.snap(sites * tech.SITE_WIDTH)
-    start = tech.snap((width - strip_length) / 2)
+    width = -(-rule_width // SITE) * SITE
+    start = tech.halve(width - strip_length)
 
     # column edges
     column_x = []
     position = start + gaps[0]
     for gap in range(1, count + 1):
-        column_x.append(tech.snap(position))
-        position += tech.GAT_A + gaps[gap]
+        column_x.append(position)
+        position += GAT_A + gaps[gap]
 
     def gate_left(column):
         return column_x[column]
 
     def gate_right(column):
-        return column_x[column] + tech.GAT_A
+        return column_x[column] + GAT_A
 
     # strips: runs of devices with no break, each with its end lengths
     strips = {}
@@ -250,13 +270,13 @@ def arrange(plan):
             for index in range(len(run) - 1):
                 left, right = widths[index], widths[index + 1]
                 gap = lengths[index + 1]
-                if left > right + 1e-9:
-                    jogs.append(tech.ACT_C)
-                elif right > left + 1e-9:
-                    jogs.append(tech.snap(gap - tech.ACT_C))
+                if left > right:
+                    jogs.append(ACT_C)
+                elif right > left:
+                    jogs.append(gap - ACT_C)
                 else:
                     jogs.append(None)
-            strips[row].append({"columns": run, "x": tech.snap(gate_left(first) - left_end),
+            strips[row].append({"columns": run, "x": gate_left(first) - left_end,
                                 "gaps": lengths, "contacted": flags, "widths": widths, "jogs": jogs})
 
             # contact places, far from the gate at a strip end
@@ -265,24 +285,25 @@ def arrange(plan):
                 if not region.contacted:
                     continue
                 if index == 0:
-                    region.x = tech.snap(gate_left(first) - left_end + CONTACT_INSET)
+                    region.x = gate_left(first) - left_end + CONTACT_INSET
                 elif index == len(regions_here) - 1:
-                    region.x = tech.snap(gate_right(last) + right_end - CONTACT_INSET)
+                    region.x = gate_right(last) + right_end - CONTACT_INSET
                 else:
-                    region.x = tech.snap((gate_right(run[index - 1]) + gate_left(run[index])) / 2)
+                    before = gate_right(run[index - 1])
+                    region.x = before + tech.halve(gate_left(run[index]) - before)
                 neighbours = [widths[i] for i in (index - 1, index) if 0 <= i < len(widths)]
                 number = plan.contacts.get(region.terminal, contact_count(min(neighbours)))
                 if number > contact_count(min(neighbours)):
                     raise ParameterError(f"plan {plan.name}: {number} contacts do not fit region "
-                                         f"{region.terminal}, {min(neighbours)} um wide")
+                                         f"{region.terminal}, {tech.um_text(min(neighbours))} um wide")
                 if row == "nmos":
-                    ys = [tech.NMOS_GATE_BOTTOM + CONTACT_INSET + k * CONTACT_PITCH for k in range(number)]
+                    ys = [NMOS_GATE_BOTTOM + CONTACT_INSET + k * CONTACT_PITCH for k in range(number)]
                 else:
-                    ys = [tech.PMOS_TOP_LIMIT - CONTACT_INSET - k * CONTACT_PITCH for k in range(number)]
-                region.contacts = tuple(tech.snap(y) for y in ys)
+                    ys = [PMOS_TOP_LIMIT - CONTACT_INSET - k * CONTACT_PITCH for k in range(number)]
+                region.contacts = tuple(ys)
 
     regions = {region.terminal: region for row in plans.ROWS for region in row_regions[row]}
-    return Arrangement(plan, width, tech.snap(rule_width), gaps, column_x, regions, strips)
+    return Arrangement(plan, width, rule_width, gaps, column_x, regions, strips)
 
 
 def stack_parameters(arrangement):
@@ -292,9 +313,9 @@ def stack_parameters(arrangement):
         for strip in arrangement.strips[row]:
             device = tech.NMOS if row == "nmos" else tech.PMOS
             params = {"device": device, "widths": pcell_list(strip["widths"]), "gaps": pcell_list(strip["gaps"]),
-                      "contacted": pcell_list([int(flag) for flag in strip["contacted"]]),
+                      "contacted": flag_list(strip["contacted"]),
                       "jogs": pcell_list(strip["jogs"]), "align": "bottom" if row == "nmos" else "top"}
-            origin = (strip["x"], tech.NMOS_GATE_BOTTOM if row == "nmos" else tech.PMOS_TOP_LIMIT)
+            origin = (strip["x"], NMOS_GATE_BOTTOM if row == "nmos" else PMOS_TOP_LIMIT)
             placed.append((row, params, origin))
     return placed
 
@@ -305,14 +326,13 @@ def _place(cell, name, params, x, y):
     variant = cell.layout().create_cell(name, params)
     if variant is None:
         raise ParameterError(f"primitive {name} is not registered in this layout")
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+    cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(x, y)))
 
 
 def _terminal_x(arrangement, terminal):
     if terminal.startswith("c"):
         column = int(terminal[1:])
-        pad = arrangement.plan.pads.get(column)
-        return arrangement.column_x[column] + HALF_GATE + (pad.shift if pad else 0.0)
+        return arrangement.column_x[column] + HALF_GATE + shift_of(arrangement.plan.pads.get(column))
     return arrangement.regions[terminal].x
 
 
@@ -327,13 +347,13 @@ def _region_landing(wire, net, region, x):
     enough. A one-contact strap is too short for that, so its landing is capped sideways and
     widened to the Metal1 area instead, and a track can still pass just past the strap.
     """
-    bottom = min(region.contacts) - HALF_CONTACT - tech.M1_C1
-    top = max(region.contacts) + HALF_CONTACT + tech.M1_C1
-    if top - bottom >= 2 * VIA_CAP - 1e-9:
+    bottom = min(region.contacts) - HALF_CONTACT - M1_C1
+    top = max(region.contacts) + HALF_CONTACT + M1_C1
+    if top - bottom >= 2 * VIA_CAP:
         y = bottom + VIA_CAP if region.row == "nmos" else top - VIA_CAP
         wire(net, x - LANDING_HALF_WIDTH, y - VIA_CAP, x + LANDING_HALF_WIDTH, y + VIA_CAP)
-        return tech.snap(y)
-    half = max(VIA_CAP, math.ceil(tech.M1_D / (top - bottom) / 2 / tech.GRID - 1e-6) * tech.GRID)
+        return y
+    half = max(VIA_CAP, tech.grid_ceil(-(-METAL1_AREA // (2 * (top - bottom)))))
     wire(net, x - half, bottom, x + half, top)
     return _outer_contact(region)
 
@@ -356,11 +376,13 @@ def render(cell, plan):
         box(cell, tech.METAL1, left, bottom, right, top)
 
     # frame, wells and ties
-    box(cell, tech.PR_BOUNDARY, 0, 0, width, tech.ROW_HEIGHT)
-    box(cell, tech.NWELL, -tech.NWELL_OVERHANG, tech.NWELL_BOTTOM, width + tech.NWELL_OVERHANG, tech.NWELL_TOP)
-    box(cell, tech.PSD, -tech.PSD_OVERHANG, tech.PSD_PMOS_BOTTOM, width + tech.PSD_OVERHANG, tech.PSD_PMOS_TOP)
-    _place(cell, "Tie", {"width": width, "kind": "substrate"}, 0, 0)
-    _place(cell, "Tie", {"width": width, "kind": "well"}, 0, 0)
+    nwell_overhang = nm(tech.NWELL_OVERHANG)
+    psd_overhang = nm(tech.PSD_OVERHANG)
+    box(cell, tech.PR_BOUNDARY, 0, 0, width, ROW_HEIGHT)
+    box(cell, tech.NWELL, -nwell_overhang, nm(tech.NWELL_BOTTOM), width + nwell_overhang, nm(tech.NWELL_TOP))
+    box(cell, tech.PSD, -psd_overhang, nm(tech.PSD_PMOS_BOTTOM), width + psd_overhang, nm(tech.PSD_PMOS_TOP))
+    _place(cell, "Tie", {"width": width / 1000, "kind": "substrate"}, 0, 0)
+    _place(cell, "Tie", {"width": width / 1000, "kind": "well"}, 0, 0)
 
     # device strips
     for row, params, (x, y) in stack_parameters(arrangement):
@@ -376,25 +398,25 @@ def render(cell, plan):
             if device is None:
                 continue
             if row == "nmos":
-                spans.append(tech.NMOS_GATE_BOTTOM + device_width(device, row) + tech.GAT_C)
+                spans.append(NMOS_GATE_BOTTOM + device_width(device, row) + GAT_C)
             else:
-                spans.append(tech.PMOS_TOP_LIMIT - device_width(device, row) - tech.GAT_C)
+                spans.append(PMOS_TOP_LIMIT - device_width(device, row) - GAT_C)
         if column in padless:
-            y = next(bar.y for bar in plan.bars if bar.last == column)
+            y = next(nm(bar.y) for bar in plan.bars if bar.last == column)
         else:
             y = pad_y(plan, column)
-        bottom = min(spans + [y - HALF_PAD]) - 0.01
-        top = max(spans + [y + HALF_PAD]) + 0.01
-        box(cell, tech.GATPOLY, left, bottom, left + tech.GAT_A, top)
+        bottom = min(spans + [y - HALF_PAD]) - GATE_OVERLAP
+        top = max(spans + [y + HALF_PAD]) + GATE_OVERLAP
+        box(cell, tech.GATPOLY, left, bottom, left + GAT_A, top)
         if column in padless:
             continue
         x = _terminal_x(arrangement, f"c{column}")
-        box(cell, tech.GATPOLY, min(left, x - HALF_PAD), y - HALF_PAD, max(left + tech.GAT_A, x + HALF_PAD),
+        box(cell, tech.GATPOLY, min(left, x - HALF_PAD), y - HALF_PAD, max(left + GAT_A, x + HALF_PAD),
             y + HALF_PAD)
         box(cell, tech.CONT, x - HALF_CONTACT, y - HALF_CONTACT, x + HALF_CONTACT, y + HALF_CONTACT)
     for bar in plan.bars:
-        box(cell, tech.GATPOLY, arrangement.column_x[bar.first], bar.y - HALF_PAD,
-            arrangement.column_x[bar.last] + tech.GAT_A, bar.y + HALF_PAD)
+        box(cell, tech.GATPOLY, arrangement.column_x[bar.first], nm(bar.y) - HALF_PAD,
+            arrangement.column_x[bar.last] + GAT_A, nm(bar.y) + HALF_PAD)
 
     # diffusion contacts, and straps to the rails
     for region in arrangement.regions.values():
@@ -402,28 +424,28 @@ def render(cell, plan):
             continue
         _place(cell, "ContactRow", {"count": len(region.contacts), "direction": "vertical"},
                region.x - HALF_CONTACT, min(region.contacts) - HALF_CONTACT)
-        strap_bottom = min(region.contacts) - HALF_CONTACT - tech.M1_C1
-        strap_top = max(region.contacts) + HALF_CONTACT + tech.M1_C1
+        strap_bottom = min(region.contacts) - HALF_CONTACT - M1_C1
+        strap_top = max(region.contacts) + HALF_CONTACT + M1_C1
         joined = region.net in plans.SUPPLIES or region.terminal in plans.track_terminals(plan, region.net)
         (wire if joined else island)(region.net, region.x - HALF_WIRE, strap_bottom, region.x + HALF_WIRE,
                                      strap_top)
         if region.net == plans.SUPPLY[region.row]:
-            rail = 0.0 if region.row == "nmos" else tech.ROW_HEIGHT
+            rail = 0 if region.row == "nmos" else ROW_HEIGHT
             wire(region.net, region.x - HALF_WIRE, min(rail, strap_bottom), region.x + HALF_WIRE,
                  max(rail, strap_top))
 
     # Metal1 tracks and what they join
     for net, track in plan.tracks.items():
-        ty = track.y
+        ty = nm(track.y)
         extents = []
         for terminal in plans.track_terminals(plan, net):
             x = _terminal_x(arrangement, terminal)
             if terminal.startswith("c"):
                 py = pad_y(plan, int(terminal[1:]))
-                if abs(py - ty) < 1e-9:
-                    extents += [x - HALF_CONTACT - tech.M1_C1, x + HALF_CONTACT + tech.M1_C1]
+                if py == ty:
+                    extents += [x - HALF_CONTACT - M1_C1, x + HALF_CONTACT + M1_C1]
                 else:
-                    reach = HALF_CONTACT + tech.M1_C1
+                    reach = HALF_CONTACT + M1_C1
                     wire(net, x - HALF_WIRE, min(py - reach, ty - HALF_WIRE), x + HALF_WIRE,
                          max(py + reach, ty + HALF_WIRE))
                     extents += [x - HALF_WIRE, x + HALF_WIRE]
@@ -432,7 +454,7 @@ def render(cell, plan):
             inner = _inner_contact(region)
             wire(net, x - HALF_WIRE, min(inner, ty - HALF_WIRE), x + HALF_WIRE, max(inner, ty + HALF_WIRE))
             extents += [x - HALF_WIRE, x + HALF_WIRE]
-        if extents and max(extents) - min(extents) > 2 * HALF_WIRE + 1e-9:
+        if extents and max(extents) - min(extents) > 2 * HALF_WIRE:
             wire(net, min(extents), ty - HALF_WIRE, max(extents), ty + HALF_WIRE)
 
     # Metal2 crossings
@@ -446,7 +468,7 @@ def render(cell, plan):
         # Metal1 straight to the rail, through room left free in the other row, because a via on
         # the rail line would meet the vias of cells placed above or below at other offsets
         if end in plans.RAIL_TERMINALS:
-            rail = 0.0 if end == "vss" else tech.ROW_HEIGHT
+            rail = 0 if end == "vss" else ROW_HEIGHT
             wire(crossing.net, x - HALF_WIRE, min([rail, *region.contacts]), x + HALF_WIRE,
                  max([rail, *region.contacts]))
             continue
@@ -468,34 +490,36 @@ def render(cell, plan):
         if end.startswith("c"):
             column = int(end[1:])
             pad = pad_y(plan, column)
-            y = pad if crossing.height is None else crossing.height
+            y = pad if crossing.height is None else nm(crossing.height)
             pad_x = _terminal_x(arrangement, end)
             cap = M2_SIDE
             vias.add((pad_x, y))
 
             # landing from the pad's contact to the via, at least the Metal1 area
-            low = min(pad - HALF_CONTACT - tech.M1_C1, y - VIA_CAP)
-            high = max(pad + HALF_CONTACT + tech.M1_C1, y + VIA_CAP)
-            grow = max(0.0, LANDING_LENGTH - (high - low)) / 2
-            wire(crossing.net, pad_x - LANDING_HALF_WIDTH, low - grow, pad_x + LANDING_HALF_WIDTH, high + grow)
+            low = min(pad - HALF_CONTACT - M1_C1, y - VIA_CAP)
+            high = max(pad + HALF_CONTACT + M1_C1, y + VIA_CAP)
+            grow = max(0, LANDING_LENGTH - (high - low))
+            low -= tech.halve(grow)
+            high += grow - tech.halve(grow)
+            wire(crossing.net, pad_x - LANDING_HALF_WIDTH, low, pad_x + LANDING_HALF_WIDTH, high)
 
             # across to the pad at the via's height
             if pad_x > x:
-                metal2.append((x - tech.M2_A / 2, y - M2_SIDE, pad_x + M2_CAP, y + M2_SIDE))
+                metal2.append((x - HALF_METAL2, y - M2_SIDE, pad_x + M2_CAP, y + M2_SIDE))
             else:
-                metal2.append((pad_x - M2_CAP, y - M2_SIDE, x + tech.M2_A / 2, y + M2_SIDE))
+                metal2.append((pad_x - M2_CAP, y - M2_SIDE, x + HALF_METAL2, y + M2_SIDE))
         else:
             target = arrangement.regions[end]
-            if abs(target.x - x) > 1e-9:
+            if target.x != x:
                 raise ParameterError(f"plan {plan.name}: the crossing of {crossing.net} from {crossing.remote} "
                                      f"to {end} does not run straight up one region")
             joined = end in plans.track_terminals(plan, crossing.net) and crossing.net in plan.tracks
             y = _region_landing(wire if joined else island, crossing.net, target, x)
             vias.add((x, y))
         if y < start:
-            metal2.append((x - tech.M2_A / 2, y - cap, x + tech.M2_A / 2, start + M2_CAP))
+            metal2.append((x - HALF_METAL2, y - cap, x + HALF_METAL2, start + M2_CAP))
         else:
-            metal2.append((x - tech.M2_A / 2, start - M2_CAP, x + tech.M2_A / 2, y + cap))
+            metal2.append((x - HALF_METAL2, start - M2_CAP, x + HALF_METAL2, y + cap))
     for x, y in sorted(vias):
         box(cell, tech.VIA1, x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
     for shape in metal2:
@@ -504,11 +528,11 @@ def render(cell, plan):
     # pin access pads on the routing grid
     labels = {}
     for net, pin in plan.pins.items():
-        x = round(_terminal_x(arrangement, pin.anchor) / tech.PIN_GRID_X) * tech.PIN_GRID_X
-        y = pin.row * tech.PIN_GRID_Y
-        half_x, half_y = tech.VIA1_FOOTPRINTS[pin.via]
+        x = tech.nearest(_terminal_x(arrangement, pin.anchor), nm(tech.PIN_GRID_X))
+        y = pin.row * nm(tech.PIN_GRID_Y)
+        half_x, half_y = (nm(half) for half in tech.VIA1_FOOTPRINTS[pin.via])
         wire(net, x - half_x, y - half_y, x + half_x, y + half_y)
-        labels[net] = (tech.snap(x), tech.snap(y))
+        labels[net] = (x, y)
 
         # reach a region's strap along the grid row when the grid point misses it
         if not pin.anchor.startswith("c"):
@@ -521,11 +545,12 @@ def render(cell, plan):
             box(cell, tech.METAL1, *shape)
             if net in plan.pins:
                 box(cell, tech.METAL1_PIN, *shape)
-    labels["VSS"] = (width / 2, 0.0)
-    labels["VDD"] = (width / 2, tech.ROW_HEIGHT)
-    for rail_y in (0.0, tech.ROW_HEIGHT):
-        box(cell, tech.METAL1_PIN, 0, rail_y - tech.RAIL_WIDTH / 2, width, rail_y + tech.RAIL_WIDTH / 2)
+    labels["VSS"] = (tech.halve(width), 0)
+    labels["VDD"] = (tech.halve(width), ROW_HEIGHT)
+    half_rail = nm(tech.RAIL_WIDTH) // 2
+    for rail_y in (0, ROW_HEIGHT):
+        box(cell, tech.METAL1_PIN, 0, rail_y - half_rail, width, rail_y + half_rail)
     text_layer = cell.layout().layer(*tech.METAL1_LABEL)
     for name, (x, y) in labels.items():
-        cell.shapes(text_layer).insert(db.DText(name, db.DTrans(x, y)))
+        cell.shapes(text_layer).insert(db.Text(name, db.Trans(x, y)))
     return arrangement

@@ -238,11 +238,7 @@ def microns(value, dbu):
     whole = round(nanometers)
     if abs(nanometers - whole) > 1e-6:
         raise LefError(f"coordinate {value * dbu} um is off the 0.001 um grid")
-    sign = "-" if whole < 0 else ""
-    integer, fraction = divmod(abs(whole), 1000)
-    if fraction == 0:
-        return f"{sign}{integer}"
-    return f"{sign}{integer}.{fraction:03d}".rstrip("0")
+    return tech.um_text(whole)
 
 
 def microns_of(value):

@@ -1,6 +1,5 @@
 # Gate plans
 
-import math
 from dataclasses import dataclass, field, replace
 
 from spoke_gates import tech
@@ -31,11 +30,12 @@ BREAK = "|"
 
 @dataclass(frozen=True)
 class Device:
+    """A transistor between two diffusion nets; width in nm once composed, else from its size class."""
     left: str
     gate: str
     right: str
     size: str = "stack"
-    width: float = None
+    width: int = None
 
     def mirrored(self):
         return replace(self, left=self.right, right=self.left)
@@ -103,7 +103,9 @@ class Plan:
 # NMOS, left to right: HOLD1 pair (A, B) sharing VSS, keeper (Q), set stack
 # (A over B). The PMOS row mirrors it with HOLD0 and the reset stack. The
 # output fragment follows on the shared supply region. QB reaches the PMOS
-# row on Metal2, because A, B and Q all cross its drain column on Metal1.
+# row on Metal2, because A, B and Q all cross its drain column on Metal1. B
+# takes its pin above its second gate, where a Via1 of either direction keeps
+# M2.b from that Metal2 strap.
 TH22_SU = Plan(
     name="Sutherland TH22",
     columns=("A", "B", "Q", "A", "B"),
@@ -132,7 +134,7 @@ TH22_SU = Plan(
     pads={2: Pad(1.36, shift=-0.05), 4: Pad(1.75)},
     contacts={"p5": 1},
     crossings=(Crossing("QB", "n3", "p3"),),
-    pins={"A": Pin("c1", 4), "B": Pin("n2", 5)},
+    pins={"A": Pin("c1", 4), "B": Pin("c4", 5)},
 )
 
 # van Berkel TH22
@@ -142,8 +144,11 @@ TH22_SU = Plan(
 # Each stack is about half as wide as the Sutherland stack. The feedback device sits
 # in a strip of its own between the stacks, so that the two middle nets each
 # join two neighbouring regions on the lowest track of their row. QB has a
-# region on each side of that strip in both rows and runs in Metal2 up to the
-# output stage's gate (column 5), because every Metal1 track passes over it.
+# region on each side of that strip in both rows, because every Metal1 track
+# passes over it. Its two drain columns rise in Metal2, join along the NMOS row,
+# and only the right one turns to the output stage's gate (column 5) at the pad
+# height. The A track then has Metal2 only right of the Q column, and A takes
+# its pin above that column.
 TH22_VB = Plan(
     name="van Berkel TH22",
     columns=("B", "A", "Q", "B", "A"),
@@ -175,12 +180,12 @@ TH22_VB = Plan(
         "reset_b": Track(2.76),
     },
     crossings=(
-        Crossing("QB", "n2l", "c5"),
-        Crossing("QB", "p2l", "c5"),
+        Crossing("QB", "p2l", "n2l"),
+        Crossing("QB", "p3r", "n3r"),
+        Crossing("QB", "n2l", "n3r"),
         Crossing("QB", "n3r", "c5"),
-        Crossing("QB", "p3r", "c5"),
     ),
-    pins={"A": Pin("c1", 4), "B": Pin("c0", 5)},
+    pins={"A": Pin("c2", 4), "B": Pin("c0", 5)},
 )
 
 # Sutherland TH23
@@ -190,9 +195,9 @@ TH22_VB = Plan(
 # the set network A(B+C) + BC shares its columns with HOLD0, the same network
 # of PMOS, and ends on the supply region that the output stage takes. The two
 # middle nets of those networks join along their rows in Metal2. QB has a
-# region in each part and reaches the output stage's gate (column 9) in Metal2,
-# above the tracks of C and Q. The input tracks rise from C to A, so that A's
-# first gate climbs to its track past the others. The reset stack is 1.00 um
+# region in each part and reaches the output stage's gate (column 9) in Metal2
+# at 2.60 um, far enough above the B track for B's Via1. The input tracks rise
+# from C to A, so that A's first gate climbs to its track past the others. The reset stack is 1.00 um
 # wide, so that B's first pad sits on its track below the stack. The Q pin
 # takes Q's track above the lone set2 region, where no contact strap is near,
 # because the grid column nearest the output drains misses them.
@@ -236,9 +241,9 @@ TH23_SU = Plan(
     crossings=(
         Crossing("set1", "n4r", "n6"),
         Crossing("hold0_1", "p4r", "p6"),
-        Crossing("QB", "n4l", "c9", height=2.10),
-        Crossing("QB", "n7", "c9", height=2.10),
-        Crossing("QB", "p3", "c9", height=2.10),
+        Crossing("QB", "n4l", "c9", height=2.60),
+        Crossing("QB", "n7", "c9", height=2.60),
+        Crossing("QB", "p3", "c9", height=2.60),
     ),
     pins={"A": Pin("c1", 6), "B": Pin("c7", 5), "C": Pin("c1", 4), "Q": Pin("c7", 3)},
 )
@@ -260,7 +265,8 @@ INVERTER = Plan(
 # to itself with the other row empty, so that its supply region runs straight
 # to the far rail in Metal1. The two internal nets pass under Q and that run in
 # Metal2. The feedback gate's pad is moved left onto Q's drains, clear of the
-# VDD run, and a GatPoly bar takes Q on to the PMOS feedback gate.
+# VDD run, and a GatPoly bar takes Q on to the PMOS feedback gate. Q takes its
+# pin one grid row above the schmitt_n Metal2.
 SCHMITT = Plan(
     name="Schmitt trigger",
     columns=("QB", "QB", "Q", "Q"),
@@ -285,7 +291,7 @@ SCHMITT = Plan(
         Crossing("VDD", "n2r", "vdd"),
         Crossing("VSS", "p4", "vss"),
     ),
-    pins={"Q": Pin("n2l", 2, "Via1_YY")},
+    pins={"Q": Pin("n2l", 3, "Via1_YY")},
 )
 
 GATE_PLANS = {
@@ -512,7 +518,7 @@ def _rename(terminal, offset, mirror_span=None):
 
 
 def _scaled(device, row, drive):
-    base = SIZES[device.size][ROWS.index(row)]
+    base = tech.nm(SIZES[device.size][ROWS.index(row)])
     return replace(device, width=base * (drive if device.size in SCALED else 1))
 
 
@@ -524,7 +530,7 @@ def fingers(fragment, drive):
         for device in slots:
             if device is not None:
                 width = _scaled(device, row, drive).width
-                count = max(count, math.ceil(width / limit - 1e-9))
+                count = max(count, -(-width // tech.nm(limit)))
     return count
 
 
@@ -549,7 +555,7 @@ def compose(gate, fragment, drive=1):
                     part.append(entry)
                     continue
                 device = _scaled(entry, row, drive)
-                device = replace(device, width=tech.snap(device.width / copies))
+                device = replace(device, width=device.width // (copies * tech.GRID_NM) * tech.GRID_NM)
                 part.append(device.mirrored() if mirror else device)
             if mirror:
                 part.reverse()

@@ -1,5 +1,7 @@
 # Layout primitives
 
+import math
+
 import klayout.db as db
 
 from spoke_gates import tech
@@ -14,36 +16,67 @@ def layer(layout, spec):
 
 
 def box(cell, spec, left, bottom, right, top):
-    cell.shapes(layer(cell.layout(), spec)).insert(
-        db.DBox(tech.snap(left), tech.snap(bottom), tech.snap(right), tech.snap(top)))
+    """Insert a rectangle given in integer nanometres on the 5 nm grid."""
+    layout = cell.layout()
+    if abs(layout.dbu - tech.DBU) > 1e-12:
+        raise ParameterError(f"layout database unit is {layout.dbu} um, the library draws in {tech.DBU} um")
+    for value in (left, bottom, right, top):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ParameterError(f"coordinate {value!r} is not a whole number of nanometres")
+        if value % tech.GRID_NM:
+            raise ParameterError(f"coordinate {value} nm is off the {tech.GRID_NM} nm grid")
+    cell.shapes(layer(layout, spec)).insert(db.Box(left, bottom, right, top))
 
 
-def _numbers(values, name):
+def length(value, name):
+    """A length in um, from a PCell parameter, as exact nanometres."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name} must be a length in um, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ParameterError(f"{name} must be a finite length in um, got {value!r}")
+    try:
+        return tech.nm(number)
+    except ValueError:
+        raise ParameterError(f"{name} {value} um is off the {tech.GRID} um grid") from None
+
+
+def _lengths(values, name):
     if isinstance(values, str):
         values = [item for item in values.replace(";", ",").split(",") if item.strip()]
     try:
-        return [float(value) for value in values]
+        values = [float(value) for value in values]
     except (TypeError, ValueError):
         raise ParameterError(f"{name} must be a list of numbers, got {values!r}") from None
-
-
-def _on_grid(value, name):
-    if abs(tech.snap(value) - value) > 1e-9:
-        raise ParameterError(f"{name} {value} um is off the {tech.GRID} um grid")
+    return [length(value, f"{name} entry {index}") for index, value in enumerate(values)]
 
 
 # MOS stack
 
-CONTACT_END = tech.CNT_C + tech.CNT_A + tech.CNT_F     # contacted strip end, 0.34 um
-CONTACT_GAP = 2 * tech.CNT_F + tech.CNT_A              # contacted region between gates, 0.38 um
+# Rule values in nm
+ACT_A = tech.nm(tech.ACT_A)
+ACT_C = tech.nm(tech.ACT_C)
+GAT_A = tech.nm(tech.GAT_A)
+GAT_B = tech.nm(tech.GAT_B)
+GAT_C = tech.nm(tech.GAT_C)
+GAT_D = tech.nm(tech.GAT_D)
+CNT_A = tech.nm(tech.CNT_A)
+CNT_B = tech.nm(tech.CNT_B)
+CNT_C = tech.nm(tech.CNT_C)
+M1_C1 = tech.nm(tech.M1_C1)
+SITE = tech.nm(tech.SITE_WIDTH)
+
+CONTACT_END = CNT_C + CNT_A + tech.nm(tech.CNT_F)     # contacted strip end, 340 nm
+CONTACT_GAP = 2 * tech.nm(tech.CNT_F) + CNT_A         # contacted region between gates, 380 nm
 
 
-def check_mos_stack(device, widths, gaps, length=tech.GAT_A, contacted=None, align="bottom", jogs=None):
-    """Return the checked stack parameters as plain lists, or raise ParameterError."""
+def check_mos_stack(device, widths, gaps, gate_length=tech.GAT_A, contacted=None, align="bottom", jogs=None):
+    """Return the checked stack parameters in nm as plain lists, or raise ParameterError."""
     if device not in tech.DEVICES:
         raise ParameterError(f"unknown device {device!r}, expected one of {', '.join(tech.DEVICES)}")
-    widths = _numbers(widths, "widths")
-    gaps = _numbers(gaps, "gaps")
+    widths = _lengths(widths, "widths")
+    gaps = _lengths(gaps, "gaps")
     if not widths:
         raise ParameterError("a MOS stack needs at least one device")
     if len(gaps) != len(widths) + 1:
@@ -56,46 +89,46 @@ def check_mos_stack(device, widths, gaps, length=tech.GAT_A, contacted=None, ali
     jogs = [None] * (len(widths) - 1) if jogs is None else list(jogs)
     if len(jogs) != len(widths) - 1:
         raise ParameterError("jogs needs one entry per gap between devices")
+    jogs = [None if jog is None else length(jog, f"jog {index}") for index, jog in enumerate(jogs)]
     if align not in ("bottom", "top"):
         raise ParameterError(f"align must be bottom or top, got {align!r}")
-    if length < tech.GAT_A - 1e-9:
-        raise ParameterError(f"gate length {length} um is below Gat.a ({tech.GAT_A} um)")
-    _on_grid(length, "gate length")
+    gate = length(gate_length, "gate length")
+    if gate < GAT_A:
+        raise ParameterError(f"gate length {tech.um_text(gate)} um is below Gat.a ({tech.GAT_A} um)")
 
-    limit = tech.snap(tech.NMOS_MAX_WIDTH if device == tech.NMOS else tech.PMOS_MAX_WIDTH)
+    limit = tech.nm(tech.NMOS_MAX_WIDTH if device == tech.NMOS else tech.PMOS_MAX_WIDTH)
     for index, width in enumerate(widths):
-        _on_grid(width, f"width of device {index}")
-        if width < tech.ACT_A - 1e-9:
-            raise ParameterError(f"device {index} width {width} um is below Act.a ({tech.ACT_A} um)")
-        if width > limit + 1e-9:
-            raise ParameterError(f"device {index} width {width} um is above the {limit} um that the row allows")
+        if width < ACT_A:
+            raise ParameterError(f"device {index} width {tech.um_text(width)} um is below Act.a ({tech.ACT_A} um)")
+        if width > limit:
+            raise ParameterError(f"device {index} width {tech.um_text(width)} um is above the "
+                                 f"{tech.um_text(limit)} um that the row allows")
 
     for index, (gap, flag) in enumerate(zip(gaps, contacted)):
-        _on_grid(gap, f"diffusion length {index}")
         end = index in (0, len(gaps) - 1)
         if flag:
             least = CONTACT_END if end else CONTACT_GAP
         else:
-            least = tech.ACT_C if end else tech.GAT_B
-        if gap < least - 1e-9:
+            least = ACT_C if end else GAT_B
+        if gap < least:
             kind = "contacted" if flag else "plain"
-            raise ParameterError(f"{kind} diffusion {index} is {gap} um long, below {least:.3f} um")
-        if flag and min(_neighbour_widths(widths, index)) < tech.CNT_A + 2 * tech.CNT_C - 1e-9:
+            raise ParameterError(f"{kind} diffusion {index} is {tech.um_text(gap)} um long, below "
+                                 f"{tech.um_text(least)} um")
+        if flag and min(_neighbour_widths(widths, index)) < CNT_A + 2 * CNT_C:
             raise ParameterError(f"diffusion {index} is too narrow for a contact")
 
     for index, jog in enumerate(jogs):
         left, right = widths[index], widths[index + 1]
         gap = gaps[index + 1]
-        if jog is None or abs(left - right) < 1e-9:
+        if jog is None or left == right:
             continue
-        _on_grid(jog, f"jog {index}")
-        if left > right and not (tech.ACT_C - 1e-9 <= jog <= gap - tech.GAT_D + 1e-9):
-            raise ParameterError(f"jog {index} at {jog} um must lie {tech.ACT_C} um past the wide gate and "
-                                 f"{tech.GAT_D} um short of the narrow one")
-        if right > left and not (tech.GAT_D - 1e-9 <= jog <= gap - tech.ACT_C + 1e-9):
-            raise ParameterError(f"jog {index} at {jog} um must lie {tech.GAT_D} um past the narrow gate and "
-                                 f"{tech.ACT_C} um short of the wide one")
-    return dict(device=device, widths=widths, gaps=gaps, length=length, contacted=contacted,
+        if left > right and not ACT_C <= jog <= gap - GAT_D:
+            raise ParameterError(f"jog {index} at {tech.um_text(jog)} um must lie {tech.ACT_C} um past the wide "
+                                 f"gate and {tech.GAT_D} um short of the narrow one")
+        if right > left and not GAT_D <= jog <= gap - ACT_C:
+            raise ParameterError(f"jog {index} at {tech.um_text(jog)} um must lie {tech.GAT_D} um past the narrow "
+                                 f"gate and {tech.ACT_C} um short of the wide one")
+    return dict(device=device, widths=widths, gaps=gaps, length=gate, contacted=contacted,
                 align=align, jogs=jogs)
 
 
@@ -103,21 +136,21 @@ def _neighbour_widths(widths, region):
     return [widths[index] for index in (region - 1, region) if 0 <= index < len(widths)]
 
 
-def stack_columns(gaps, length, x=0.0):
-    """Left edges of the gates of a stack whose diffusion starts at x."""
+def stack_columns(gaps, gate, x=0):
+    """Left edges in nm of the gates of a stack whose diffusion starts at x."""
     columns = []
     position = x + gaps[0]
     for gap in gaps[1:]:
         columns.append(position)
-        position += length + gap
+        position += gate + gap
     return columns
 
 
-def draw_mos_stack(cell, device, widths, gaps, length=tech.GAT_A, contacted=None, align="bottom", jogs=None,
-                   x=0.0, y=0.0):
-    """Draw Activ and straight gates; y is the bottom (or top) edge of the stack."""
-    spec = check_mos_stack(device, widths, gaps, length, contacted, align, jogs)
-    widths, gaps, jogs = spec["widths"], spec["gaps"], spec["jogs"]
+def draw_mos_stack(cell, device, widths, gaps, gate_length=tech.GAT_A, contacted=None, align="bottom", jogs=None,
+                   x=0, y=0):
+    """Draw Activ and straight gates; x and y in nm, y the bottom (or top) edge of the stack."""
+    spec = check_mos_stack(device, widths, gaps, gate_length, contacted, align, jogs)
+    widths, gaps, jogs, length = spec["widths"], spec["gaps"], spec["jogs"], spec["length"]
     columns = stack_columns(gaps, length, x)
 
     # device boundaries along the strip
@@ -125,7 +158,7 @@ def draw_mos_stack(cell, device, widths, gaps, length=tech.GAT_A, contacted=None
     for index in range(len(widths) - 1):
         gate_right = columns[index] + length
         gap = gaps[index + 1]
-        jog = jogs[index] if jogs[index] is not None else gap / 2
+        jog = jogs[index] if jogs[index] is not None else tech.halve(gap)
         edges.append(gate_right + jog)
     edges.append(columns[-1] + length + gaps[-1])
 
@@ -138,76 +171,89 @@ def draw_mos_stack(cell, device, widths, gaps, length=tech.GAT_A, contacted=None
     for index, left in enumerate(columns):
         width = widths[index]
         bottom, top = (y, y + width) if align == "bottom" else (y - width, y)
-        box(cell, tech.GATPOLY, left, bottom - tech.GAT_C, left + length, top + tech.GAT_C)
+        box(cell, tech.GATPOLY, left, bottom - GAT_C, left + length, top + GAT_C)
     return columns
 
 
 # Contact and Metal1 strap rows
 
-def check_contact_row(count, pitch=tech.CNT_A + tech.CNT_B, direction="vertical"):
+CONTACT_PITCH_UM = (CNT_A + CNT_B) / 1000
+
+
+def check_contact_row(count, pitch=CONTACT_PITCH_UM, direction="vertical"):
+    """Return the checked pitch in nm, or raise ParameterError."""
     if not isinstance(count, int) or count < 1:
         raise ParameterError(f"a contact row needs one contact or more, got {count!r}")
-    if pitch < tech.CNT_A + tech.CNT_B - 1e-9:
+    step = length(pitch, "contact pitch")
+    if step < CNT_A + CNT_B:
         raise ParameterError(
-            f"contact pitch {pitch} um is below Cnt.a plus Cnt.b ({tech.snap(tech.CNT_A + tech.CNT_B)} um)")
-    _on_grid(pitch, "contact pitch")
+            f"contact pitch {tech.um_text(step)} um is below Cnt.a plus Cnt.b ({tech.um_text(CNT_A + CNT_B)} um)")
     if direction not in ("vertical", "horizontal"):
         raise ParameterError(f"direction must be vertical or horizontal, got {direction!r}")
+    return step
 
 
-def draw_contact_row(cell, x, y, count=1, pitch=tech.CNT_A + tech.CNT_B, direction="vertical", metal=True):
-    """Draw count contacts from the lower left corner (x, y), with a Metal1 strap over them."""
-    check_contact_row(count, pitch, direction)
-    step_x, step_y = (0.0, pitch) if direction == "vertical" else (pitch, 0.0)
+def draw_contact_row(cell, x, y, count=1, pitch=CONTACT_PITCH_UM, direction="vertical", metal=True):
+    """Draw count contacts from the lower left corner (x, y) in nm, with a Metal1 strap over them."""
+    step = check_contact_row(count, pitch, direction)
+    step_x, step_y = (0, step) if direction == "vertical" else (step, 0)
     for index in range(count):
         left = x + index * step_x
         bottom = y + index * step_y
-        box(cell, tech.CONT, left, bottom, left + tech.CNT_A, bottom + tech.CNT_A)
+        box(cell, tech.CONT, left, bottom, left + CNT_A, bottom + CNT_A)
     if metal:
-        right = x + (count - 1) * step_x + tech.CNT_A
-        top = y + (count - 1) * step_y + tech.CNT_A
+        right = x + (count - 1) * step_x + CNT_A
+        top = y + (count - 1) * step_y + CNT_A
         if direction == "vertical":
-            box(cell, tech.METAL1, x, y - tech.M1_C1, right, top + tech.M1_C1)
+            box(cell, tech.METAL1, x, y - M1_C1, right, top + M1_C1)
         else:
-            box(cell, tech.METAL1, x - tech.M1_C1, y, right + tech.M1_C1, top)
+            box(cell, tech.METAL1, x - M1_C1, y, right + M1_C1, top)
 
 
 # Well and substrate ties
 
 def check_tie(width, kind):
+    """Return the checked width in nm, or raise ParameterError."""
     if kind not in ("substrate", "well"):
         raise ParameterError(f"tie kind must be substrate or well, got {kind!r}")
-    if width < tech.SITE_WIDTH - 1e-9:
-        raise ParameterError(f"tie width {width} um is below one site ({tech.SITE_WIDTH} um)")
-    sites = width / tech.SITE_WIDTH
-    if abs(sites - round(sites)) > 1e-6:
-        raise ParameterError(f"tie width {width} um is not a whole number of {tech.SITE_WIDTH} um sites")
+    units = length(width, "tie width")
+    if units < SITE:
+        raise ParameterError(f"tie width {tech.um_text(units)} um is below one site ({tech.SITE_WIDTH} um)")
+    if units % SITE:
+        raise ParameterError(f"tie width {tech.um_text(units)} um is not a whole number of "
+                             f"{tech.SITE_WIDTH} um sites")
+    return units
 
 
 def draw_tie(cell, width, kind):
     """Draw the tie strip, its contacts and the Metal1 rail along one row edge."""
-    check_tie(width, kind)
-    centre = 0.0 if kind == "substrate" else tech.ROW_HEIGHT
-    half = tech.TIE_HEIGHT / 2
-    box(cell, tech.ACTIV, 0, centre - half, width, centre + half)
-    box(cell, tech.METAL1, 0, centre - tech.RAIL_WIDTH / 2, width, centre + tech.RAIL_WIDTH / 2)
+    units = check_tie(width, kind)
+    centre = 0 if kind == "substrate" else tech.nm(tech.ROW_HEIGHT)
+    half = tech.nm(tech.TIE_HEIGHT) // 2
+    half_rail = tech.nm(tech.RAIL_WIDTH) // 2
+    box(cell, tech.ACTIV, 0, centre - half, units, centre + half)
+    box(cell, tech.METAL1, 0, centre - half_rail, units, centre + half_rail)
 
     # contacts on the site pitch
-    sites = int(round(width / tech.SITE_WIDTH))
-    for index in range(sites):
-        left = tech.TIE_CONT_OFFSET + index * tech.TIE_CONT_PITCH
-        box(cell, tech.CONT, left, centre - tech.CNT_A / 2, left + tech.CNT_A, centre + tech.CNT_A / 2)
+    for index in range(units // SITE):
+        left = tech.nm(tech.TIE_CONT_OFFSET) + index * tech.nm(tech.TIE_CONT_PITCH)
+        box(cell, tech.CONT, left, centre - CNT_A // 2, left + CNT_A, centre + CNT_A // 2)
 
     # p+ implant over the substrate tie only
     if kind == "substrate":
-        box(cell, tech.PSD, -tech.PSD_OVERHANG, tech.PSD_TIE_BOTTOM, width + tech.PSD_OVERHANG, tech.PSD_TIE_TOP)
+        overhang = tech.nm(tech.PSD_OVERHANG)
+        box(cell, tech.PSD, -overhang, tech.nm(tech.PSD_TIE_BOTTOM), units + overhang, tech.nm(tech.PSD_TIE_TOP))
 
 
 # PCell parameter strings
 
-def pcell_list(values):
-    """Write numbers as a PCell list parameter, with - for an empty entry."""
-    return ",".join("-" if value is None else f"{value:g}" for value in values)
+def pcell_list(lengths):
+    """Write lengths in nm as a PCell list parameter in um, with - for an empty entry."""
+    return ",".join("-" if value is None else tech.um_text(value) for value in lengths)
+
+
+def flag_list(flags):
+    return ",".join("1" if flag else "0" for flag in flags)
 
 
 def _flags(text):
@@ -217,6 +263,7 @@ def _flags(text):
 
 
 def _optional_numbers(text):
+    """Numbers in um of a PCell list, None for each -."""
     if not text:
         return None
     values = []
@@ -262,7 +309,7 @@ def _declarations():
         def __init__(self):
             super().__init__()
             self.param("count", self.TypeInt, "Contacts", default=1)
-            self.param("pitch", self.TypeDouble, "Pitch (um)", default=tech.CNT_A + tech.CNT_B)
+            self.param("pitch", self.TypeDouble, "Pitch (um)", default=CONTACT_PITCH_UM)
             self.param("direction", self.TypeString, "Direction", default="vertical",
                        choices=[["vertical", "vertical"], ["horizontal", "horizontal"]])
 
@@ -294,6 +341,6 @@ PRIMITIVE_CHECKS = {
         params.get("length", tech.GAT_A), _flags(params.get("contacted", "")), params.get("align", "bottom"),
         _optional_numbers(params.get("jogs", ""))),
     "ContactRow": lambda params: check_contact_row(
-        params.get("count", 1), params.get("pitch", tech.CNT_A + tech.CNT_B), params.get("direction", "vertical")),
+        params.get("count", 1), params.get("pitch", CONTACT_PITCH_UM), params.get("direction", "vertical")),
     "Tie": lambda params: check_tie(params.get("width", tech.SITE_WIDTH), params.get("kind", "substrate")),
 }

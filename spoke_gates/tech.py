@@ -59,8 +59,15 @@ V1_A = 0.19      # Via1 size
 V1_B = 0.22      # Via1 space
 V1_C = 0.01      # Metal1 enclosure of Via1
 V1_C1 = 0.05     # Metal1 end cap over Via1
-VIA1_XX_M1_HALF = (0.145, 0.105)   # Metal1 of the tech LEF's Via1_XX, half sizes
-VIA1_YY_M1_HALF = (0.105, 0.145)   # the same via turned
+# Single-cut Via1 of the kit tech LEF, half sizes (x, y) of each layer's rectangle
+VIA1_SINGLE_CUT = {
+    "Via1_XX": {"Metal1": (0.145, 0.105), "Via1": (0.095, 0.095), "Metal2": (0.145, 0.100)},
+    "Via1_XY": {"Metal1": (0.145, 0.105), "Via1": (0.095, 0.095), "Metal2": (0.100, 0.145)},
+    "Via1_YX": {"Metal1": (0.105, 0.145), "Via1": (0.095, 0.095), "Metal2": (0.145, 0.100)},
+    "Via1_YY": {"Metal1": (0.105, 0.145), "Via1": (0.095, 0.095), "Metal2": (0.100, 0.145)},
+}
+VIA1_XX_M1_HALF = VIA1_SINGLE_CUT["Via1_XX"]["Metal1"]
+VIA1_YY_M1_HALF = VIA1_SINGLE_CUT["Via1_YY"]["Metal1"]
 VIA1_FOOTPRINTS = {"Via1_XX": VIA1_XX_M1_HALF, "Via1_YY": VIA1_YY_M1_HALF}
 M2_A = 0.20      # Metal2 width
 M2_B = 0.21      # Metal2 space
@@ -86,6 +93,50 @@ PMOS = "sg13_lv_pmos"
 DEVICES = (NMOS, PMOS)
 
 
-def snap(value):
-    """Round a coordinate to the manufacturing grid."""
-    return round(round(value / GRID) * GRID, 4)
+# Integer geometry
+#
+# Every drawn coordinate is an integer number of nanometres, the database unit,
+# so that no float sum can move a shape between Python releases. Values in um
+# are turned into nanometres once, exactly, and a value off the grid is refused.
+DBU = 0.001
+GRID_NM = 5
+
+
+def nm(value):
+    """Exact nanometres of a length in um that lies on the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{value!r} is not a length in um")
+    units = round(value * 1000)
+    if abs(value * 1000 - units) > 1e-6 or units % GRID_NM:
+        raise ValueError(f"{value} um is off the {GRID} um grid")
+    return units
+
+
+def um_text(units):
+    """A length in nanometres written in um, exactly, with no trailing zeros."""
+    sign = "-" if units < 0 else ""
+    whole, fraction = divmod(abs(units), 1000)
+    if fraction == 0:
+        return f"{sign}{whole}"
+    return f"{sign}{whole}.{fraction:03d}".rstrip("0")
+
+
+def halve(length):
+    """Half of a length in nm, rounded down to the grid.
+
+    When the length is an odd number of grid steps, the lower (left or bottom)
+    part gets the smaller half, so a strip centred in a cell sits one step
+    nearer its left edge.
+    """
+    return length // (2 * GRID_NM) * GRID_NM
+
+
+def grid_ceil(length):
+    """A length in nm rounded up to the grid."""
+    return -(-length // GRID_NM) * GRID_NM
+
+
+def nearest(position, pitch):
+    """The multiple of pitch nearest position, both in nm, taking the lower one on a tie."""
+    steps, rest = divmod(position, pitch)
+    return (steps + (1 if 2 * rest > pitch else 0)) * pitch

@@ -121,7 +121,7 @@ def test_empty_cell(tmp_path, monkeypatch):
 
 def test_no_transistor(tmp_path, monkeypatch):
     def frame_only(cell, plan):
-        box(cell, tech.PR_BOUNDARY, 0, 0, 3.84, tech.ROW_HEIGHT)
+        box(cell, tech.PR_BOUNDARY, 0, 0, 3840, 3780)
 
     params = own_variant(monkeypatch, " 1,1")
     monkeypatch.setattr(gates, "render", frame_only)
@@ -144,9 +144,9 @@ def margin_case(left, right):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("margin_case")
-    box(cell, tech.PR_BOUNDARY, 0, 0, 3.84, tech.ROW_HEIGHT)
-    box(cell, tech.ACTIV, 0, -0.15, 3.84, 0.15)
-    box(cell, tech.ACTIV, left, 0.48, 3.84 - right, 1.22)
+    box(cell, tech.PR_BOUNDARY, 0, 0, 3840, 3780)
+    box(cell, tech.ACTIV, 0, -150, 3840, 150)
+    box(cell, tech.ACTIV, tech.nm(left), 480, 3840 - tech.nm(right), 1220)
     return layout, cell
 
 
@@ -176,7 +176,7 @@ def test_activ_margin_needs_boundary():
 def test_activ_margin_needs_devices():
     layout, cell = margin_case(0.2, 0.2)
     cell.shapes(layout.layer(*tech.ACTIV)).clear()
-    box(cell, tech.ACTIV, 0, -0.15, 3.84, 0.15)
+    box(cell, tech.ACTIV, 0, -150, 3840, 150)
     with pytest.raises(rowrules.RowRuleError, match=r"no device Activ") as caught:
         rowrules.activ_margin(layout, cell)
     print(caught.value)
@@ -194,10 +194,10 @@ def test_drive_2():
     count = sum(device is not None for row in plans.ROWS for device in plans.devices(arrangement.plan, row)[0])
     strips = [strip for row in plans.ROWS for strip in arrangement.strips[row]]
     left = min(strip["x"] for strip in strips)
-    right = max(strip["x"] + sum(strip["gaps"]) + len(strip["columns"]) * tech.GAT_A for strip in strips)
+    right = max(strip["x"] + sum(strip["gaps"]) + len(strip["columns"]) * gates.GAT_A for strip in strips)
     margin = min(left, arrangement.width - right)
-    print(f"spk_th22_su_2 plan: {count} transistors, {arrangement.width:.2f} um, Activ {margin:.3f} um inside")
+    print(f"spk_th22_su_2 plan: {count} transistors, {arrangement.width} nm, Activ {margin} nm inside")
     assert count == 14
-    assert arrangement.width == pytest.approx(9 * tech.SITE_WIDTH)
-    assert margin >= tech.ACT_B / 2 - 1e-9
+    assert arrangement.width == 9 * 480
+    assert margin >= 105
     assert "spk_th22_su_2" not in catalog.CELLS

@@ -466,8 +466,9 @@ def test_net_count_sees_a_cut_contact():
     # cut the one contact on the keeper's gate pad, at the Q column's pad
     plan = gates.check_gate(2, "1,1", "su", "inverter", 1)
     arrangement = gates.arrange(plan)
-    x = arrangement.column_x[2] + tech.GAT_A / 2 + plan.pads[2].shift
-    probe = db.DBox(x - 0.01, plan.pads[2].y - 0.01, x + 0.01, plan.pads[2].y + 0.01).to_itype(layout.dbu)
+    x = arrangement.column_x[2] + gates.HALF_GATE + tech.nm(plan.pads[2].shift)
+    y = tech.nm(plan.pads[2].y)
+    probe = db.Box(x - 10, y - 10, x + 10, y + 10)
     shapes = top.shapes(layout.layer(*tech.CONT))
     cut = [shape for shape in shapes.each() if shape.bbox().overlaps(probe)]
     assert len(cut) == 1

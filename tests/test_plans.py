@@ -91,9 +91,9 @@ def test_break_separates_nets():
     plan = replace(TH22, nmos=tuple(nmos[:3]) + (BREAK,) + tuple(nmos[3:]),
                    crossings=(Crossing("QB", "n3l", "p3"),))
     arrangement = gates.arrange(composed(plan))
-    print(f"gap 3 with a break: {arrangement.gaps[3]} um, regions "
+    print(f"gap 3 with a break: {arrangement.gaps[3]} nm, regions "
           f"{sorted(terminal for terminal in arrangement.regions if terminal.startswith('n3'))}")
-    assert arrangement.gaps[3] == pytest.approx(gates.CONTACT_END + tech.ACT_B + gates.PLAIN_END)
+    assert arrangement.gaps[3] == gates.CONTACT_END + tech.nm(tech.ACT_B) + gates.PLAIN_END
     assert {"n3l", "n3r"} <= set(arrangement.regions)
     assert arrangement.regions["n3l"].contacted and not arrangement.regions["n3r"].contacted
 
@@ -110,14 +110,14 @@ def test_too_many_contacts():
 # 0.35 by the A and B pads beside each other, and the gap before the output
 # widened to 0.35 + 0.115 by the output pad shifted 0.115 um to the left.
 def test_th22_width_rule():
-    expected = [0.34, 0.38, 0.38, 0.38, 0.35, 0.465, 0.34]
+    expected = [340, 380, 380, 380, 350, 465, 340]
     arrangement = gates.arrange(composed())
-    rule = sum(expected) + 6 * tech.GAT_A + tech.ACT_B
-    print(f"gaps {arrangement.gaps}, rule width {arrangement.rule_width} um "
-          f"({arrangement.rule_width / tech.SITE_WIDTH:.2f} sites), cell {arrangement.width} um")
-    assert arrangement.gaps == pytest.approx(expected)
-    assert arrangement.rule_width == pytest.approx(rule) == pytest.approx(3.625)
-    assert arrangement.width == pytest.approx(8 * tech.SITE_WIDTH)
+    rule = sum(expected) + 6 * 130 + 210
+    print(f"gaps {arrangement.gaps}, rule width {arrangement.rule_width} nm "
+          f"({arrangement.rule_width / 480:.2f} sites), cell {arrangement.width} nm")
+    assert arrangement.gaps == expected
+    assert arrangement.rule_width == rule == 3625
+    assert arrangement.width == 8 * 480
 
 
 # Two series devices in each row between ends on net Y, with one pad on each column
@@ -146,24 +146,24 @@ def middle_gap(plan):
     (Pad(1.92), Pad(1.44), gates.PAD_TO_GATE),
     (Pad(1.44), Pad(1.915), gates.PAD_TO_PAD),
     (Pad(1.915), Pad(1.44), gates.PAD_TO_PAD),
-    (Pad(1.44, shift=0.05), Pad(1.92), gates.PAD_TO_GATE + 0.05),
-    (Pad(1.44), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 0.05),
-    (Pad(1.44, shift=0.05), Pad(1.92, shift=-0.08), gates.PAD_TO_GATE + 0.08),
-    (Pad(1.44, shift=0.08), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 0.08),
-    (Pad(1.44, shift=-0.05), Pad(1.44), gates.PAD_TO_PAD - 0.05),
+    (Pad(1.44, shift=0.05), Pad(1.92), gates.PAD_TO_GATE + 50),
+    (Pad(1.44), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 50),
+    (Pad(1.44, shift=0.05), Pad(1.92, shift=-0.08), gates.PAD_TO_GATE + 80),
+    (Pad(1.44, shift=0.08), Pad(1.92, shift=-0.05), gates.PAD_TO_GATE + 80),
+    (Pad(1.44, shift=-0.05), Pad(1.44), gates.PAD_TO_PAD - 50),
 ])
 def test_pad_gap(left, right, least):
     gap = middle_gap(pair(left, right))
-    print(f"pads {left} and {right}: gap {gap} um, expected {least:.3f}")
-    assert gap == pytest.approx(tech.snap(least))
+    print(f"pads {left} and {right}: gap {gap} nm, expected {least}")
+    assert gap == least
 
 
 @pytest.mark.parametrize("nmos_contacted, pmos_contacted", [(True, False), (False, True)])
 def test_contacted_row_sets_gap(nmos_contacted, pmos_contacted):
     plan = pair(Pad(1.44), Pad(1.92), nmos_contacted, pmos_contacted)
     gap = middle_gap(plan)
-    print(f"nmos contacted {nmos_contacted}, pmos contacted {pmos_contacted}: gap {gap} um")
-    assert gap == pytest.approx(gates.CONTACT_GAP)
+    print(f"nmos contacted {nmos_contacted}, pmos contacted {pmos_contacted}: gap {gap} nm")
+    assert gap == gates.CONTACT_GAP
 
 
 def test_plan_length_only_widens():
@@ -171,8 +171,8 @@ def test_plan_length_only_widens():
     wider = replace(plan, lengths={1: 0.40})
     narrower = replace(plan, lengths={1: 0.20})
     print(f"override 0.40 gives {middle_gap(wider)}, override 0.20 gives {middle_gap(narrower)}")
-    assert middle_gap(wider) == pytest.approx(0.40)
-    assert middle_gap(narrower) == pytest.approx(gates.PAD_TO_GATE)
+    assert middle_gap(wider) == 400
+    assert middle_gap(narrower) == gates.PAD_TO_GATE
 
 
 # Width rule of finding 25 for the other release 1 cells, worked by hand:
@@ -195,12 +195,13 @@ WIDTHS = {
 def test_new_cell_width_rule(topology, output, weights):
     expected, gate_count, sites = WIDTHS[(topology, output, weights)]
     arrangement = gates.arrange(gates.check_gate(2, weights, topology, output, 1))
-    rule = sum(expected) + gate_count * tech.GAT_A + tech.ACT_B
-    print(f"{topology} {output} {weights}: gaps {arrangement.gaps}, rule width {arrangement.rule_width} um, "
-          f"cell {arrangement.width} um")
-    assert arrangement.gaps == pytest.approx(expected)
-    assert arrangement.rule_width == pytest.approx(rule)
-    assert arrangement.width == pytest.approx(sites * tech.SITE_WIDTH)
+    expected = [tech.nm(gap) for gap in expected]
+    rule = sum(expected) + gate_count * 130 + 210
+    print(f"{topology} {output} {weights}: gaps {arrangement.gaps}, rule width {arrangement.rule_width} nm, "
+          f"cell {arrangement.width} nm")
+    assert arrangement.gaps == expected
+    assert arrangement.rule_width == rule
+    assert arrangement.width == sites * 480
 
 
 def test_gate_pin_wins():

@@ -99,3 +99,63 @@ def test_path_object(tmp_path):
     print(f"Tie drawn to a pathlib.Path ({path.name})")
     draw.draw_primitive("Tie", {"width": 0.48, "kind": "well"}, path)
     assert path.is_file()
+
+
+# Integer geometry
+@pytest.mark.parametrize("value, units", [(0.005, 5), (3.84, 3840), (-0.05, -50), (1.02, 1020), (0, 0)])
+def test_nm_exact(value, units):
+    print(f"{value} um -> {tech.nm(value)} nm")
+    assert tech.nm(value) == units
+
+
+@pytest.mark.parametrize("value", [0.004, 0.0051, 1.0225, "0.34", None, True])
+def test_nm_refuses(value):
+    with pytest.raises(ValueError) as caught:
+        tech.nm(value)
+    print(f"{value!r}: {caught.value}")
+
+
+# An odd number of grid steps leaves the larger half above; a tie goes to the lower grid line
+@pytest.mark.parametrize("length, half", [(0, 0), (5, 0), (10, 5), (425, 210), (430, 215), (-5, -5)])
+def test_halve(length, half):
+    print(f"half of {length} nm is {tech.halve(length)} nm")
+    assert tech.halve(length) == half
+    assert length - tech.halve(length) >= tech.halve(length)
+
+
+@pytest.mark.parametrize("position, grid_line", [(719, 480), (720, 480), (721, 960), (1105, 960), (0, 0)])
+def test_nearest(position, grid_line):
+    print(f"{position} nm is nearest {tech.nearest(position, 480)} nm")
+    assert tech.nearest(position, 480) == grid_line
+
+
+@pytest.mark.parametrize("length, text", [(3840, "3.84"), (5, "0.005"), (-50, "-0.05"), (2000, "2"), (0, "0")])
+def test_um_text(length, text):
+    assert tech.um_text(length) == text
+    assert tech.nm(float(text)) == length
+
+
+@pytest.mark.parametrize("coordinates, message", [
+    ((0, 0, 3.84, 100), r"3\.84 is not a whole number of nanometres"),
+    ((0, 0, 3842, 100), r"3842 nm is off the 5 nm grid"),
+    ((0, 0, True, 100), r"True is not a whole number"),
+])
+def test_box_refuses_floats_and_off_grid(coordinates, message):
+    import klayout.db as db
+    from spoke_gates.primitives import box
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    with pytest.raises(ParameterError, match=message) as caught:
+        box(cell, tech.ACTIV, *coordinates)
+    print(caught.value)
+    assert cell.is_empty()
+
+
+def test_box_refuses_other_database_unit():
+    import klayout.db as db
+    from spoke_gates.primitives import box
+    layout = db.Layout()
+    layout.dbu = 0.005
+    with pytest.raises(ParameterError, match=r"database unit is 0\.005 um") as caught:
+        box(layout.create_cell("case"), tech.ACTIV, 0, 0, 100, 100)
+    print(caught.value)

@@ -30,8 +30,8 @@ module spk_th22_su_st_1 (A, B, Q);
 
   // path delays: typ_1p20V_25C tables at 329.4 ps and 64.8 fF
   specify
-    (A => Q) = (0.642, 0.564);
-    (B => Q) = (0.633, 0.550);
+    (A => Q) = (0.642, 0.565);
+    (B => Q) = (0.633, 0.551);
   endspecify
 endmodule
 `endcelldefine

@@ -41,9 +41,9 @@ module spk_th23_su_1 (A, B, C, Q);
 
   // path delays: typ_1p20V_25C tables at 329.4 ps and 64.8 fF
   specify
-    (A => Q) = (0.374, 0.404);
-    (B => Q) = (0.371, 0.417);
-    (C => Q) = (0.377, 0.409);
+    (A => Q) = (0.378, 0.410);
+    (B => Q) = (0.375, 0.423);
+    (C => Q) = (0.381, 0.415);
   endspecify
 endmodule
 `endcelldefine

@@ -39,11 +39,11 @@ Q rises when A and B are both high, falls when both are low, and holds otherwise
 
 The NMOS and PMOS rows are each one unbroken diffusion strip with the gate columns A, B, Q, A, B and then the output inverter's QB, and every gate is a straight poly column shared by both rows. The two hold devices share their supply region at the left, the keeper gate Q follows, and the set (or reset) stack ends on the supply region that the output inverter shares. The keeper devices are narrow, so each keeper diffusion and the keeper gate carry exactly one contact. QB crosses from its NMOS drain to its PMOS drain on a Metal2 strap, which lets A, B and Q run over that column on Metal1. The LEF covers the strap with an obstruction, and every pin is on Metal1.
 
-| Pin | Access point (um) | LEF antenna figure |
-|---|---|---|
-| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
-| B | (1.44, 2.10), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
-| Q | (3.36, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
+| Pin | Access point (um) | Via1 that fit | LEF antenna figure |
+|---|---|---|---|
+| A | (0.96, 1.68) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.351 um2 |
+| B | (2.40, 2.10) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.351 um2 |
+| Q | (3.36, 0.84) | Via1_YX, Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
 
 ### spk_th22_vb_1
 
@@ -55,13 +55,13 @@ The van Berkel C-element has the function and ports of spk_th22_su_1. Its set ne
 | stack devices, each | 0.42 / 0.13 | 0.56 / 0.13 |
 | joining devices (gate Q) | 0.42 / 0.13 | 0.42 / 0.13 |
 
-Each stack is about half as wide as the Sutherland stack, so the two in parallel switch QB about as strongly as the Sutherland stack does. The gate columns are B, A, Q, B, A and then the output inverter's QB. The joining devices sit in a strip of their own between the two pairs of stack devices, so that set_a and set_b each join two neighbouring regions on one low track, and reset_a and reset_b on one high track. QB has a drain region on each side of that strip in both rows. It reaches the output inverter's gate in Metal2, because every Metal1 track passes over it.
+Each stack is about half as wide as the Sutherland stack, so the two in parallel switch QB about as strongly as the Sutherland stack does. The gate columns are B, A, Q, B, A and then the output inverter's QB. The joining devices sit in a strip of their own between the two pairs of stack devices, so that set_a and set_b each join two neighbouring regions on one low track, and reset_a and reset_b on one high track. QB has a drain region on each side of that strip in both rows, and every Metal1 track passes over them, so QB is wired in Metal2. Each pair of QB drains is joined straight up, the two pairs are joined along the NMOS row, and only the right pair turns to the output inverter's gate at the pad height. A therefore takes its pin on its track above the Q column, where no Metal2 is near.
 
-| Pin | Access point (um) | LEF antenna figure |
-|---|---|---|
-| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.2548 um2 |
-| B | (0.48, 2.10), Via1_XX | ANTENNAGATEAREA 0.2548 um2 |
-| Q | (4.32, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
+| Pin | Access point (um) | Via1 that fit | LEF antenna figure |
+|---|---|---|---|
+| A | (1.92, 1.68) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.2548 um2 |
+| B | (0.48, 2.10) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.2548 um2 |
+| Q | (4.32, 0.84) | Via1_YX, Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
 
 ### spk_th22_su_st_1
 
@@ -73,13 +73,13 @@ This cell is spk_th22_su_1 with its output inverter replaced by a six-transistor
 | Schmitt feedback devices | 0.42 / 0.13 | 0.42 / 0.13 |
 | set, reset, keeper and hold devices | as in spk_th22_su_1 | as in spk_th22_su_1 |
 
-The series pairs follow the gate's columns on its supply regions and end on Q, whose drains are joined straight up with every contact. Each feedback device has a column to itself with the other row left empty there, and its supply region runs straight to the far rail in Metal1 through that room. schmitt_n and schmitt_p pass under Q and the VDD run in Metal2. The feedback gate's pad sits on Q's drain strap, and a GatPoly bar carries Q on to the PMOS feedback gate.
+The series pairs follow the gate's columns on its supply regions and end on Q, whose drains are joined straight up with every contact. Each feedback device has a column to itself with the other row left empty there, and its supply region runs straight to the far rail in Metal1 through that room. schmitt_n and schmitt_p pass under Q and the VDD run in Metal2, so Q takes its pin one grid row above the schmitt_n Metal2. The feedback gate's pad sits on Q's drain strap, and a GatPoly bar carries Q on to the PMOS feedback gate.
 
-| Pin | Access point (um) | LEF antenna figure |
-|---|---|---|
-| A | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
-| B | (1.44, 2.10), Via1_XX | ANTENNAGATEAREA 0.351 um2 |
-| Q | (3.84, 0.84), Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
+| Pin | Access point (um) | Via1 that fit | LEF antenna figure |
+|---|---|---|---|
+| A | (0.96, 1.68) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.351 um2 |
+| B | (2.40, 2.10) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.351 um2 |
+| Q | (3.84, 1.26) | Via1_YX, Via1_YY | ANTENNADIFFAREA 0.6324 um2 |
 
 ### spk_th23_su_1
 
@@ -101,14 +101,16 @@ Q rises when at least two of A, B and C are high, falls when all three are low, 
 | reset stack, each device | | 1.00 / 0.13 |
 | keeper, HOLD1 and HOLD0 devices | 0.42 / 0.13 | 0.42 / 0.13 |
 
-The HOLD1 devices share their supply regions under the reset stack, the keeper follows, and after a break the set network shares its columns with HOLD0 and ends on the supply region of the output inverter. set1 and hold0_1 each join two regions along their row in Metal2, and QB reaches the output inverter's gate in Metal2 above the tracks of C and Q. The input tracks rise from C to A, so that the first A gate climbs to its track past the others. The reset stack is 1.00 um wide, narrower than the 1.12 um of the two-high stacks, so that the first B gate's pad reaches the B track below it. By a first-order estimate (width over stack height, 0.33 um against 0.56 um) its reset stack is about 40% weaker than that of spk_th22_su_1. In the FO4 comparison below, its fall delay is 216.2 ps against 144.9 ps for spk_th22_su_1.
+The HOLD1 devices share their supply regions under the reset stack, the keeper follows, and after a break the set network shares its columns with HOLD0 and ends on the supply region of the output inverter. set1 and hold0_1 each join two regions along their row in Metal2, and QB reaches the output inverter's gate in Metal2 at 2.60 um, far enough above the B track that B takes a Via1 on it. The input tracks rise from C to A, so that the first A gate climbs to its track past the others. The reset stack is 1.00 um wide, narrower than the 1.12 um of the two-high stacks, so that the first B gate's pad reaches the B track below it. By a first-order estimate (width over stack height, 0.33 um against 0.56 um) its reset stack is about 40% weaker than that of spk_th22_su_1. In the FO4 comparison below, its fall delay is 221.7 ps against 144.9 ps for spk_th22_su_1.
 
-| Pin | Access point (um) | LEF antenna figure |
-|---|---|---|
-| A | (0.96, 2.52), Via1_XX | ANTENNAGATEAREA 0.3354 um2 |
-| B | (4.80, 2.10), Via1_XX | ANTENNAGATEAREA 0.4862 um2 |
-| C | (0.96, 1.68), Via1_XX | ANTENNAGATEAREA 0.4862 um2 |
-| Q | (4.80, 1.26), Via1_XX | ANTENNADIFFAREA 0.6324 um2 |
+| Pin | Access point (um) | Via1 that fit | LEF antenna figure |
+|---|---|---|---|
+| A | (0.96, 2.52) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.3354 um2 |
+| B | (4.80, 2.10) | Via1_XY | ANTENNAGATEAREA 0.4862 um2 |
+| C | (0.96, 1.68) | Via1_XX, Via1_XY | ANTENNAGATEAREA 0.4862 um2 |
+| Q | (4.80, 1.26) | Via1_XY | ANTENNADIFFAREA 0.6324 um2 |
+
+B and Q of this cell take only Via1_XY, whose Metal2 runs vertically, because QB's Metal2 from the set network passes 0.19 um beside the wider Metal2 of Via1_XX.
 
 ## Timing and power views
 
@@ -148,29 +150,29 @@ One characterisation is 392 walks and 58 operating points. With `make` on this m
 
 ### Comparison with the kit-built C-element
 
-The table compares the cells at the typical corner with the C-element that is built today from `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` with Q fed back, simulated the same way on the kit cells' extracted netlists. Each cell drives four extracted `sg13g2_inv_1`, which have a supply of their own, and every input edge is a straight ramp of 96.6 ps. Delays are the slowest rising and falling arcs. Input capacitance is the mean over every input edge of the walk. Energy is the mean over the output transitions of the energy from the cell's supply, less leakage, so it includes the charge of the four inverter gates. Leakage is the mean over the held states. The figures were made by `make compare` (`python -m spoke_gates.characterise.compare`) on 2026-12-22 with the layouts of the commit that added this table.
+The table compares the cells at the typical corner with the C-element that is built today from `sg13g2_nand2_1`, `sg13g2_o21ai_1` and `sg13g2_nand2_1` with Q fed back, simulated the same way on the kit cells' extracted netlists. Each cell drives four extracted `sg13g2_inv_1`, which have a supply of their own, and every input edge is a straight ramp of 96.6 ps. Delays are the slowest rising and falling arcs. Input capacitance is the mean over every input edge of the walk. Energy is the mean over the output transitions of the energy from the cell's supply, less leakage, so it includes the charge of the four inverter gates. Leakage is the mean over the held states. The figures were made by `make compare` (`python -m spoke_gates.characterise.compare`) on 2026-12-22 with the layouts of the commit that gave every pin a legal Via1.
 
 | Cell | Area (um2) | FO4 rise (ps) | FO4 fall (ps) | Input capacitance (fF) | Energy per output transition (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|
 | spk_th22_su_1 | 14.515 | 129.7 | 144.9 | 4.08 | 18.4 | 157 |
-| spk_th22_vb_1 | 18.144 | 122.4 | 137.2 | 3.60 | 17.7 | 136 |
-| spk_th22_su_st_1 | 21.773 | 226.6 | 236.7 | 4.09 | 28.1 | 189 |
-| spk_th23_su_1 | 23.587 | 151.2 | 216.2 | 5.89 | 20.8 | 201 |
+| spk_th22_vb_1 | 18.144 | 122.4 | 137.3 | 3.56 | 17.7 | 136 |
+| spk_th22_su_st_1 | 21.773 | 226.5 | 236.8 | 4.09 | 28.1 | 189 |
+| spk_th23_su_1 | 23.587 | 153.9 | 221.7 | 5.90 | 21.1 | 201 |
 | kit C-element | 23.587 | 125.4 | 201.0 | 5.44 | 22.4 | 284 |
 
 `spk_th22_su_1` takes 62% of the kit-built C-element's area, and its fall delay is 28% shorter, its leakage 45% lower and its input capacitance 25% lower. Its rise delay is 3% longer. `test_fo4_figures_agree_with_the_liberty_tables` holds the figures of `spk_th22_su_1` to its Liberty tables interpolated at the FO4 load, within 5% for the delays and the input capacitance, 1% for leakage and 10% for energy, and `test_readme_comparison_table_is_the_one_just_made` fails when a row of this table differs from the one that `make` has just made.
 
 ## Setting up and running
 
-You need the SG13G2 kit under `PDK_ROOT`, Python 3.11 or later with venv, GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
+You need the SG13G2 kit under `PDK_ROOT`, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, and runs the FO4 comparison into `build/compare/` |
-| `make check` | runs the tests (`pytest`) and `signoff run signoff/spoke_gates.toml` on what `make` built |
+| `make check` | runs the tests (`pytest`), draws every cell again with a second Python release and compares the two layouts (`make second`), and runs `signoff run signoff/spoke_gates.toml` on what `make` built |
 | `make views` | copies the built LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/` when you mean to commit them |
 
-The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`. Run `make views` and commit the result whenever a layout or the characteriser changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
+The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`, and `make second` makes its own environment in `build/second/venv`. Run `make views` and commit the result whenever a layout or the characteriser changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -201,7 +203,7 @@ These values were measured from `sg13g2_stdcell.gds` and are confirmed by `tests
 | pSD over the substrate tie | from y = -0.18 um to 0.18 um, 0.07 um past each side, none over the well tie |
 | NWell | from y = 1.75 um to 4.17 um, at least 0.24 um past each side |
 | pSD over the PMOS | from y = 1.76 um to 3.60 um, 0.07 um past each side |
-| Pins | Metal1 on the pin purpose (8/2) with a label on 8/25, each signal pin holding the Metal1 of a Via1_XX or Via1_YY at one or more points of the 0.48 um by 0.42 um grid |
+| Pins | Metal1 on the pin purpose (8/2) with a label on 8/25 at the access point, a point of the 0.48 um by 0.42 um grid at which the pin takes a Via1 clear of the cell's own Metal2 and Via1 (section "Gate plans") |
 | Device widths | NMOS gates from y = 0.48 um, at most 0.96 um wide; PMOS gates up to y = 3.30 um, at most 1.24 um wide |
 
 The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the rule is a least reach. The library's cells draw exactly 0.24 um. Every cell carries its own ties, as the kit's cells do, so no tap cell is needed.
@@ -216,7 +218,9 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/gates.py` | parameter check and truth table of the threshold gate, and the renderer that draws any plan from the primitives |
 | `spoke_gates/library.py` | loads the kit's `SG13_dev` and registers the library `SpokeGates` with the PCell `ThresholdGate` |
 | `spoke_gates/catalog.py` | the list of cells and their PCell parameters, which are the only sets the PCell draws |
-| `spoke_gates/draw.py` | draws flat cells, refusing PCell errors, empty cells, cells with no transistor and broken row rules |
+| `spoke_gates/draw.py` | draws flat cells, refusing PCell errors, empty cells, cells with no transistor, broken row rules and pins that take no Via1 |
+| `spoke_gates/pinaccess.py` | tries the kit's single-cut Via1 types at each pin's access point against the cell's own Metal1, Metal2 and Via1 |
+| `spoke_gates/samelayout.py` | compares the cells drawn under two Python releases, shape by shape on every layer |
 | `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL, with the antenna figures measured from the layout |
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
 | `spoke_gates/characterise/` | walks and ngspice decks, the run pool, measurements, the Liberty and Verilog writers, and the FO4 comparison |
@@ -261,9 +265,13 @@ The output stage is a fragment of its own, which the renderer places after the g
 
 A net that no Metal1 track can reach gets a crossing, which leaves a region through a via on its contact strap and runs in Metal2. A crossing ends on the region straight above or below, on another region of its own row (a Metal2 join along the row), or on a gate pad. To a gate pad it runs across in Metal2 at the pad's height, or at a height that the plan gives with a Metal1 stub down or up to the pad. A supply region in the other row runs straight to its rail in Metal1 and needs the other row empty there. Vias on the rails are not used, because the abutment check of `signoff run` places cells above and below at other offsets, and a via on or beside the rail line then meets theirs. A plan may also join the gates of neighbouring columns of one net with a GatPoly bar, and a gate plan's pin takes the place of the output stage's pin of the same net.
 
-The renderer derives everything else from the plan. A region is contacted when its net is a supply or appears anywhere else in the cell. Contacts start at the device edge nearest the rail, as many as the narrower neighbouring device holds. Gaps are the least that the contacts, the width steps between devices and the gate pads beside them allow: 0.38 um for a contacted gap, 0.35 um between gate pads side by side, and 0.265 um plus any pad shift beside a lone pad. A cell is as wide as its strips (0.34 um at each contacted end, the gaps, 0.13 um a gate, and 0.21 um with two contacted ends for each break) plus 0.105 um at each side, rounded up to whole sites, and the strips are centred in it.
+The renderer derives everything else from the plan. A region is contacted when its net is a supply or appears anywhere else in the cell. Contacts start at the device edge nearest the rail, as many as the narrower neighbouring device holds. Gaps are the least that the contacts, the width steps between devices and the gate pads beside them allow: 0.38 um for a contacted gap, 0.35 um between gate pads side by side, and 0.265 um plus any pad shift beside a lone pad. A cell is as wide as its strips (0.34 um at each contacted end, the gaps, 0.13 um a gate, and 0.21 um with two contacted ends for each break) plus 0.105 um at each side, rounded up to whole sites, and the strips are centred in it. A pin's access point is the point of the 0.48 um by 0.42 um grid on the plan's grid row and nearest its anchor, which is a region or a gate column, and the renderer draws the Metal1 of the plan's Via1 type there.
+
+Every coordinate is an integer number of nanometres (the database unit), on the 5 nm grid, from the plan's values onward. The primitives refuse a coordinate that is not, so no float sum reaches a shape and a cell is drawn the same under every Python release. Where a length is halved, as when the strips are centred in the cell or a contact is placed between two gates, an odd number of grid steps leaves the smaller half on the left (or below), so the strips of spk_th22_su_st_1 start 5 nm nearer the left edge than the right one. An access point midway between two grid columns takes the left one, and a finger width that the grid does not divide is rounded down. `make check` draws every cell again under a second Python release and compares the shapes.
 
 A plan is checked before anything is drawn. A plan that names a net with no track, a gate with no column or a diffusion region with two nets is refused with an error that names the plan and the fault. The renderer does not check spacing itself, so run the drawn checks of `signoff run` on every new plan.
+
+The draw step then refuses a cell in which any signal pin cannot take a Via1 at its access point, because the router starts on Metal2. At least one of the kit's single-cut vias (Via1_XX, Via1_XY, Via1_YX and Via1_YY) must fit there with its Metal1 inside the pin shape, its Metal2 at least 0.21 um (M2.b, measured corner to corner as the kit's deck does) from every Metal2 shape of the cell, and its cut at least 0.22 um (V1.b) from every Via1 of the cell. The message names the pin, the via type that came nearest to fitting and the shape in its way. Each cell's section above lists the via types that fit at each pin.
 
 ## Using the PCells in KLayout
 
