@@ -8,7 +8,7 @@ from functools import lru_cache
 
 import klayout.db as db
 
-from spoke_gates import tech
+from spoke_gates import rowrules, tech
 
 POWER_NAMES = ("VDD", "VSS")
 
@@ -115,20 +115,6 @@ def shapes(layout, cell, spec, merged=False):
     return list(region.each_merged() if merged else region.each())
 
 
-def texts(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return []
-    found = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            found.append(shape.text.transformed(iterator.trans()))
-        iterator.next()
-    return found
-
-
 def point_to_box(point, box):
     dx = max(box.left - point.x, 0, point.x - box.right)
     dy = max(box.bottom - point.y, 0, point.y - box.top)
@@ -211,7 +197,7 @@ def survey(layout, cell):
     pins = shapes(layout, cell, tech.METAL1_PIN, merged=True)
     metal2 = shapes(layout, cell, tech.METAL2) + shapes(layout, cell, tech.METAL2_PIN)
     cuts = shapes(layout, cell, tech.VIA1)
-    labels = texts(layout, cell, tech.METAL1_LABEL)
+    labels = rowrules.layer_texts(layout, cell, tech.METAL1_LABEL)
 
     # match labels to pin shapes
     placed = set()
