@@ -9,6 +9,9 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 
+# OpenROAD flow scripts, where the machine keeps them
+export FLOW_HOME ?= /opt/orfs/flow
+
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
@@ -18,7 +21,7 @@ PYTHON := $(VENV)/bin/python
 export SECOND_PYTHON ?= /usr/bin/python3
 SECOND_VENV := build/second/venv
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
-SOURCES := $(wildcard spoke_gates/*.py)
+SOURCES := $(filter-out spoke_gates/blocktb.py,$(wildcard spoke_gates/*.py))
 CHARACTERISER := $(wildcard spoke_gates/characterise/*.py)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
@@ -28,10 +31,13 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
 
-.PHONY: all gds lef extracted lib compare views check test second signoff clean
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/spk_pipeline_stage/base
+BLOCK_SOURCES := block/config.mk block/constraint.sdc block/pipeline_stage.v
+
+.PHONY: all gds lef extracted lib compare block views check test second signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef lib compare
+all: gds lef lib compare block
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -65,11 +71,31 @@ build/characterise/.done: build/extracted/.done $(LEF) $(CELLS:%=cells/%.v) $(CH
 	$(PYTHON) -m spoke_gates.characterise
 	touch $@
 
+$(MODELS): build/characterise/.done ;
+
 # FO4 comparison with the kit-built C-element, typical corner
 compare: build/compare/table.md
 
 build/compare/table.md: build/extracted/.done $(LEF) $(CHARACTERISER) signoff/spoke_gates.limits.toml
 	$(PYTHON) -m spoke_gates.characterise.compare
+
+# pipeline stage, placed and routed, and its testbench on both netlists
+block: build/blocktb/.done
+
+$(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(LEF) build/characterise/.done
+	rm -rf build/block
+	mkdir -p build/block
+	start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block SPOKE_CELLS="$(CELLS)" \
+		> build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }; \
+	tail -24 build/block/flow.log; \
+	echo "block: flow finished in $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
+build/blocktb/.done: $(BLOCK_RESULTS)/6_final.odb block/tb_pipeline_stage.v spoke_gates/blocktb.py $(MODELS)
+	rm -rf build/blocktb
+	$(PYTHON) -m spoke_gates.blocktb --netlist block/pipeline_stage.v --models build/verilog --work build/blocktb/structural
+	$(PYTHON) -m spoke_gates.blocktb --netlist $(BLOCK_RESULTS)/6_final.v --models build/verilog --work build/blocktb/routed
+	touch $@
 
 # copy built views into their committed folders; never run in CI
 views: all
@@ -96,7 +122,7 @@ build/second/.same: $(GDS) $(SOURCES) $(SECOND_VENV)/.installed
 check: test second signoff
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: all
 	signoff run signoff/spoke_gates.toml

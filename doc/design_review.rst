@@ -8,8 +8,11 @@ and ``signoff`` on this machine, and reported only faults they could show. The
 plan was then fixed. The table gives each finding with the test or run that
 covers it today, and a finding that is not covered yet names the part of the
 work that will cover it. Finding 28 was found when a clean clone built with
-Debian's Python failed sign-off, and findings 29 and 30 by a reviewer who read
-the landed release 1 cells and their LEF against the requirements and the plan.
+Debian's Python failed sign-off, findings 29 and 30 by a reviewer who read
+the landed release 1 cells and their LEF against the requirements and the plan,
+and findings 31 to 37 by a reviewer who read the pipeline stage, its flow
+configuration and its testbench against the same two documents before they
+landed.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +139,18 @@ the landed release 1 cells and their LEF against the requirements and the plan.
        the acknowledge low. The rails of every majority input also feed the
        completion tree, and an Icarus case that delays one majority input by
        a handshake must never see both output rails high.
-     - Not covered yet. It comes with the routed pipeline stage.
+     - ``block/pipeline_stage.v`` registers every rail in a TH22 with
+       ``ki`` and is cleared with every rail and ``ki`` low, which the
+       testbench checks after 20 ns. The TH23 majority reads bits 0 to 2,
+       whose OR gates all feed the completion tree. The ``late_majority``
+       case of ``tests/test_block.py`` delays both edges of bit 2 by a
+       measured handshake and passes on the structural and the routed
+       netlist, with the both-rails monitor on throughout.
+       ``block_incomplete_tree.patch`` takes bit 2 out of the tree, and
+       ``late_bit2`` fails it. That patch trips the acknowledge check
+       rather than the both-rails monitor, because the testbench's consumer
+       waits for every output bit and so completes bit 2 itself. The
+       monitor is shown to work by ``block_crossed_rail.patch``.
    * - 10
      - Only pins carry labels, so KLayout names QB and the stack nodes
        ``$n``. In the state A=1, B=0, Q=0 both QB and the set-stack node are
@@ -455,3 +469,66 @@ the landed release 1 cells and their LEF against the requirements and the plan.
        drc, abutment and lvs checks of ``signoff run`` pass on the moved
        pins. The ``stale_view`` patch still applies, because pin A of
        ``spk_th22_su_1`` did not move.
+   * - 31
+     - A stage whose eight registers are kit buffers, so that ``ki`` reaches
+       nothing, passed both cases, because the consumer always moved ``ki``
+       before the producer moved the data.
+     - high
+     - A monitor fails any register output that rises while ``ki`` is low
+       or falls while it is high, and a ``slow_consumer`` case answers
+       5.5 ns late.
+     - ``block_no_registers.patch`` fails ``slow_consumer`` in
+       ``test_planted_bug_caught``. The structural and routed netlists pass
+       it in ``test_stage_passes``.
+   * - 32
+     - Only bit 2 was ever late, so a tree that leaves out bit 0 (also an
+       input of the majority) or bit 3 passed, and the testbench refused a
+       late bit 3.
+     - high
+     - One late case per bit, ``late_bit0`` to ``late_bit3``.
+     - ``block_incomplete_bit0.patch`` fails ``late_bit0`` only and
+       ``block_incomplete_tree.patch`` fails ``late_bit2`` only. A planted
+       bug that leaves out bit 1 or bit 3 is not written.
+   * - 33
+     - A kit NAND fed back on itself while ``ki`` is high holds vvp at one
+       time step, where the limit of simulated time never comes, and the
+       runner waits for ever.
+     - medium
+     - The reviewer proposed a time-out in seconds on the simulator. The
+       project limits runs by count and not by seconds, and Icarus has no
+       event count limit, so the case is written and listed as a miss.
+     - ``test_zero_delay_loop_fails`` with ``block_zero_delay_loop.patch``,
+       an xfail that is not run. Not covered.
+   * - 34
+     - A true-rail majority of kit gates with no hysteresis passed, although
+       its output fell while one of its rails was still data.
+     - low
+     - A monitor fails ``m_t`` or ``m_f`` rising on fewer than two of its
+       rails or falling before all three are null.
+     - ``block_plain_majority.patch`` fails every case in
+       ``test_planted_bug_caught``.
+   * - 35
+     - ``test_routed_netlist_holds_every_row_cell`` tested what the routed
+       check of ``signoff run`` checks, and matched a cell name anywhere in
+       the text.
+     - low
+     - The test is removed.
+     - The routed check of ``signoff run`` (``uses`` items).
+   * - 36
+     - The flow configuration and the test listed the row cells by hand, so
+       a new cell of the catalogue would not reach the flow.
+     - low
+     - The Makefile passes the catalogue's cells to the flow in
+       ``SPOKE_CELLS``, and ``block/config.mk`` stops when it is empty.
+     - ``make block`` in ``.ci/run``, and the routed check of
+       ``signoff run``, which fails when a row cell is missing from the
+       block.
+   * - 37
+     - ``judge`` took any line that begins with ``tb:`` and never read the
+       case that the testbench echoed, so a misspelt plusarg would quietly
+       rerun the plain case.
+     - low
+     - The run must echo exactly the case it was given, and every other
+       line must match a known pattern.
+     - ``test_judge_refuses``, with a wrong case line, a missing one, no
+       output and an unknown ``tb:`` line.

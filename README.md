@@ -162,13 +162,71 @@ The table compares the cells at the typical corner with the C-element that is bu
 
 `spk_th22_su_1` takes 62% of the kit-built C-element's area, and its fall delay is 28% shorter, its leakage 45% lower and its input capacitance 25% lower. Its rise delay is 3% longer. `test_fo4_figures_agree_with_the_liberty_tables` holds the figures of `spk_th22_su_1` to its Liberty tables interpolated at the FO4 load, within 5% for the delays and the input capacitance, 1% for leakage and 10% for energy, and `test_readme_comparison_table_is_the_one_just_made` fails when a row of this table differs from the one that `make` has just made.
 
+## Routed pipeline stage
+
+`block/` holds a four-bit dual-rail NCL pipeline stage with completion detection, `spk_pipeline_stage`, which the OpenROAD flow scripts place and route on the ihp-sg13g2 platform. It proves that the cells place, route and pass DRC and LVS in a real block, and `signoff run` judges it in its `routed` check.
+
+Each of the eight rails passes through a TH22 register with the incoming acknowledge `ki`. The two register outputs of each bit meet in a kit `sg13g2_or2_1`, and a tree of three TH22 cells joins the four bits. A kit `sg13g2_inv_1` turns the tree's output into `ko`, so `ko` has the sense of `ki` and stages chain directly. Two TH23 cells form the dual-rail majority of bits 0 to 2 (`m_t`, `m_f`). A TH23 fires on two of its three rails, so the completion tree also waits for the third bit, and the stage stays input-complete. You clear the stage by holding every rail and `ki` low, which needs no reset cell.
+
+| Port | Direction | Description |
+|---|---|---|
+| `d_t[3:0]`, `d_f[3:0]` | input | true and false rails of the incoming word |
+| `ki` | input | high asks for data, low asks for null |
+| `q_t[3:0]`, `q_f[3:0]` | output | registered word |
+| `m_t`, `m_f` | output | majority of bits 0 to 2 |
+| `ko` | output | high asks the stage before for data, low for null |
+
+| Cell | Instances | Where |
+|---|---|---|
+| spk_th22_su_1 | 4 | registers of bit 0 and of bit 3 true, top of the tree |
+| spk_th22_vb_1 | 4 | registers of bit 1 and of bit 3 false, tree of bits 0 and 1 |
+| spk_th22_su_st_1 | 3 | registers of bit 2, tree of bits 2 and 3 |
+| spk_th23_su_1 | 2 | majority |
+| sg13g2_or2_1 | 4 | completion of each bit |
+| sg13g2_inv_1 | 1 | `ko` |
+
+`make block` runs the flow with `block/config.mk` into `build/block/` and then the testbench on both netlists. The library's LEF, GDS and typical and slow Liberty come from `build/` through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. The fast corner is not characterised yet, so ADDITIONAL_FAST_LIBS is empty. The block has no clock, and `block/constraint.sdc` bounds every path from an input to an output to 1.5 ns instead. The platform's power grid pairs its TopMetal1 straps 37.8 um apart from an offset of 13.6 um, so the core must be at least 54 um wide whatever the cell area. The die is therefore 95 um by 95 um.
+
+In the run of `make block` on 2026-12-22 that this section reports, the flow placed 38 instances (the 18 above and 20 `sg13g2_buf_1` that the flow put on the ports) in a core of 3,375 um2 at 12.7% utilisation, and added 260 fill and decap cells, which makes the 298 instances that `signoff run` counts. Detailed routing ended with no violation and the antenna check with none. The flow took WALLTIME of wall time on this machine's 8 cores. `signoff run` then found the block clean in the kit's DRC and LVS (760 devices) and every row cell in it as now drawn. It does not check the block's timing, antennas or density.
+
+### Block testbench
+
+`block/tb_pipeline_stage.v` passes 20 tokens of a fixed seed through the stage with a four-phase handshake. A producer offers a word when `ko` is high and null when `ko` is low, 0.5 ns after `ko` moves. A consumer takes the word when every bit and the majority are complete, then drops `ki`, and raises it again when the outputs are null. The Verilog models of the library cells carry the delays of their specify blocks (Icarus runs with `-gspecify`), and the kit's models have none. The testbench fails on:
+
+- a word or majority that differs from the one offered,
+- an output with both rails high, at any time,
+- a register output that rises while `ki` is low or falls while it is high,
+- `m_t` or `m_f` rising on fewer than two of its rails, or falling before all three are null,
+- `ko` falling before the registered word is complete, or rising before it is null,
+- a stage that is not clear after 20 ns with every rail and `ki` low,
+- fewer than 16 tokens asked for, or the 2,000 ns limit of simulated time reached first.
+
+| Case | Consumer delay | Late bit |
+|---|---|---|
+| `tokens` | 0.5 ns | none |
+| `slow_consumer` | 5.5 ns, so that data and null are offered while `ki` still asks for the other | none |
+| `late_bit0`, `late_bit1`, `late_bit2` | 0.5 ns | an input of the majority |
+| `late_bit3` | 0.5 ns | bit 3 |
+
+A late case measures the handshake over the first four tokens and from then on delays both edges of its bit by that much. `python -m spoke_gates.blocktb` compiles the testbench with a netlist and runs every case in a folder of its own. It fails on a run that does not echo the case it was given and on any line of the compiler or the simulator that it does not know. Icarus reports that it drops some parts of the kit's specify blocks, and the runner accepts those notices only from the kit's own model file. `make block` runs it on `block/pipeline_stage.v` and on the netlist that the flow writes after routing, and `tests/test_block.py` runs it again on both and on planted bugs from `tests/faults/`:
+
+| Patch | Bug | Cases that fail it |
+|---|---|---|
+| `block_incomplete_tree.patch` | the completion tree leaves out bit 2 | `late_bit2` (`ko` falls before the word is complete) |
+| `block_incomplete_bit0.patch` | the completion tree leaves out bit 0 | `late_bit0` (the same) |
+| `block_crossed_rail.patch` | the false-rail register of bit 1 reads the false rail of bit 0 | all (both rails of bit 1 high) |
+| `block_no_registers.patch` | kit buffers in place of the eight registers | `slow_consumer` (a register output rises while `ki` is low) |
+| `block_plain_majority.patch` | a true-rail majority of kit gates, without hysteresis | all (`m_t` falls before its rails are null) |
+
+A stage that leaves one bit out of the completion tree passes every case in which that bit is not late, because the consumer waits for every output bit and so completes it itself. One weakness is listed as a miss (an xfail that does not run): `block_zero_delay_loop.patch` adds a kit NAND that feeds itself while `ki` is high, and vvp then loops at one time step, where the limit of simulated time never comes. The runner has no limit by count that ends such a run.
+
 ## Setting up and running
 
-You need the SG13G2 kit under `PDK_ROOT`, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
+You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, and runs the FO4 comparison into `build/compare/` |
+| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, and places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`) |
 | `make check` | runs the tests (`pytest`), draws every cell again with a second Python release and compares the two layouts (`make second`), and runs `signoff run signoff/spoke_gates.toml` on what `make` built |
 | `make views` | copies the built LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/` when you mean to commit them |
 
@@ -178,7 +236,7 @@ The kit's PCell library imports psutil and prints a warning for every cell drawn
 
 `signoff run signoff/spoke_gates.toml` judges the library, and only a last line of SIGNOFF PASS means that it is signed off. The configuration is `signoff/spoke_gates.toml`, which includes the locked specification `signoff/spoke_gates.limits.toml` (corners `typ_1p20V_25C` and `slow_1p08V_125C`, and the `source_charge` row of the charge-injection source).
 
-Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`. Until that list is empty the run ends SIGNOFF OPEN. At present the four release 1 cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at both corners. The routed block and the charge-injection testbench are open.
+Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`. Until that list is empty the run ends SIGNOFF OPEN. At present the four release 1 cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at both corners, and the pipeline stage passes routed. The charge-injection testbench is open.
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
@@ -223,11 +281,13 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/samelayout.py` | compares the cells drawn under two Python releases, shape by shape on every layer |
 | `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL, with the antenna figures measured from the layout |
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
+| `spoke_gates/blocktb.py` | compiles and runs the pipeline stage's testbench on a netlist and judges its output |
 | `spoke_gates/characterise/` | walks and ngspice decks, the run pool, measurements, the Liberty and Verilog writers, and the FO4 comparison |
 | `cells/` | hand-written CDL netlists and behavioural models (Verilog UDPs without timing) |
 | `lef/` | committed LEF, generated by `spoke_gates/lef.py` |
 | `lib/` | committed Liberty per corner, generated by `spoke_gates/characterise/` |
 | `verilog/` | committed models with specify blocks, generated by `spoke_gates/characterise/` |
+| `block/` | the pipeline stage's netlist, flow configuration, constraints and testbench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/design_review.rst` | the review of the plan and what covers each finding |
