@@ -98,9 +98,19 @@ def test_late_bit_beyond_the_stage(structural, monkeypatch):
 
 def test_time_limit(structural):
     image, work = structural
-    status, lines = blocktb.run_case(image, "tokens", str(work / "short"), limit_ns=50)
-    with pytest.raises(blocktb.BenchError, match="time limit of 50 ns reached"):
-        blocktb.judge(status, lines, "tokens", limit_ns=50)
+    status, lines = blocktb.run_case(image, "tokens", str(work / "full"))
+    finish = next(blocktb.FINISH.match(line) for line in lines if blocktb.FINISH.match(line))
+    needed_ns = int(finish.group(0).split(" at ")[1].split()[0]) / 1000
+    print(f"the tokens case ends at {needed_ns} ns")
+
+    # just enough, then just short
+    enough = int(needed_ns) + 1
+    status, lines = blocktb.run_case(image, "tokens", str(work / "enough"), limit_ns=enough)
+    assert blocktb.judge(status, lines, "tokens", limit_ns=enough) == blocktb.TOKENS
+    short = int(needed_ns) - 1
+    status, lines = blocktb.run_case(image, "tokens", str(work / "short"), limit_ns=short)
+    with pytest.raises(blocktb.BenchError, match=f"time limit of {short} ns reached after 19 of 20 tokens"):
+        blocktb.judge(status, lines, "tokens", limit_ns=short)
 
 
 def test_unknown_case(structural):

@@ -187,7 +187,7 @@ Each of the eight rails passes through a TH22 register with the incoming acknowl
 
 `make block` runs the flow with `block/config.mk` into `build/block/` and then the testbench on both netlists. The library's LEF, GDS and typical and slow Liberty come from `build/` through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. The fast corner is not characterised yet, so ADDITIONAL_FAST_LIBS is empty. The block has no clock, and `block/constraint.sdc` bounds every path from an input to an output to 1.5 ns instead. The platform's power grid pairs its TopMetal1 straps 37.8 um apart from an offset of 13.6 um, so the core must be at least 54 um wide whatever the cell area. The die is therefore 95 um by 95 um.
 
-In the run of `make block` on 2026-12-22 that this section reports, the flow placed 38 instances (the 18 above and 20 `sg13g2_buf_1` that the flow put on the ports) in a core of 3,375 um2 at 12.7% utilisation, and added 260 fill and decap cells, which makes the 298 instances that `signoff run` counts. Detailed routing ended with no violation and the antenna check with none. The flow took WALLTIME of wall time on this machine's 8 cores. `signoff run` then found the block clean in the kit's DRC and LVS (760 devices) and every row cell in it as now drawn. It does not check the block's timing, antennas or density.
+In the clean-clone `.ci/run` of commit 2051ebb on 2026-12-22 on this machine's 8 cores, the flow placed 38 instances (the 18 above and 20 `sg13g2_buf_1` that the flow put on the ports) in a core of 59.52 um by 56.70 um (124 sites by 15 rows, 3,375 um2) at 12.7% utilisation, and added 260 fill and decap cells, which makes the 298 instances that `signoff run` counts. Detailed routing ended with no violation and the antenna check with none. The flow took 49 s of wall time, as `make block` prints it, and the whole `.ci/run` 166 s. On two cores (`taskset -c 0,1`) the same commit's `.ci/run` took 285 s, of which the flow took 46 s. `signoff run` then found the block clean in the kit's DRC and LVS (760 devices) and every row cell in it as now drawn. It does not check the block's timing, antennas or density.
 
 ### Block testbench
 
