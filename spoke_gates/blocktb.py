@@ -32,7 +32,7 @@ KIT_NOTICES = (
     re.compile(r"^(?P<path>\S+):\d+: warning: Timing checks are not supported\."
                r"( Delayed reference and data signals become copies of the original reference and data signals\.)?$"),
 )
-FINISH = re.compile(r"^(?P<path>\S+):\d+: \$finish called at \d+ \(1ps\)$")
+FINISH = re.compile(r"^(?P<path>\S+):\d+: \$finish called at (?P<ps>\d+) \(1ps\)$")
 PASS = re.compile(r"^tb: PASS: (?P<tokens>\d+) tokens, 0 errors$")
 PROGRESS = (
     re.compile(r"^tb: cleared at \d+\.\d{3} ns$"),

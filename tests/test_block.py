@@ -100,7 +100,7 @@ def test_time_limit(structural):
     image, work = structural
     status, lines = blocktb.run_case(image, "tokens", str(work / "full"))
     finish = next(blocktb.FINISH.match(line) for line in lines if blocktb.FINISH.match(line))
-    needed_ns = int(finish.group(0).split(" at ")[1].split()[0]) / 1000
+    needed_ns = int(finish.group("ps")) / 1000
     print(f"the tokens case ends at {needed_ns} ns")
 
     # just enough, then just short
@@ -141,8 +141,11 @@ def test_missing_kit(tmp_path, monkeypatch):
 
 
 def test_garbled_netlist(tmp_path):
-    with pytest.raises(blocktb.BenchError, match="iverilog: .*garbled_stage.v"):
-        blocktb.compile_bench(str(CASES / "garbled_stage.v"), str(MODELS), str(tmp_path))
+    text = STRUCTURAL.read_text()
+    garbled = tmp_path / "garbled_stage.v"
+    garbled.write_text(text[:text.index(".B(ki)") + len(".B(ki)")] + "\n")
+    with pytest.raises(blocktb.BenchError, match="iverilog: .* error"):
+        blocktb.compile_bench(str(garbled), str(MODELS), str(tmp_path))
 
 
 def test_notice_outside_kit_refused(tmp_path):
