@@ -87,8 +87,8 @@ def compile_bench(netlist, models, work, testbench=TESTBENCH):
     except OSError as error:
         raise BenchError(f"iverilog does not run: {error}") from None
     for line in (result.stdout + result.stderr).splitlines():
-        match = next((notice.match(line) for notice in KIT_NOTICES if notice.match(line)), None)
-        if match is None or match.group("path") not in kit:
+        paths = {match.group("path") for match in (notice.match(line) for notice in KIT_NOTICES) if match}
+        if not paths & set(kit):
             raise BenchError(f"iverilog: {line}")
     if result.returncode != 0 or not os.path.isfile(image):
         raise BenchError(f"iverilog failed with status {result.returncode}")

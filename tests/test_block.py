@@ -1,6 +1,5 @@
 # Pipeline stage testbench tests
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
