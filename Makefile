@@ -23,6 +23,7 @@ SECOND_VENV := build/second/venv
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
 SOURCES := $(filter-out spoke_gates/blocktb.py,$(wildcard spoke_gates/*.py))
 CHARACTERISER := $(wildcard spoke_gates/characterise/*.py)
+STRIKER := $(wildcard spoke_gates/seu/*.py)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -34,10 +35,10 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/spk_pipeline_stage/base
 BLOCK_SOURCES := block/config.mk block/constraint.sdc block/pipeline_stage.v
 
-.PHONY: all gds lef extracted lib compare block views check test second signoff clean
+.PHONY: all gds lef extracted lib compare block seu views check test second signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef lib compare block
+all: gds lef lib compare block seu
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -97,11 +98,20 @@ build/blocktb/.done: $(BLOCK_RESULTS)/6_final.odb block/tb_pipeline_stage.v spok
 	$(PYTHON) -m spoke_gates.blocktb --netlist $(BLOCK_RESULTS)/6_final.v --models build/verilog --work build/blocktb/routed
 	touch $@
 
+# critical-charge tables of every cell at every corner
+seu: build/seu/.done
+
+build/seu/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates/catalog.py signoff/spoke_gates.limits.toml
+	rm -rf build/seu build/seu_work
+	$(PYTHON) -m spoke_gates.seu tables
+	touch $@
+
 # copy built views into their committed folders; never run in CI
 views: all
 	cp $(LEF) lef/
 	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
 	cp $(MODELS) verilog/
+	mkdir -p doc/seu && cp build/seu/*.csv doc/seu/
 
 # the same layouts under a second Python release
 second: build/second/.same

@@ -1,0 +1,113 @@
+# Strike and source benches
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from spoke_gates import catalog
+from spoke_gates.characterise import corners
+from spoke_gates.seu import bench, charge, search, table
+
+
+def corner_of(name):
+    for corner in corners.load():
+        if corner.name == name:
+            return corner
+    raise SystemExit(f"no corner {name} in the specification")
+
+
+def context(options):
+    """Corner, header and cell netlist: signoff's when it runs the command, else the library's."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        corner = corner_of(os.environ.get("SIGNOFF_CORNER", ""))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if abs(vdd - corner.vdd) > 1e-9:
+            raise SystemExit(f"signoff gives {vdd} V at {corner.name}, the specification {corner.vdd} V")
+        header = bench.signoff_header(os.environ["SIGNOFF_HEADER"])
+        return corner, header, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / "work"
+    corner = corner_of(options.corner)
+    return corner, bench.own_header(corner), Path(options.extracted) / f"{options.cell}.spice", \
+        Path(options.work) / options.cell / corner.name
+
+
+def kit_of(extracted):
+    extracted = Path(extracted)
+    return {name: str(extracted / f"{name}.spice") for name in sorted({bench.DRIVER, *bench.LOADS.values()})
+            if (extracted / f"{name}.spice").is_file()}
+
+
+def strike(options):
+    """One cell at one corner. Under signoff the table goes to its run folder and is compared
+    with the one that make built."""
+    corner, header, netlist, work = context(options)
+    setup = bench.make(options.cell, corner, netlist, kit_of(options.extracted), header)
+    outcomes, runs, _ = bench.strike_all(setup, work)
+    fresh = table.text(setup, outcomes)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / table.name(setup)
+        path.write_text(fresh)
+        built = Path(options.out) / table.name(setup)
+        differing = table.differing_rows(built, fresh)
+        print(f"strike: {differing} rows of {path} differ from {built}")
+        print(f"differing_rows = {differing}")
+    else:
+        path = table.write(setup, outcomes, Path(options.out))
+    print(f"strike: wrote {path}")
+    print(f"runs = {runs}")
+    return 0
+
+
+def tables(options):
+    """Every catalogue cell at every corner, on a pool of one worker per core."""
+    cells = options.cells or list(catalog.CELLS)
+    kit = kit_of(options.extracted)
+    benches = [bench.make(cell, corner, Path(options.extracted) / f"{cell}.spice", kit)
+               for corner in corners.load() for cell in cells]
+    workers = options.workers or len(os.sched_getaffinity(0))
+    found = bench.strike_many(benches, options.work, workers)
+    for setup, outcomes in zip(benches, found):
+        print(f"strike: wrote {table.write(setup, outcomes, Path(options.out))}")
+    return 0
+
+
+def source_check(options):
+    corner, header, netlist, work = context(options)
+    for label, ta, tb in charge.SETTINGS:
+        recovered = charge.recover(work / label.replace(" ", "_"), header, netlist, ta, tb)
+        error = charge.error_pct(recovered)
+        print(f"source: {label}, ta {ta * 1e12:g} ps, tb {tb * 1e12:g} ps, {recovered:.4f} fC of "
+              f"{charge.CHARGE_FC:g} fC over {charge.INTEGRATE_TA} ta at {corner.name}")
+        print(f"charge_error_pct = {error:.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spoke_gates.seu")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("strike", "tables", "source"):
+        command = commands.add_parser(name)
+        command.add_argument("--extracted", default="build/extracted")
+        command.add_argument("--work", default=f"build/seu_work/{name}")
+        if name == "tables":
+            command.add_argument("cells", nargs="*", help="catalogue cells (default: all)")
+            command.add_argument("--workers", type=int, default=0)
+        else:
+            command.add_argument("--corner", default="typ_1p20V_25C")
+        if name == "strike":
+            command.add_argument("cell")
+        if name == "source":
+            command.add_argument("--cell", default=charge.CELL, choices=[charge.CELL])
+        else:
+            command.add_argument("--out", default="build/seu")
+    options = parser.parse_args(argv)
+    run = {"strike": strike, "tables": tables, "source": source_check}[options.command]
+    try:
+        return run(options)
+    except (bench.BenchError, search.CeilingError, FileNotFoundError, ValueError, RuntimeError) as error:
+        print(f"{options.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,482 @@
+# Strike testbench
+
+import math
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import psutil
+
+from spoke_gates import catalog
+from spoke_gates.characterise import deck, logic, run
+from spoke_gates.seu import netlist, search, source
+
+DRIVER = "sg13g2_inv_1"
+LOADS = {1: "sg13g2_inv_1", 2: "sg13g2_inv_2"}
+FANOUT = 4
+STORAGE = "qb"
+DUT = "xdut"
+
+# entry of a held state, then the strike (ns)
+FIRST_EDGE = 0.2
+SECOND_EDGE = 1.2
+RAMP = 0.05
+SETTLE = 2.0
+STRIKE = SECOND_EDGE + RAMP + SETTLE
+WINDOW_TA = 20
+MAX_STEP_PS = 10
+# accepted time points of one run
+POINT_BUDGET = 3000
+# Q and the storage node must lie this close to their rails before the strike
+HELD_MARGIN = 0.1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Strike:
+    """One node struck one way: its name in the cell, its net in the bench, and the sense."""
+    node: str
+    net: str
+    sense: str
+
+    @property
+    def label(self):
+        return f"{self.node} {self.sense}"
+
+
+@dataclass(frozen=True)
+class State:
+    inputs: tuple
+    vector: tuple
+    q: int
+
+    @property
+    def label(self):
+        return " ".join(f"{name}={bit}" for name, bit in zip(self.inputs, self.vector)) + f" Q={self.q}"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: list
+
+
+@dataclass
+class Bench:
+    """Everything a strike deck of one cell at one corner needs."""
+    cell: str
+    corner: Corner
+    netlist: str
+    kit: dict
+    ports: list
+    inputs: tuple
+    ta: float = source.TA
+    tb: float = source.TB
+    strikes: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+
+    @property
+    def stop(self):
+        return STRIKE + WINDOW_TA * self.ta * 1e9
+
+
+def own_header(corner):
+    """Models, temperature and supply parameter of a corner, as signoff's header gives them."""
+    return [f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def signoff_header(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"signoff header {path} not found")
+    return [f".include {path.resolve()}"]
+
+
+def held_states(cell):
+    """Every input vector on which the cell holds, with Q at 0 and at 1."""
+    function = logic.Function.of_cell(cell)
+    found = [State(function.inputs, vector, q) for vector, action in sorted(function.table.items())
+             if action == "hold" for q in (0, 1)]
+    if not found:
+        raise BenchError(f"{cell} has no held state to strike")
+    return found
+
+
+def instance(name, cell, ports, nets):
+    missing = [port for port in ports if port.upper() not in nets]
+    if missing:
+        raise BenchError(f"{cell} port {' '.join(missing)} is not connected in {name}")
+    return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
+
+
+def circuit(bench):
+    """Drivers, cell and load of the bench, without models or strike."""
+    driver_ports = deck.subckt_ports(bench.kit[DRIVER], DRIVER)
+    load_cell = LOADS[catalog.CELLS[bench.cell]["drive"]]
+    load_ports = deck.subckt_ports(bench.kit[load_cell], load_cell)
+    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    for pin in bench.inputs:
+        net = pin.lower()
+        lines += [instance(f"xdrive_{net}1", DRIVER, driver_ports, {"A": f"in_{net}", "Y": f"mid_{net}",
+                                                                     "VDD": "vdd", "VSS": "vss"}),
+                  instance(f"xdrive_{net}2", DRIVER, driver_ports, {"A": f"mid_{net}", "Y": net,
+                                                                     "VDD": "vdd", "VSS": "vss"})]
+    lines.append(instance(DUT, bench.cell, bench.ports, {port.upper(): port.lower() for port in bench.ports}))
+    for number in range(1, FANOUT + 1):
+        lines.append(instance(f"xload{number}", load_cell, load_ports, {"A": "q", "Y": f"fanout{number}",
+                                                                        "VDD": "vdd", "VSS": "vss"}))
+    return lines
+
+
+def includes(bench):
+    paths = [bench.netlist] + [bench.kit[name] for name in dict.fromkeys((DRIVER, LOADS[catalog.CELLS[bench.cell]["drive"]]))]
+    return [f".include {Path(path).resolve()}" for path in paths]
+
+
+def senses(kinds):
+    """Strike senses of a node from the diffusions on it: an n diffusion collects electrons and
+    pulls the node down, a p diffusion collects holes and pushes it up."""
+    unknown = set(kinds) - {"n", "p"}
+    if unknown:
+        raise BenchError(f"unknown diffusion kind {' '.join(sorted(unknown))}")
+    return [sense for kind, sense in (("n", "down"), ("p", "up")) if kind in kinds]
+
+
+def strikes_of(bench):
+    """Every net of the cell but the supplies, struck down for each n diffusion on it in the bench
+    and up for each p diffusion."""
+    subckts, _ = netlist.read(bench.netlist)
+    if bench.cell.lower() not in subckts:
+        raise BenchError(f"{bench.netlist} holds no .subckt {bench.cell}")
+    cell = subckts[bench.cell.lower()]
+    text = "\n".join(Path(path).read_text() for path in dict.fromkeys([bench.netlist, *bench.kit.values()]))
+    all_subckts, _ = netlist.parse(text, "bench")
+    _, top = netlist.parse("\n".join(circuit(bench)), "bench")
+    kinds = netlist.diffusions(all_subckts, top)
+    names = {port.lower(): port for port in bench.ports}
+
+    # order ports as the cell lists them, then internal nets by name
+    ordered = [net for net in cell.ports] + sorted(net for net in netlist.nets(cell) if net not in cell.ports)
+    found = []
+    for net in ordered:
+        if netlist.is_supply(net):
+            continue
+        bench_net = net if net in cell.ports else f"{DUT}.{net}"
+        directions = senses(kinds.get(bench_net, set()))
+        if not directions:
+            raise BenchError(f"{bench.cell}: node {names.get(net, net)} touches no diffusion in the bench, "
+                             f"so it has no strike")
+        found += [Strike(names.get(net, net), bench_net, sense) for sense in directions]
+    if not found:
+        raise BenchError(f"{bench.cell} has no node to strike")
+    return found
+
+
+def make(cell, corner, netlist_path, kit, header=None, ta=source.TA, tb=source.TB):
+    """A bench with its node list and held states, built before any run."""
+    source.check_setting(ta, tb)
+    if catalog.CELLS.get(cell) is None:
+        raise BenchError(f"{cell} is not a catalogue cell")
+    missing = [name for name in (DRIVER, LOADS[catalog.CELLS[cell]["drive"]]) if name not in kit]
+    if missing:
+        raise BenchError(f"no netlist given for {' '.join(missing)}")
+    for path in [netlist_path, *kit.values()]:
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"netlist {path} not found; run signoff extract first")
+    try:
+        ports = deck.subckt_ports(netlist_path, cell)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    function = logic.Function.of_cell(cell)
+    missing = [port for port in (*function.inputs, "Q", "VDD", "VSS") if port not in {p.upper() for p in ports}]
+    if missing:
+        raise BenchError(f"{cell} in {netlist_path} has no port {' '.join(missing)}")
+    bench = Bench(cell, Corner(corner.name, corner.vdd, header or own_header(corner)), str(netlist_path),
+                  dict(kit), ports, function.inputs, ta, tb)
+    try:
+        bench.strikes = strikes_of(bench)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    bench.states = held_states(cell)
+    storage = f"{DUT}.{STORAGE}"
+    if not any(strike.net == storage for strike in bench.strikes):
+        raise BenchError(f"{cell} has no storage node {STORAGE}")
+    return bench
+
+
+def input_source(pin, state, vdd):
+    """Ideal source of one input: from the reset vector, all inputs high then the hold vector for
+    Q=1, or the hold vector's high inputs for Q=0."""
+    final = state.vector[state.inputs.index(pin)]
+    points = [(0.0, 0.0)]
+    if state.q:
+        points += [(FIRST_EDGE, 0.0), (FIRST_EDGE + RAMP, vdd)]
+        if not final:
+            points += [(SECOND_EDGE, vdd), (SECOND_EDGE + RAMP, 0.0)]
+    elif final:
+        points += [(SECOND_EDGE, 0.0), (SECOND_EDGE + RAMP, vdd)]
+    return f"vin_{pin.lower()} in_{pin.lower()} 0 pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+
+
+def strike_lines(strike, ta, tb, start_ns, window_s):
+    """The source through a 0 V meter whose current is the charge collected from the node:
+    out of it for a down strike, into it for an up strike."""
+    shape = source.pwl(1e-15, ta, tb, start=start_ns * 1e-9, window=window_s, scale="qfc")
+    if strike.sense == "down":
+        return [f"vmeter {strike.net} strike 0", f"istrike strike 0 {shape}"]
+    if strike.sense == "up":
+        return [f"vmeter strike {strike.net} 0", f"istrike 0 strike {shape}"]
+    raise BenchError(f"unknown strike sense {strike.sense}")
+
+
+def text(bench, state, strike):
+    window = WINDOW_TA * bench.ta
+    lines = [f"* {bench.cell} struck at {strike.label}, {state.label}, {bench.corner.name}"]
+    lines += bench.corner.header + includes(bench)
+    lines += [".param qfc=0", ""]
+    lines += [input_source(pin, state, bench.corner.vdd) for pin in bench.inputs]
+    lines += circuit(bench)
+    lines += strike_lines(strike, bench.ta, bench.tb, STRIKE, window)
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def commands(bench):
+    storage = f"v({DUT}.{STORAGE})"
+    step = f"{MAX_STEP_PS}p"
+    return [f"tran {step} {bench.stop + 0.01:.6g}n 0 {step}",
+            f"meas tran qheld find v(q) at={STRIKE:.6g}n",
+            f"meas tran storeheld find {storage} at={STRIKE:.6g}n",
+            f"meas tran qend find v(q) at={bench.stop:.6g}n",
+            f"meas tran storeend find {storage} at={bench.stop:.6g}n",
+            "print length(time)"]
+
+
+FIGURE = re.compile(r"^\s*(qheld|storeheld|qend|storeend)\s*=\s*(\S+)")
+POINTS = re.compile(r"^\s*length\(time\)\s*=\s*(\S+)")
+PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
+
+
+def judge(figures, state, vdd):
+    """True when Q ends on the wrong side of VDD/2 and the storage node agrees, False when both
+    hold; anything else fails."""
+    needed = ("qheld", "storeheld", "qend", "storeend", "points")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise BenchError(f"the run printed no {' '.join(missing)}")
+    unreadable = [name for name in needed if not math.isfinite(figures[name])]
+    if unreadable:
+        raise BenchError(f"the run printed no number for {' '.join(unreadable)}")
+    if figures["points"] > POINT_BUDGET:
+        raise BenchError(f"the run took {figures['points']:.0f} time points, above its budget of {POINT_BUDGET}")
+    rail, other = (vdd, 0.0) if state.q else (0.0, vdd)
+    if abs(figures["qheld"] - rail) > HELD_MARGIN * vdd or abs(figures["storeheld"] - other) > HELD_MARGIN * vdd:
+        raise BenchError(f"state {state.label} was not held before the strike: Q {figures['qheld']:.3f} V, "
+                         f"{STORAGE} {figures['storeheld']:.3f} V")
+    half = vdd / 2
+    q_flipped = (figures["qend"] < half) if state.q else (figures["qend"] > half)
+    storage_flipped = (figures["storeend"] > half) if state.q else (figures["storeend"] < half)
+    if q_flipped != storage_flipped:
+        raise BenchError(f"undecided at the end of the window: Q {figures['qend']:.3f} V, "
+                         f"{STORAGE} {figures['storeend']:.3f} V")
+    return q_flipped
+
+
+class Session:
+    """One ngspice process in pipe mode, holding one strike deck."""
+
+    def __init__(self, folder, deck_text, binary=None):
+        binary = binary or shutil.which("ngspice")
+        if binary is None:
+            raise BenchError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text(run.spiceinit())
+        (self.folder / "strike.sp").write_text(deck_text)
+        self.log = open(self.folder / "strike.log", "w")
+        self.marks = 0
+        self.process = subprocess.Popen([binary, "-p", "strike.sp"], cwd=self.folder, env=run.environment(),
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        try:
+            self.ask([])
+        except BaseException:
+            self.kill()
+            raise
+
+    def ask(self, lines):
+        """Send commands and return what ngspice printed, failing on any error line."""
+        self.marks += 1
+        mark = f"end_of_commands_{self.marks}"
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines + [f"echo {mark}"]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice stopped; see {self.folder / 'strike.log'}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise BenchError(f"ngspice stopped before {mark}; see {self.folder / 'strike.log'}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            prompt = PROMPT.match(line.rstrip("\n"))
+            if prompt:
+                rest = prompt.group(1).strip()
+                if rest in lines or rest == f"echo {mark}" or not rest:
+                    continue
+                line = rest
+            output.append(line.rstrip("\n"))
+        try:
+            run.check_log("\n".join(output))
+        except run.SimulationError as error:
+            raise BenchError(f"{error}; see {self.folder / 'strike.log'}") from None
+        return output
+
+    def strike(self, charge, commands):
+        output = self.ask([f"alterparam qfc={charge:.10g}", "reset"] + commands)
+        figures = {}
+        for line in output:
+            match = FIGURE.match(line) or POINTS.match(line)
+            if not match:
+                continue
+            name, value = (match.group(1), match.group(2)) if match.re is FIGURE else ("points", match.group(1))
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise BenchError(f"unreadable figure: {line.strip()}") from None
+        return figures
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def close(self):
+        """Quit ngspice and return the core-seconds it used."""
+        try:
+            times = psutil.Process(self.process.pid).cpu_times()
+            seconds = times.user + times.system
+        except psutil.Error:
+            seconds = 0.0
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        if code != 0:
+            raise BenchError(f"ngspice exited {code}; see {self.folder / 'strike.log'}")
+        return seconds
+
+
+@dataclass
+class Outcome:
+    state: State
+    strike: Strike
+    result: search.Result
+    seconds: float
+
+
+def search_one(bench, state, strike, folder, budget=None):
+    """The critical-charge search of one node in one held state, in one ngspice process."""
+    session = Session(folder, text(bench, state, strike))
+    steps = commands(bench)
+    try:
+        result = search.bisect(lambda charge: judge(session.strike(charge, steps), state, bench.corner.vdd),
+                               budget=budget)
+    except (BenchError, search.CeilingError) as error:
+        session.kill()
+        raise type(error)(f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}: {error}") from None
+    except BaseException:
+        session.kill()
+        raise
+    seconds = session.close()
+    return Outcome(state, strike, result, seconds)
+
+
+def _search_job(arguments):
+    bench, state, strike, folder = arguments
+    return search_one(bench, state, strike, folder, budget=search.runs_needed())
+
+
+def strike_many(benches, work, workers, report=print):
+    """Every search of several benches on a pool of one worker per core, each search held to its
+    own share of its bench's run ceiling."""
+    jobs = []
+    for index, bench in enumerate(benches):
+        report(f"strike: {bench.cell} at {bench.corner.name}: {len(bench.strikes)} strikes on "
+               f"{len({strike.node for strike in bench.strikes})} nodes in {len(bench.states)} held states, "
+               f"run ceiling {ceiling(bench)}")
+        for state_index, state in enumerate(bench.states):
+            for strike_index, strike in enumerate(bench.strikes):
+                folder = Path(work) / bench.cell / bench.corner.name / f"state{state_index}_strike{strike_index}"
+                jobs.append((index, (bench, state, strike, str(folder))))
+    report(f"strike: {len(jobs)} searches on {workers} workers")
+    found = [[] for _ in benches]
+    started = time.time()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for done, (index, outcome) in enumerate(zip((index for index, _ in jobs),
+                                                    pool.map(_search_job, (job for _, job in jobs))), 1):
+            found[index].append(outcome)
+            if done % 100 == 0 or done == len(jobs):
+                report(f"strike: {done} of {len(jobs)} searches done")
+    for bench, outcomes in zip(benches, found):
+        runs = sum(outcome.result.runs for outcome in outcomes)
+        if runs > ceiling(bench):
+            raise search.CeilingError(f"{bench.cell} at {bench.corner.name} took {runs} runs, above its "
+                                      f"ceiling of {ceiling(bench)}")
+        report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs in {len(outcomes)} searches, "
+               f"{sum(outcome.seconds for outcome in outcomes):.1f} core-seconds of ngspice, {weakest(outcomes)}")
+    report(f"strike: {time.time() - started:.1f} s wall time")
+    return found
+
+
+def ceiling(bench):
+    return len(bench.states) * len(bench.strikes) * search.runs_needed()
+
+
+def strike_all(bench, work, report=print, limit=None):
+    """Every node in every held state, within the run ceiling."""
+    limit = ceiling(bench) if limit is None else limit
+    report(f"strike: {bench.cell} at {bench.corner.name}: {len(bench.strikes)} strikes on "
+           f"{len({strike.node for strike in bench.strikes})} nodes in {len(bench.states)} held states, "
+           f"run ceiling {limit}")
+    outcomes, runs, started = [], 0, time.time()
+    for state_index, state in enumerate(bench.states):
+        for strike_index, strike in enumerate(bench.strikes):
+            folder = Path(work) / f"state{state_index}_strike{strike_index}"
+            outcome = search_one(bench, state, strike, folder, budget=limit - runs)
+            outcomes.append(outcome)
+            runs += outcome.result.runs
+    seconds = sum(outcome.seconds for outcome in outcomes)
+    report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs in {len(outcomes)} searches, "
+           f"{seconds:.1f} core-seconds of ngspice, {time.time() - started:.1f} s wall time")
+    report(f"strike: {bench.cell} at {bench.corner.name}: {weakest(outcomes)}")
+    return outcomes, runs, seconds
+
+
+def weakest(outcomes):
+    """The least upset charge of a set of searches, in words."""
+    found = search.least((outcome, outcome.result) for outcome in outcomes)
+    if found is None:
+        return f"no upset up to {search.FIRST_FC:g} fC"
+    outcome, result = found
+    return f"least upset charge {result.high:.2f} fC, {outcome.strike.label} in {outcome.state.label}"

@@ -1,0 +1,83 @@
+# Critical-charge search
+
+import math
+from dataclasses import dataclass, field
+
+FIRST_FC = 30.0
+RESOLUTION_FC = 0.1
+MAX_RUNS = 12
+
+
+class CeilingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    """Outcome of one search: no upset at the first charge (high is None), or the bracket that
+    holds the critical charge."""
+    low: float
+    high: float | None
+    charges: list = field(default_factory=list)
+
+    @property
+    def runs(self):
+        return len(self.charges)
+
+    @property
+    def upset(self):
+        return self.high is not None
+
+
+def halvings(first=FIRST_FC, resolution=RESOLUTION_FC):
+    """Halvings of the bracket from the first charge down to the resolution or less."""
+    if not (first > 0 and resolution > 0) or not math.isfinite(first / resolution):
+        raise ValueError(f"first charge {first} fC and resolution {resolution} fC must be positive")
+    count = 0
+    # halving a float is exact, so this is the width that the search reaches
+    while first / 2 ** count > resolution:
+        count += 1
+    return count
+
+
+def runs_needed(first=FIRST_FC, resolution=RESOLUTION_FC):
+    """Runs of a search that upsets at its first charge: that run and every halving."""
+    return 1 + halvings(first, resolution)
+
+
+def bisect(upsets, first=FIRST_FC, resolution=RESOLUTION_FC, limit=MAX_RUNS, budget=None):
+    """Least charge (fC) that upsets, by bisection from 0 to the first charge. upsets(charge)
+    runs one strike. budget, when given, is the number of runs left to the cell and corner."""
+    planned = runs_needed(first, resolution)
+    if planned > limit:
+        raise CeilingError(f"a search from {first:g} fC to {resolution:g} fC needs {planned} runs, "
+                           f"above the limit of {limit}")
+    result = Result(0.0, None)
+
+    def run(charge):
+        if budget is not None and result.runs >= budget:
+            raise CeilingError(f"the run ceiling is reached after {result.runs} runs of this search")
+        result.charges.append(charge)
+        return bool(upsets(charge))
+
+    if not run(first):
+        result.low = first
+        return result
+    result.high = first
+    # count the halvings rather than compare float widths, which can round one step late
+    for _ in range(planned - 1):
+        middle = (result.low + result.high) / 2
+        if run(middle):
+            result.high = middle
+        else:
+            result.low = middle
+    return result
+
+
+def least(results):
+    """The result with the least upset charge, or None when nothing upset. Ties keep the first."""
+    found = None
+    for key, result in results:
+        if result.upset and (found is None or result.high < found[1].high):
+            found = (key, result)
+    return found

@@ -1,0 +1,285 @@
+# Strike testbench tests
+
+import math
+from pathlib import Path
+
+import psutil
+import pytest
+
+from spoke_gates import catalog
+from spoke_gates.characterise import corners
+from spoke_gates.seu import bench, netlist, search
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+CASES = ROOT / "tests" / "cases" / "seu"
+CELL = "spk_th22_su_1"
+TYPICAL, SLOW = corners.load()
+
+
+def needs(path):
+    if not Path(path).exists():
+        pytest.fail(f"{path} not found; run make first")
+    return Path(path)
+
+
+def kit():
+    return {bench.DRIVER: str(needs(EXTRACTED / f"{bench.DRIVER}.spice"))}
+
+
+def make(cell=CELL, path=None, corner=TYPICAL):
+    return bench.make(cell, corner, path or needs(EXTRACTED / f"{cell}.spice"), kit())
+
+
+# strikes and held states
+
+def test_th22_strikes_every_node_by_its_diffusions():
+    setup = make()
+    labels = sorted(strike.label for strike in setup.strikes)
+    print(f"{CELL}: {', '.join(labels)}")
+    assert labels == sorted(["A down", "A up", "B down", "B up", "Q down", "Q up", "qb down", "qb up",
+                             "keep_n down", "keep_p up", "set1 down", "reset1 up"])
+    nets = {strike.node: strike.net for strike in setup.strikes}
+    assert nets["A"] == "a" and nets["Q"] == "q" and nets["qb"] == "xdut.qb"
+
+
+def test_th22_holds_two_vectors_at_both_levels():
+    setup = make()
+    print(f"{CELL}: {', '.join(state.label for state in setup.states)}")
+    assert [state.label for state in setup.states] == ["A=0 B=1 Q=0", "A=0 B=1 Q=1", "A=1 B=0 Q=0", "A=1 B=0 Q=1"]
+    assert bench.ceiling(setup) == 4 * 12 * search.runs_needed()
+
+
+def test_th23_has_six_held_states():
+    setup = make("spk_th23_su_1")
+    print(f"spk_th23_su_1: {', '.join(state.label for state in setup.states)}")
+    assert len(setup.states) == 6
+    assert all(sum(state.vector) == 1 for state in setup.states)
+
+
+def test_inputs_take_both_senses_from_their_drivers():
+    path = needs(EXTRACTED / f"{CELL}.spice")
+
+    # check the cell alone, where A reaches only gates
+    subckts, _ = netlist.read(path)
+    _, top = netlist.parse(f"xdut a b q vdd vss {CELL}")
+    alone = netlist.diffusions(subckts, top)
+    assert alone["a"] == set() and alone["b"] == set()
+    assert bench.senses(alone["a"]) == []
+    assert bench.senses(alone["q"]) == ["down", "up"]
+
+    # check the bench, where the second driver's drain is on A
+    setup = make()
+    senses = [strike.sense for strike in setup.strikes if strike.node == "A"]
+    assert senses == ["down", "up"]
+
+
+def test_senses_follow_the_diffusion_kinds():
+    assert bench.senses({"n"}) == ["down"]
+    assert bench.senses({"p"}) == ["up"]
+    assert bench.senses({"p", "n"}) == ["down", "up"]
+    with pytest.raises(bench.BenchError, match="unknown diffusion kind"):
+        bench.senses({"n", "nokit"})
+
+
+# refused benches
+
+def test_node_on_gates_only_fails(monkeypatch):
+    cell = "spk_th22_dangle_1"
+    monkeypatch.setitem(catalog.CELLS, cell, dict(catalog.CELLS[CELL]))
+    with pytest.raises(bench.BenchError, match="node spare touches no diffusion"):
+        make(cell, CASES / f"{cell}.spice")
+
+
+def test_cell_without_a_held_state_fails(monkeypatch):
+    # threshold 1 on two inputs sets on every vector but the reset one
+    monkeypatch.setitem(catalog.CELLS, CELL, dict(catalog.CELLS[CELL], threshold=1))
+    with pytest.raises(bench.BenchError, match="no held state"):
+        make()
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="not found"):
+        make(path=tmp_path / f"{CELL}.spice")
+    with pytest.raises(FileNotFoundError, match="not found"):
+        bench.make(CELL, TYPICAL, needs(EXTRACTED / f"{CELL}.spice"), {bench.DRIVER: str(tmp_path / "absent.spice")})
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(bench.BenchError, match=f"no complete .subckt {CELL}"):
+        make(path=needs(EXTRACTED / f"{bench.DRIVER}.spice"))
+
+
+def test_netlist_without_the_cell_raises_bench_error():
+    with pytest.raises(bench.BenchError):
+        make(path=needs(EXTRACTED / f"{bench.DRIVER}.spice"))
+
+
+def garbled(text, how):
+    lines = text.splitlines()
+    ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    if how == "truncated":
+        return "\n".join(lines[:ends // 2]) + "\n"
+    if how == "ends dropped":
+        inverter = needs(EXTRACTED / f"{bench.DRIVER}.spice").read_text()
+        return "\n".join(lines[:ends]) + "\n" + inverter
+    # cut the last device after its gate, so that the gate net reads as its model
+    device = max(index for index, line in enumerate(lines[:ends]) if line.startswith("X"))
+    lines[device] = " ".join(lines[device].split()[:3])
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("how, reason", [
+    ("truncated", "no complete .subckt"),
+    ("ends dropped", "inside spk_th22_su_1"),
+    ("device cut short", "neither a device nor a subcircuit"),
+])
+def test_garbled_netlist_fails(tmp_path, how, reason):
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(garbled(needs(EXTRACTED / f"{CELL}.spice").read_text(), how))
+    with pytest.raises(bench.BenchError, match=reason):
+        make(path=path)
+
+
+# judging a run
+
+HELD = bench.State(("A", "B"), (1, 0), 0)
+HELD_HIGH = bench.State(("A", "B"), (0, 1), 1)
+VDD = TYPICAL.vdd
+
+
+def figures(**changes):
+    found = {"qheld": 0.0, "storeheld": VDD, "qend": 0.0, "storeend": VDD, "points": 1445.0}
+    found.update(changes)
+    return found
+
+
+def test_judge_sees_an_upset_and_a_hold():
+    assert bench.judge(figures(qend=VDD, storeend=0.0), HELD, VDD) is True
+    assert bench.judge(figures(), HELD, VDD) is False
+    high = {"qheld": VDD, "storeheld": 0.0, "qend": 0.0, "storeend": VDD, "points": 1445.0}
+    assert bench.judge(high, HELD_HIGH, VDD) is True
+    assert bench.judge(dict(high, qend=VDD, storeend=0.0), HELD_HIGH, VDD) is False
+
+
+def test_judge_refuses_an_undecided_end():
+    with pytest.raises(bench.BenchError, match="undecided"):
+        bench.judge(figures(qend=VDD), HELD, VDD)
+    with pytest.raises(bench.BenchError, match="undecided"):
+        bench.judge(figures(storeend=0.0), HELD, VDD)
+
+
+def test_judge_refuses_a_state_not_held_before_the_strike():
+    with pytest.raises(bench.BenchError, match="not held"):
+        bench.judge(figures(qheld=0.5), HELD, VDD)
+    with pytest.raises(bench.BenchError, match="not held"):
+        bench.judge(figures(storeheld=0.9), HELD, VDD)
+    with pytest.raises(bench.BenchError, match="not held"):
+        bench.judge(figures(), HELD_HIGH, VDD)
+
+
+def test_judge_holds_the_point_budget():
+    assert bench.judge(figures(points=bench.POINT_BUDGET), HELD, VDD) is False
+    with pytest.raises(bench.BenchError, match="budget"):
+        bench.judge(figures(points=bench.POINT_BUDGET + 1), HELD, VDD)
+
+
+@pytest.mark.parametrize("name", ["qheld", "storeheld", "qend", "storeend", "points"])
+def test_judge_refuses_a_missing_figure(name):
+    found = figures()
+    del found[name]
+    with pytest.raises(bench.BenchError, match=f"printed no {name}"):
+        bench.judge(found, HELD, VDD)
+
+
+def test_judge_refuses_nan_figures():
+    with pytest.raises(bench.BenchError):
+        bench.judge({name: math.nan for name in figures()}, HELD, VDD)
+
+
+# ngspice errors
+
+def ngspice_children():
+    return {child.pid for child in psutil.Process().children(recursive=True) if child.name() == "ngspice"}
+
+
+@pytest.fixture
+def leftovers():
+    """Kill, by pid, any ngspice that a test started and left running."""
+    before = ngspice_children()
+    yield lambda: ngspice_children() - before
+    for pid in ngspice_children() - before:
+        process = psutil.Process(pid)
+        process.kill()
+        process.wait()
+
+
+def deck(title, lines):
+    inverter = needs(EXTRACTED / f"{bench.DRIVER}.spice").resolve()
+    return "\n".join([title] + bench.own_header(TYPICAL) + [f".include {inverter}", ".param qfc=0",
+                                                              "vsupply vdd 0 {vdd}", "vground vss 0 0",
+                                                              "vin a 0 0"] + lines + [".end", ""])
+
+
+def test_session_with_an_unknown_subcircuit_fails(tmp_path, leftovers):
+    print("loading a deck with an instance of nosuchcell")
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        bench.Session(tmp_path / "session", deck("* mystery instance", ["xmystery y a vdd vss nosuchcell"]))
+
+
+def test_session_that_fails_to_load_leaves_no_ngspice(tmp_path, leftovers):
+    with pytest.raises(bench.BenchError):
+        bench.Session(tmp_path / "session", deck("* mystery instance", ["xmystery y a vdd vss nosuchcell"]))
+    left = leftovers()
+    print(f"ngspice left running: {sorted(left)}")
+    assert not left
+
+
+def test_session_with_a_measure_past_the_end_fails(tmp_path, leftovers):
+    session = bench.Session(tmp_path / "session", deck("* late measure", [f"xinv y a vdd vss {bench.DRIVER}"]))
+    try:
+        print("measuring at 2 ns after a 1 ns run")
+        with pytest.raises(bench.BenchError, match="out of interval"):
+            session.strike(0, ["tran 10p 1n", "meas tran late find v(y) at=2n", "print length(time)"])
+        figures = session.strike(0, ["tran 10p 1n", "meas tran qend find v(y) at=0.5n", "print length(time)"])
+    finally:
+        session.kill()
+    assert figures["qend"] == pytest.approx(VDD, abs=0.01)
+    assert figures["points"] > 0
+
+
+# run ceiling of a cell and corner
+
+def fake_search(threshold_fc):
+    """A search_one that bisects against a fixed threshold without ngspice."""
+    def search_one(setup, state, strike, folder, budget=None):
+        result = search.bisect(lambda charge: charge >= threshold_fc, budget=budget)
+        return bench.Outcome(state, strike, result, 0.0)
+    return search_one
+
+
+@pytest.mark.parametrize("spare, passes", [(0, True), (-1, False)])
+def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, passes):
+    setup = make()
+    monkeypatch.setattr(bench, "search_one", fake_search(12.34))
+    needed = len(setup.states) * len(setup.strikes) * search.runs_needed()
+    assert bench.ceiling(setup) == needed
+    reports = []
+    if passes:
+        _, runs, _ = bench.strike_all(setup, tmp_path, report=reports.append, limit=needed + spare)
+        assert runs == needed
+    else:
+        with pytest.raises(search.CeilingError, match="run ceiling is reached"):
+            bench.strike_all(setup, tmp_path, report=reports.append, limit=needed + spare)
+    print(reports[0])
+    assert reports[0].endswith(f"run ceiling {needed + spare}")
+
+
+def test_weakest_names_the_least_upset_in_either_order():
+    state = bench.State(("A", "B"), (1, 0), 0)
+    low = bench.Outcome(state, bench.Strike("qb", "xdut.qb", "down"), search.Result(17.1, 17.2), 0.0)
+    high = bench.Outcome(state, bench.Strike("set1", "xdut.set1", "down"), search.Result(18.1, 18.2), 0.0)
+    above = bench.Outcome(state, bench.Strike("Q", "q", "up"), search.Result(30.0, None), 0.0)
+    for order in ([low, high, above], [above, high, low]):
+        assert bench.weakest(order) == "least upset charge 17.20 fC, qb down in A=1 B=0 Q=0"
+    assert bench.weakest([above]) == "no upset up to 30 fC"
