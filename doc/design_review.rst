@@ -52,7 +52,12 @@ landed.
        and the SU and Schmitt X2 cells. The
        sweep, transient charge, cross-check and remaining slow-corner strikes
        run in ``make study``, and each fault build remakes only its own cell.
-     - Not covered yet. It comes with the CI budget measurement on 2 cores.
+     - CI strikes all four release 1 cells at both corners, twice (``make
+       seu`` and the strike benches of ``signoff run``), and leaves no strike
+       to ``make study`` yet. The clean-clone ``.ci/run`` of the commit that
+       added the testbench was timed on 8 cores and under ``taskset -c 0,1``
+       (README, section "Critical charge"). Each fault build remakes only its
+       own cell.
    * - 3
      - A TH22 strike run took 0.40 s at tb = 50 ps with a 10 ps step and
        1.94 s at tb = 5 ps with a 1 ps step, which would stretch the release 1
@@ -63,7 +68,11 @@ landed.
        10 tb and ta/10 apart after that, under a global maximum step of 10 ps.
        The testbench checks a budget of accepted time points per run in the
        log, and the sweep keeps ta at least 2 tb.
-     - Not covered yet. It comes with the charge-injection testbench.
+     - ``tests/test_seu_source.py`` checks the PWL spacing and that
+       ``check_setting`` accepts ta = 2 tb and refuses ta just below it.
+       ``tests/test_seu_bench.py::test_judge_holds_the_point_budget`` passes
+       3,000 accepted time points and fails 3,001. A TH22 run takes about
+       1,450 points and 0.5 s.
    * - 4
      - In the extracted ``spk_th22_su_1`` the nets A and B touch only gates.
        Polarity taken from the cell's diffusions left 16 of the 48 TH22
@@ -74,7 +83,11 @@ landed.
        polarities from the drains of its driving inverter. The node list is
        built before any run, and a node left without a strike fails the
        testbench.
-     - Not covered yet. It comes with the charge-injection testbench.
+     - ``tests/test_seu_bench.py``: the TH22 gets exactly its 12 strikes per
+       state, A and B each both ways from their drivers
+       (``test_inputs_take_both_senses_from_their_drivers``), and a cell
+       with a net that touches only gates fails
+       (``test_node_on_gates_only_fails``).
    * - 5
      - With ``spk_th22_su_1`` holding A=1, B=0, Q=0, the set-stack node sits
        near VDD less a threshold. An inverted diffusion-to-direction map
@@ -83,7 +96,10 @@ landed.
      - high
      - A hand case injects 1 fC into a floating 2 fF node and expects a 0.5 V
        drop with only n diffusion and a 0.5 V rise with only p diffusion.
-     - Not covered yet. It comes with the charge-injection testbench.
+     - ``tests/test_seu_sim.py::test_strike_moves_a_node_the_way_of_its_diffusion``
+       takes the sense from the hand netlist's diffusions and measures
+       -0.46 V and +0.47 V, within 0.05 V of the hand figures. The kit's
+       models add a little junction capacitance.
    * - 6
      - KLayout 0.30.8, given a PCell that raises on threshold 3 with weights
        (1, 1), drew the error on its error layer, wrote a GDS with an empty
@@ -126,9 +142,14 @@ landed.
        the upset bisection left, in at most 7 more runs. The cross-check spans
        1 fC either side of the result. The testbench prints its run ceiling
        per cell and corner, fails past it and prints the runs it made.
-     - Not covered yet. The run ceiling comes with the charge-injection
-       testbench, and the transient charge and cross-check with the
-       critical-charge study.
+     - The testbench prints the run ceiling (10 runs per strike) before it
+       starts and the runs and core-seconds after. ``tests/test_seu_bench.py::
+       test_run_ceiling_just_reached_and_just_passed`` passes a ceiling equal
+       to the runs needed and fails one run less, and the ``strike_runs_CELL``
+       rows of ``signoff run`` hold each cell and corner between one run per
+       strike and its ceiling. ``tests/test_seu_sim.py::
+       test_bisection_agrees_with_a_linear_sweep`` is the cross-check at one
+       node. The transient charge comes with the critical-charge study.
    * - 9
      - The release 1 routed stage used C-elements with reset, which arrive
        only in release 2. A TH23 dual-rail majority fires on two inputs, so a
@@ -171,8 +192,14 @@ landed.
        files under doc/seu/ get ``[[rebuilt]]`` entries, and single-thread
        ngspice runs repeat exactly. A copy with the keeper width changed must
        fail CI.
-     - Not covered yet. It comes with the charge-injection testbench and its
-       committed tables.
+     - The tables under ``doc/seu/`` have a ``[[rebuilt]]`` entry, and the
+       strike benches of ``signoff run`` compare their own tables with those
+       of ``make seu``. The fault ``keeper_width_table`` widens the keeper to
+       0.62 um (at 0.84 um the drawn cell no longer matched its schematic),
+       rebuilds and strikes ``spk_th22_su_1``, and is caught by
+       ``rebuilt``. In the run that tried it, the QB critical charges at the
+       typical corner moved from 17.34 fC and 18.22 fC to 23.14 fC and
+       24.02 fC.
    * - 12
      - A schematic Sutherland TH22 at X1 with drivers and FO4 load upset only
        at QB (about 26 fC) and at the reset-stack node (about 25 fC), while Q
@@ -282,7 +309,9 @@ landed.
      - The ``source`` bench instantiates ``spk_th22_su_1`` fed from {vdd},
        injects the source into it through a 0 V source that meters the
        current, and prints the absolute error in percent.
-     - Not covered yet. It comes with the charge-injection testbench.
+     - The ``source`` bench of ``signoff run`` passes ``source_charge`` at
+       both corners (0.076% and 0.333%). The fault ``source_half_charge``
+       is caught by ``spec:source_charge`` (50.2%).
    * - 21
      - An ngspice run that stops on "Timestep too small", or whose ``.meas``
        fails, still exits 0 and leaves a figure missing. The default PDK
@@ -299,15 +328,20 @@ landed.
        error line of a log, on a data file that is missing, garbled or cut
        short, and on a figure that a step lacks (``test_failing_log_fails``,
        ``test_missing_or_garbled_data_fails``,
-       ``test_output_that_never_crosses_fails``). The charge-injection
-       testbench is not covered yet.
+       ``test_output_that_never_crosses_fails``). The strike testbench reads
+       every reply of its ngspice session for error lines and fails on an
+       unknown subcircuit and on a measure past the end of the run
+       (``tests/test_seu_bench.py``), and on a missing or unreadable figure.
    * - 22
      - Called with ta = tb = 100 ps, the source generator divides by zero and
        writes a PWL of NaN, which ngspice rejects or reads as zero.
      - medium
      - At ta = tb the generator uses the limit Q t/ta^2 e^(-t/ta), and the
        integration test recovers Q within 1% there.
-     - Not covered yet. It comes with the charge-injection testbench.
+     - ``tests/test_seu_source.py`` checks the limit form against a hand
+       figure and against the general form at ta = tb (1 + 1e-6), and
+       ``test_source_charge_recovered_through_ngspice`` recovers 29.900 fC of
+       30 fC at ta = tb. The ``source`` bench runs the same case.
    * - 23
      - Threshold 1 on weights (1, 1) is an OR gate with no hold vector,
        threshold 0 always sets, and a weight of 0 leaves an input
@@ -320,8 +354,8 @@ landed.
      - ``tests/test_gates.py::test_refused_parameters`` (threshold 0,
        threshold 1 on weights (1, 1), a weight of 0 and threshold 4 on
        weights (1, 1, 1) are refused before any cell is created, and no GDS
-       is written). The failure on an empty state list is not covered yet and
-       comes with the charge-injection testbench.
+       is written). ``tests/test_seu_bench.py::
+       test_cell_without_a_held_state_fails`` covers the empty state list.
    * - 24
      - A strike run with drivers, FO4 load and the extracted netlist took
        1.14 s against the budgeted 0.40 s, which puts the release 1 CI
@@ -334,8 +368,11 @@ landed.
        per cell and corner, from which the CI strike scope is set at each
        release. A cell enters the sign-off configuration only once its drawn
        checks pass.
-     - The run cost is not covered yet and comes with the charge-injection
-       testbench and the CI budget measurement on 2 cores. The lock failure
+     - Each search runs in one ngspice process (``bench.Session``), and the
+       testbench prints the core-seconds of each cell and corner, which
+       ``tests/test_seu_sim.py::test_core_seconds_agree_with_the_kernel_count``
+       holds to the kernel's count within 20%. A strike run took about 0.5 s
+       alone and 0.7 s to 0.9 s with eight side by side. The lock failure
        is handled now by the rule that a cell enters the sign-off
        configuration only once its drawn checks pass. ``spk_th22_vb_1``,
        ``spk_th22_su_st_1`` and ``spk_th23_su_1`` passed drc, abutment,

@@ -1,9 +1,14 @@
 # Strike table tests
 
+import csv
+import re
+from pathlib import Path
+
 import pytest
 
 from spoke_gates.seu import bench, search, table
 
+ROOT = Path(__file__).resolve().parents[1]
 STATE = bench.State(("A", "B"), (1, 0), 0)
 
 
@@ -57,3 +62,28 @@ def test_missing_or_garbled_built_table_fails(tmp_path):
     garbled.write_text("state;node\n")
     with pytest.raises(ValueError, match="no header line"):
         table.differing_rows(garbled, table.text(Setup, outcomes()))
+
+
+# study document against the committed tables
+
+def committed(path):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def test_study_table_is_the_committed_one():
+    study = (ROOT / "doc" / "seu_study.md").read_text()
+    corners = {"typical": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+    rows = re.findall(r"^\| (spk_\w+) \| (typical|slow) \| (\d+) \| (\d+) \| (\d+) \| ([0-9.]+) fC, (\w+) (up|down) in "
+                      r"([^|]+?) \|$", study, re.MULTILINE)
+    assert len(rows) == 8
+    for cell, corner, strikes, runs, ceiling, charge, node, sense, state in rows:
+        path = ROOT / "doc" / "seu" / f"{cell}.{corners[corner]}.csv"
+        data = committed(path)
+        upset = [row for row in data if row["high_fc"]]
+        least = min(upset, key=lambda row: float(row["high_fc"]))
+        print(f"{path.name}: {len(data)} strikes, least {least['critical_fc']} fC at {least['node']} {least['strike']}")
+        assert int(strikes) == len(data)
+        assert int(runs) == sum(int(row["runs"]) for row in data)
+        assert int(ceiling) == len(data) * search.runs_needed()
+        assert (charge, node, sense, state) == (least["critical_fc"], least["node"], least["strike"], least["state"])

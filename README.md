@@ -220,29 +220,56 @@ A late case measures the handshake over the first four tokens and from then on d
 
 A stage that leaves one bit out of the completion tree passes every case in which that bit is not late, because the consumer waits for every output bit and so completes it itself. One weakness is listed as a miss (an xfail that does not run): `block_zero_delay_loop.patch` adds a kit NAND that feeds itself while `ki` is high, and vvp then loops at one time step, where the limit of simulated time never comes. The runner has no limit by count that ends such a run.
 
+## Critical charge
+
+The charge-injection testbench strikes every node of a cell in every held state with a double-exponential current pulse (ta = 200 ps, tb = 50 ps) on the extracted netlist, and bisects the least charge that flips the cell, up to 30 fC. The source, the constants and their justification, the bench and the tables are described in `doc/seu_study.md`, and the tables are committed in `doc/seu/`.
+
+CI strikes all four release 1 cells at both corners twice. `make seu` builds the tables on a pool of one worker per core, and the strike benches of `signoff run` strike each cell again on signoff's own extraction and compare. No strike is left to `make study` yet. In the clean-clone `.ci/run` of the commit that added the testbench, on this machine's 8 cores, `make seu` took 99 s of wall time and the spec check of `signoff run` 194 s. The runs and core-seconds of each cell and corner were:
+
+| Cell | Corner | Searches | Runs | Core-seconds |
+|---|---|---|---|---|
+| spk_th22_su_1 | typical | 48 | 75 | 50 |
+| spk_th22_vb_1 | typical | 48 | 120 | 75 |
+| spk_th22_su_st_1 | typical | 56 | 83 | 68 |
+| spk_th23_su_1 | typical | 108 | 153 | 153 |
+| spk_th22_su_1 | slow | 48 | 102 | 64 |
+| spk_th22_vb_1 | slow | 48 | 120 | 74 |
+| spk_th22_su_st_1 | slow | 56 | 110 | 79 |
+| spk_th23_su_1 | slow | 108 | 216 | 191 |
+
 ## Setting up and running
 
 You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, and places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`) |
+| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`), and strikes every cell at both corners into `build/seu/` (`make seu`) |
 | `make check` | runs the tests (`pytest`), draws every cell again with a second Python release and compares the two layouts (`make second`), and runs `signoff run signoff/spoke_gates.toml` on what `make` built |
-| `make views` | copies the built LEF, Liberty and Verilog files into `lef/`, `lib/` and `verilog/` when you mean to commit them |
+| `make views` | copies the built LEF, Liberty and Verilog files and the critical-charge tables into `lef/`, `lib/`, `verilog/` and `doc/seu/` when you mean to commit them |
 
-The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`, and `make second` makes its own environment in `build/second/venv`. Run `make views` and commit the result whenever a layout or the characteriser changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
+The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`, and `make second` makes its own environment in `build/second/venv`. Run `make views` and commit the result whenever a layout, the characteriser or the strike testbench changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
 
 ## Sign-off
 
 `signoff run signoff/spoke_gates.toml` judges the library, and only a last line of SIGNOFF PASS means that it is signed off. The configuration is `signoff/spoke_gates.toml`, which includes the locked specification `signoff/spoke_gates.limits.toml` (corners `typ_1p20V_25C` and `slow_1p08V_125C`, and the `source_charge` row of the charge-injection source).
 
-Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`. Until that list is empty the run ends SIGNOFF OPEN. At present the four release 1 cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at both corners, and the pipeline stage passes routed. The charge-injection testbench is open.
+Every check that does not pass yet and every cell, view, fault and study that is not built yet has a row in `signoff/pending`, and no release is cut while it holds a row. A failing check that has a row makes the run end SIGNOFF OPEN. The rows of the parts not built yet are the project's own and are not checks, so with every configured check passing the run ends SIGNOFF PASS while the list still holds them. At present the four release 1 cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt at both corners, and the pipeline stage passes routed.
+
+The spec check runs the library's own benches at both corners on signoff's extraction:
+
+| Bench | Command | Rows |
+|---|---|---|
+| `source` | `python -m spoke_gates.seu source`, the strike source into Q of `spk_th22_su_1` | `source_charge`: the charge recovered from the metered current lies within 1% of the 30 fC asked for, at the nominal constants and at ta = tb |
+| `strike_CELL`, one per cell | `python -m spoke_gates.seu strike CELL` | `strike_runs_CELL`: at least one run per strike and at most the run ceiling; `strike_table_CELL`: no row of the table differs from the one that `make seu` built |
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
 | stale_view | moves a pin of the committed `lef/spk_th22_su_1.lef` | none | rebuilt |
 | schmitt_feedback | removes the NMOS feedback device of the Schmitt stage from the plans | `make build/gds/spk_th22_su_st_1.gds` | lvs of spk_th22_su_st_1 |
 | keeper_contact | leaves out the contact of every Q column's gate pad, which in spk_th22_su_1 is the keeper gate's only contact | `make build/gds/spk_th22_su_1.gds` | lvs of spk_th22_su_1 |
+| source_half_charge | makes the source generator emit half the charge asked for | none | spec row source_charge |
+| source_half_charge_test | the same patch | none (its command is the source integration test in pytest) | the test, which fails |
+| keeper_width_table | widens the keeper and hold devices from 0.42 um to 0.62 um, in spk_th22_su_1's schematic too | draws and extracts spk_th22_su_1 and strikes it at the typical corner | rebuilt of `doc/seu/spk_th22_su_1.typ_1p20V_25C.csv` |
 
 The patches are in `tests/faults/`. `tests/test_faults.py` plants each layout fault in a copy of the package and checks that its cell still draws, with 15 of 16 transistors for schmitt_feedback and 11 nets where the clean cell has 10 for keeper_contact, so that a patch that breaks drawing is not counted as caught.
 
@@ -283,6 +310,7 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
 | `spoke_gates/blocktb.py` | compiles and runs the pipeline stage's testbench on a netlist and judges its output |
 | `spoke_gates/characterise/` | walks and ngspice decks, the run pool, measurements, the Liberty and Verilog writers, and the FO4 comparison |
+| `spoke_gates/seu/` | the double-exponential source, the strike bench and its critical-charge search, the source charge check, and the tables |
 | `cells/` | hand-written CDL netlists and behavioural models (Verilog UDPs without timing) |
 | `lef/` | committed LEF, generated by `spoke_gates/lef.py` |
 | `lib/` | committed Liberty per corner, generated by `spoke_gates/characterise/` |
@@ -291,6 +319,7 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/design_review.rst` | the review of the plan and what covers each finding |
+| `doc/seu_study.md`, `doc/seu/` | the charge-injection testbench, its constants and the committed critical-charge tables |
 
 ## Gate plans
 
