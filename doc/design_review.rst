@@ -12,7 +12,9 @@ Debian's Python failed sign-off, findings 29 and 30 by a reviewer who read
 the landed release 1 cells and their LEF against the requirements and the plan,
 and findings 31 to 37 by a reviewer who read the pipeline stage, its flow
 configuration and its testbench against the same two documents before they
-landed.
+landed. Findings 38 to 43 come from a reviewer who read the charge-injection
+testbench, its benches and its faults against the same two documents before
+they landed.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +54,13 @@ landed.
        and the SU and Schmitt X2 cells. The
        sweep, transient charge, cross-check and remaining slow-corner strikes
        run in ``make study``, and each fault build remakes only its own cell.
-     - CI strikes all four release 1 cells at both corners, twice (``make
-       seu`` and the strike benches of ``signoff run``), and leaves no strike
-       to ``make study`` yet. The clean-clone ``.ci/run`` of the commit that
-       added the testbench was timed on 8 cores and under ``taskset -c 0,1``
-       (README, section "Critical charge"). Each fault build remakes only its
-       own cell.
+     - CI strikes all four release 1 cells at both corners (a search in
+       ``make seu``, and strikes at the ends of each bracket in the strike
+       benches of ``signoff run``), and leaves no strike to ``make study``
+       yet. The clean-clone ``.ci/run`` was timed on 8 cores and under
+       ``taskset -c 0,1``, and its worst case at the run ceilings worked out
+       from that time (README, section "Critical charge"). Each fault build
+       remakes only its own cell.
    * - 3
      - A TH22 strike run took 0.40 s at tb = 50 ps with a 10 ps step and
        1.94 s at tb = 5 ps with a 1 ps step, which would stretch the release 1
@@ -142,10 +145,12 @@ landed.
        the upset bisection left, in at most 7 more runs. The cross-check spans
        1 fC either side of the result. The testbench prints its run ceiling
        per cell and corner, fails past it and prints the runs it made.
-     - The testbench prints the run ceiling (10 runs per strike) before it
-       starts and the runs and core-seconds after. ``tests/test_seu_bench.py::
-       test_run_ceiling_just_reached_and_just_passed`` passes a ceiling equal
-       to the runs needed and fails one run less, and the ``strike_runs_CELL``
+     - The testbench prints the run ceiling (a run with no charge per state
+       and 10 runs per strike) before it starts and the runs and
+       core-seconds after.
+       ``tests/test_seu_bench.py::test_run_ceiling_just_reached_and_just_passed``
+       passes a ceiling equal to the runs needed and fails one run less, and
+       the ``strike_runs_CELL``
        rows of ``signoff run`` hold each cell and corner between one run per
        strike and its ceiling. ``tests/test_seu_sim.py::
        test_bisection_agrees_with_a_linear_sweep`` is the cross-check at one
@@ -193,8 +198,8 @@ landed.
        ngspice runs repeat exactly. A copy with the keeper width changed must
        fail CI.
      - The tables under ``doc/seu/`` have a ``[[rebuilt]]`` entry, and the
-       strike benches of ``signoff run`` compare their own tables with those
-       of ``make seu``. The fault ``keeper_width_table`` widens the keeper to
+       strike benches of ``signoff run`` strike every row of the tables of
+       ``make seu`` at the ends of its bracket on signoff's own extraction. The fault ``keeper_width_table`` widens the keeper to
        0.62 um (at 0.84 um the drawn cell no longer matched its schematic),
        rebuilds and strikes ``spk_th22_su_1``, and is caught by
        ``rebuilt``. In the run that tried it, the QB critical charges at the
@@ -569,3 +574,70 @@ landed.
        line must match a known pattern.
      - ``test_judge_refuses``, with a wrong case line, a missing one, no
        output and an unknown ``tb:`` line.
+   * - 38
+     - A change that lets every search upset below 30 fC runs every search to
+       its 10 runs. At the ceiling of 10 runs per strike, CI's two full
+       strike passes (``make seu`` and the strike benches of ``signoff
+       run``) came to about 52 minutes on 2 cores, past the 45-minute
+       budget.
+     - medium
+     - The strike benches of ``signoff run`` no longer search. They strike
+       every node in every held state at the two ends of the bracket that
+       the table of ``make seu`` gives it, at most two runs per strike. A
+       first fix, which allowed one run to a strike that pushes its node
+       further into the rail it holds, was dropped: in ``spk_th23_su_1`` at
+       the slow corner (A=1, B=0, C=0, Q=0), set2 sits at VSS between two
+       off devices, and a down strike takes it below VSS, turns on the B
+       device and flips QB.
+     - ``tests/test_seu_bench.py`` (``test_confirm_finds_a_bracket_that_does_not_hold``,
+       ``test_confirm_finds_an_upset_below_30_listed_above``,
+       ``test_confirm_finds_missing_and_extra_rows``), the
+       ``strike_runs_CELL`` rows of ``signoff run``, and the 2-core time of
+       ``.ci/run`` with its worst case at the run ceilings (README, section
+       "Critical charge").
+   * - 39
+     - Nothing tied a state's label to the input levels applied. With the
+       input vector reversed in the bench, the row A=1 B=0 Q=0 of set1 went
+       from 17.17 fC to above 30 fC and every test passed.
+     - medium
+     - Every run measures each input at the strike time, and the run fails
+       when one lies more than 10% of VDD from the level of its state.
+     - ``test_judge_refuses_inputs_off_the_state`` and
+       ``test_judge_held_margin_just_inside_and_just_past``, and on ngspice
+       every run of ``make seu`` and of the strike benches.
+   * - 40
+     - The judge's two limits (VDD/2 for an upset and 10% of VDD for a held
+       level) had no case just past them, so a margin of 24% or an upset
+       threshold of 0.2 VDD passed every test.
+     - medium
+     - Cases 1 mV either side of each limit.
+     - ``test_judge_upset_just_short_of_and_just_past_half_vdd`` and
+       ``test_judge_held_margin_just_inside_and_just_past``.
+   * - 41
+     - No run had zero charge, so a held state that decays by itself within
+       the window would enter the table as a critical charge of 0.0586 fC.
+     - low
+     - Each held state is first run with no charge, and the testbench fails
+       when the cell flips in it.
+     - ``test_state_that_flips_with_no_charge_fails``,
+       ``tests/test_seu_sim.py::test_runs_with_no_charge_hold_in_every_state``,
+       and every ``make seu`` and strike bench run.
+   * - 42
+     - The fault ``source_half_charge_test`` matched only the pytest
+       ``FAILED`` line, which a missing netlist or a crash prints as well.
+     - low
+     - The test's assertion prints the charge recovered, and the fault's
+       ``says`` is the line that the halved source gives (14.9885 fC).
+     - The faults check of ``signoff run``.
+   * - 43
+     - ``doc/seu_study.md`` gave the FO4 range as 130 ps to 237 ps (the
+       README's table starts at 122.4 ps), spoke of a sweep that does not
+       exist yet, cited a finding by number, and the pending list still
+       called the time constants unstated.
+     - low
+     - The text is corrected, the sweep is named as not run yet, the
+       citation names the finding, the time-constant row is dropped and the
+       critical-charge row is narrowed to the study's extended table.
+     - ``tests/test_seu_table.py::test_study_table_is_the_committed_one``
+       holds the study's table to the committed tables. The rest was read,
+       not tested.

@@ -47,7 +47,6 @@ def test_th22_holds_two_vectors_at_both_levels():
     setup = make()
     print(f"{CELL}: {', '.join(state.label for state in setup.states)}")
     assert [state.label for state in setup.states] == ["A=0 B=1 Q=0", "A=0 B=1 Q=1", "A=1 B=0 Q=0", "A=1 B=0 Q=1"]
-    assert bench.ceiling(setup) == 4 * 12 * search.runs_needed()
 
 
 def test_th23_has_six_held_states():
@@ -149,7 +148,8 @@ VDD = TYPICAL.vdd
 
 
 def figures(**changes):
-    found = {"qheld": 0.0, "storeheld": VDD, "qend": 0.0, "storeend": VDD, "points": 1445.0}
+    found = {"qheld": 0.0, "storeheld": VDD, "qend": 0.0, "storeend": VDD, "points": 1445.0,
+             "input_a": VDD, "input_b": 0.0}
     found.update(changes)
     return found
 
@@ -157,7 +157,8 @@ def figures(**changes):
 def test_judge_sees_an_upset_and_a_hold():
     assert bench.judge(figures(qend=VDD, storeend=0.0), HELD, VDD) is True
     assert bench.judge(figures(), HELD, VDD) is False
-    high = {"qheld": VDD, "storeheld": 0.0, "qend": 0.0, "storeend": VDD, "points": 1445.0}
+    high = {"qheld": VDD, "storeheld": 0.0, "qend": 0.0, "storeend": VDD, "points": 1445.0,
+            "input_a": 0.0, "input_b": VDD}
     assert bench.judge(high, HELD_HIGH, VDD) is True
     assert bench.judge(dict(high, qend=VDD, storeend=0.0), HELD_HIGH, VDD) is False
 
@@ -175,7 +176,7 @@ def test_judge_refuses_a_state_not_held_before_the_strike():
     with pytest.raises(bench.BenchError, match="not held"):
         bench.judge(figures(storeheld=0.9), HELD, VDD)
     with pytest.raises(bench.BenchError, match="not held"):
-        bench.judge(figures(), HELD_HIGH, VDD)
+        bench.judge(figures(input_a=0.0, input_b=VDD), HELD_HIGH, VDD)
 
 
 def test_judge_holds_the_point_budget():
@@ -184,7 +185,33 @@ def test_judge_holds_the_point_budget():
         bench.judge(figures(points=bench.POINT_BUDGET + 1), HELD, VDD)
 
 
-@pytest.mark.parametrize("name", ["qheld", "storeheld", "qend", "storeend", "points"])
+def test_judge_refuses_inputs_off_the_state():
+    with pytest.raises(bench.BenchError, match="not entered: A at 0.000 V, B at 1.200 V"):
+        bench.judge(figures(input_a=0.0, input_b=VDD), HELD, VDD)
+
+
+@pytest.mark.parametrize("offset, passes", [(-0.001, True), (0.001, False)])
+def test_judge_held_margin_just_inside_and_just_past(offset, passes):
+    margin = bench.HELD_MARGIN * VDD + offset
+    cases = [figures(qheld=margin), figures(storeheld=VDD - margin), figures(input_a=VDD - margin),
+             figures(input_b=margin)]
+    for case in cases:
+        if passes:
+            assert bench.judge(case, HELD, VDD) is False
+        else:
+            with pytest.raises(bench.BenchError, match="not held|not entered"):
+                bench.judge(case, HELD, VDD)
+
+
+@pytest.mark.parametrize("offset, upset", [(-0.001, False), (0.001, True)])
+def test_judge_upset_just_short_of_and_just_past_half_vdd(offset, upset):
+    level = VDD / 2 + offset
+    assert bench.judge(figures(qend=level, storeend=VDD - level), HELD, VDD) is upset
+    assert bench.judge(dict(figures(qheld=VDD, storeheld=0.0, input_a=0.0, input_b=VDD), qend=VDD - level,
+                            storeend=level), HELD_HIGH, VDD) is upset
+
+
+@pytest.mark.parametrize("name", ["qheld", "storeheld", "qend", "storeend", "points", "input_a", "input_b"])
 def test_judge_refuses_a_missing_figure(name):
     found = figures()
     del found[name]
@@ -258,11 +285,16 @@ def fake_search(threshold_fc):
     return search_one
 
 
+def fake_holds(setup, state, folder):
+    return 0.0
+
+
 @pytest.mark.parametrize("spare, passes", [(0, True), (-1, False)])
 def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, passes):
     setup = make()
     monkeypatch.setattr(bench, "search_one", fake_search(12.34))
-    needed = len(setup.states) * len(setup.strikes) * search.runs_needed()
+    monkeypatch.setattr(bench, "hold_run", fake_holds)
+    needed = len(setup.states) * (1 + len(setup.strikes) * search.runs_needed())
     assert bench.ceiling(setup) == needed
     reports = []
     if passes:
@@ -273,6 +305,95 @@ def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, 
             bench.strike_all(setup, tmp_path, report=reports.append, limit=needed + spare)
     print(reports[0])
     assert reports[0].endswith(f"run ceiling {needed + spare}")
+
+
+class FlippingSession:
+    """A session whose run with no charge ends with the cell flipped."""
+
+    def __init__(self, folder, deck_text):
+        self.killed = False
+
+    def strike(self, charge, steps):
+        return figures(qend=VDD, storeend=0.0)
+
+    def kill(self):
+        self.killed = True
+
+
+def test_state_that_flips_with_no_charge_fails(monkeypatch, tmp_path):
+    setup = make()
+    monkeypatch.setattr(bench, "Session", FlippingSession)
+    state = next(state for state in setup.states if state.vector == (1, 0) and state.q == 0)
+    with pytest.raises(bench.BenchError, match="flips with no charge"):
+        bench.hold_run(setup, state, tmp_path)
+
+
+# confirmation of a built table
+
+class ThresholdSession:
+    """A session that upsets at or above a fixed charge for qb and for Q, and counts its runs."""
+    thresholds = {"qb": 17.3, "q": 100.0}
+    runs = []
+
+    def __init__(self, folder, deck_text):
+        self.threshold = self.thresholds["qb" if "vmeter xdut.qb" in deck_text else "q"]
+
+    def strike(self, charge, steps):
+        ThresholdSession.runs.append(charge)
+        flipped = charge >= self.threshold
+        return figures(qend=VDD if flipped else 0.0, storeend=0.0 if flipped else VDD)
+
+    def kill(self):
+        pass
+
+    def close(self):
+        return 0.0
+
+
+def confirm_setup(monkeypatch):
+    setup = make()
+    setup.states = [HELD]
+    setup.strikes = [bench.Strike("qb", "xdut.qb", "down"), bench.Strike("Q", "q", "up")]
+    monkeypatch.setattr(bench, "Session", ThresholdSession)
+    monkeypatch.setattr(bench, "hold_run", fake_holds)
+    ThresholdSession.runs = []
+    return setup
+
+
+def rows(low, high):
+    return {(HELD.label, "qb", "down"): {"low": low, "high": high},
+            (HELD.label, "Q", "up"): {"low": 30.0, "high": None}}
+
+
+@pytest.mark.parametrize("low, high, differ", [
+    (17.2852, 17.3438, 0),
+    (17.3438, 17.4023, 1),
+    (17.2266, 17.2852, 1),
+    (0.0, 17.3438, 0),
+])
+def test_confirm_finds_a_bracket_that_does_not_hold(monkeypatch, tmp_path, low, high, differ):
+    setup = confirm_setup(monkeypatch)
+    differing, runs, _ = bench.confirm_all(setup, rows(low, high), tmp_path, report=print)
+    assert len(differing) == differ
+    assert runs == 1 + (2 if low > 0 else 1) + 1
+    assert 30.0 in ThresholdSession.runs
+
+
+def test_confirm_finds_an_upset_below_30_listed_above(monkeypatch, tmp_path):
+    setup = confirm_setup(monkeypatch)
+    monkeypatch.setattr(ThresholdSession, "thresholds", {"qb": 17.3, "q": 25.0})
+    differing, _, _ = bench.confirm_all(setup, rows(17.2852, 17.3438), tmp_path, report=print)
+    assert differing == ["Q up in A=1 B=0 Q=0: an upset at 30 fC"]
+
+
+def test_confirm_finds_missing_and_extra_rows(monkeypatch, tmp_path):
+    setup = confirm_setup(monkeypatch)
+    table_rows = rows(17.2852, 17.3438)
+    del table_rows[(HELD.label, "Q", "up")]
+    table_rows[(HELD.label, "keep_n", "down")] = {"low": 30.0, "high": None}
+    differing, _, _ = bench.confirm_all(setup, table_rows, tmp_path, report=print)
+    assert differing == ["Q up in A=1 B=0 Q=0: no row in the table",
+                         "keep_n down in A=1 B=0 Q=0: in the table but not struck"]
 
 
 def test_weakest_names_the_least_upset_in_either_order():

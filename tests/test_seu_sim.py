@@ -108,11 +108,22 @@ def test_bisection_agrees_with_a_linear_sweep(tmp_path):
 def test_strike_all_reports_its_ceiling_and_stops_at_it(tmp_path):
     bench_setup = setup()
     reports = []
+    print("striking under a ceiling of 4 runs, which the runs with no charge take")
     with pytest.raises(search.CeilingError, match="run ceiling is reached after 0 runs"):
-        bench.strike_all(bench_setup, tmp_path, report=reports.append, limit=0)
+        bench.strike_all(bench_setup, tmp_path, report=reports.append, limit=4)
     print(reports[0])
     assert len(reports) == 1
-    assert "12 strikes on 8 nodes in 4 held states, run ceiling 0" in reports[0]
+    assert "12 strikes on 8 nodes in 4 held states, run ceiling 4" in reports[0]
+    with pytest.raises(search.CeilingError, match="before the runs with no charge are done"):
+        bench.strike_all(bench_setup, tmp_path, report=reports.append, limit=3)
+
+
+def test_runs_with_no_charge_hold_in_every_state(tmp_path):
+    bench_setup = setup()
+    for index, state in enumerate(bench_setup.states):
+        seconds = bench.hold_run(bench_setup, state, tmp_path / f"hold{index}")
+        print(f"{state.label}: held with no charge, {seconds:.2f} core-seconds")
+        assert seconds > 0
 
 
 # core-seconds

@@ -146,7 +146,6 @@ def test_source_charge_recovered_through_ngspice(tmp_path):
         print(f"recovering the source charge, {label}, ta {ta * 1e12:g} ps, tb {tb * 1e12:g} ps")
         recovered = charge.recover(tmp_path / label.replace(" ", "_"), header, netlist, ta, tb)
         print(f"{label}: {recovered:.4f} fC, {charge.error_pct(recovered):.3f} % off 30 fC")
-        assert recovered == pytest.approx(30.0, rel=0.01), label
-        assert charge.error_pct(recovered) < 1.0
+        assert charge.error_pct(recovered) < 1.0, f"{label}: {recovered:.4f} fC recovered, not within 1% of 30 fC"
         # fail a source that gives half its charge
         assert abs(recovered - 15.0) > 0.01 * 15.0, label

@@ -36,32 +36,31 @@ def test_table_rows_give_the_bracket_or_above_30():
     assert lines[4] == "A=1 B=0 Q=0,Q,up,above 30,30.0000,,0"
 
 
-def test_equal_tables_differ_nowhere(tmp_path):
+def test_read_gives_each_bracket(tmp_path):
     built = tmp_path / "built.csv"
     built.write_text(table.text(Setup, outcomes()))
-    assert table.differing_rows(built, table.text(Setup, outcomes())) == 0
+    found = table.read(built)
+    print(found)
+    assert found == {("A=1 B=0 Q=0", "qb", "down"): {"low": 17.2852, "high": 17.3438},
+                     ("A=1 B=0 Q=0", "Q", "up"): {"low": 30.0, "high": None}}
 
 
-@pytest.mark.parametrize("first, second", [(17.34375, 18.0), (18.0, 17.34375)])
-def test_a_moved_charge_differs_in_either_order(tmp_path, first, second):
-    built = tmp_path / "built.csv"
-    built.write_text(table.text(Setup, outcomes(first)))
-    assert table.differing_rows(built, table.text(Setup, outcomes(second))) == 1
-
-
-def test_a_missing_row_differs(tmp_path):
-    built = tmp_path / "built.csv"
-    built.write_text(table.text(Setup, outcomes()))
-    assert table.differing_rows(built, table.text(Setup, outcomes()[:1])) == 1
-
-
-def test_missing_or_garbled_built_table_fails(tmp_path):
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: text.replace("17.34,17.2852,17.3438", "17.34,17.3438,17.2852"), "holds no bracket"),
+    (lambda text: text.replace("above 30,30.0000,,", "above 30,30.0000,12.0,"), "holds no bracket"),
+    (lambda text: text.replace("17.2852", "seventeen"), "garbled"),
+    (lambda text: text.replace(",down,", ",sideways,"), "garbled"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "repeated"),
+    (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "holds no row"),
+    (lambda text: text.replace("state,node", "state;node"), "no header line"),
+])
+def test_missing_or_garbled_built_table_fails(tmp_path, change, reason):
     with pytest.raises(FileNotFoundError, match="run make first"):
-        table.differing_rows(tmp_path / "absent.csv", table.text(Setup, outcomes()))
+        table.read(tmp_path / "absent.csv")
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text("state;node\n")
-    with pytest.raises(ValueError, match="no header line"):
-        table.differing_rows(garbled, table.text(Setup, outcomes()))
+    garbled.write_text(change(table.text(Setup, outcomes())))
+    with pytest.raises(ValueError, match=reason):
+        table.read(garbled)
 
 
 # study document against the committed tables
@@ -83,7 +82,8 @@ def test_study_table_is_the_committed_one():
         upset = [row for row in data if row["high_fc"]]
         least = min(upset, key=lambda row: float(row["high_fc"]))
         print(f"{path.name}: {len(data)} strikes, least {least['critical_fc']} fC at {least['node']} {least['strike']}")
+        states = len({row["state"] for row in data})
         assert int(strikes) == len(data)
-        assert int(runs) == sum(int(row["runs"]) for row in data)
-        assert int(ceiling) == len(data) * search.runs_needed()
+        assert int(runs) == states + sum(int(row["runs"]) for row in data)
+        assert int(ceiling) == states + len(data) * search.runs_needed()
         assert (charge, node, sense, state) == (least["critical_fc"], least["node"], least["strike"], least["state"])

@@ -38,22 +38,18 @@ def kit_of(extracted):
 
 
 def strike(options):
-    """One cell at one corner. Under signoff the table goes to its run folder and is compared
-    with the one that make built."""
+    """One cell at one corner. Under signoff the cell is struck at the brackets of the table that
+    make built, which must hold on signoff's own extraction."""
     corner, header, netlist, work = context(options)
     setup = bench.make(options.cell, corner, netlist, kit_of(options.extracted), header)
-    outcomes, runs, _ = bench.strike_all(setup, work)
-    fresh = table.text(setup, outcomes)
     if os.environ.get("SIGNOFF_NETLIST"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / table.name(setup)
-        path.write_text(fresh)
         built = Path(options.out) / table.name(setup)
-        differing = table.differing_rows(built, fresh)
-        print(f"strike: {differing} rows of {path} differ from {built}")
-        print(f"differing_rows = {differing}")
+        differing, runs, _ = bench.confirm_all(setup, table.read(built), work)
+        print(f"strike: {len(differing)} rows of {built} differ")
+        print(f"differing_rows = {len(differing)}")
     else:
-        path = table.write(setup, outcomes, Path(options.out))
-    print(f"strike: wrote {path}")
+        outcomes, runs, _ = bench.strike_all(setup, work)
+        print(f"strike: wrote {table.write(setup, outcomes, Path(options.out))}")
     print(f"runs = {runs}")
     return 0
 

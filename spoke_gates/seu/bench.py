@@ -31,7 +31,7 @@ WINDOW_TA = 20
 MAX_STEP_PS = 10
 # accepted time points of one run
 POINT_BUDGET = 3000
-# Q and the storage node must lie this close to their rails before the strike
+# inputs, Q and the storage node must lie this close to their levels at the strike time
 HELD_MARGIN = 0.1
 
 
@@ -250,17 +250,19 @@ def text(bench, state, strike):
 
 
 def commands(bench):
+    """Run and measures of one strike."""
     storage = f"v({DUT}.{STORAGE})"
     step = f"{MAX_STEP_PS}p"
-    return [f"tran {step} {bench.stop + 0.01:.6g}n 0 {step}",
-            f"meas tran qheld find v(q) at={STRIKE:.6g}n",
-            f"meas tran storeheld find {storage} at={STRIKE:.6g}n",
-            f"meas tran qend find v(q) at={bench.stop:.6g}n",
-            f"meas tran storeend find {storage} at={bench.stop:.6g}n",
-            "print length(time)"]
+    lines = [f"tran {step} {bench.stop + 0.01:.6g}n 0 {step}",
+             f"meas tran qheld find v(q) at={STRIKE:.6g}n",
+             f"meas tran storeheld find {storage} at={STRIKE:.6g}n",
+             f"meas tran qend find v(q) at={bench.stop:.6g}n",
+             f"meas tran storeend find {storage} at={bench.stop:.6g}n"]
+    lines += [f"meas tran input_{pin.lower()} find v({pin.lower()}) at={STRIKE:.6g}n" for pin in bench.inputs]
+    return lines + ["print length(time)"]
 
 
-FIGURE = re.compile(r"^\s*(qheld|storeheld|qend|storeend)\s*=\s*(\S+)")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 POINTS = re.compile(r"^\s*length\(time\)\s*=\s*(\S+)")
 PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
 
@@ -268,7 +270,8 @@ PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
 def judge(figures, state, vdd):
     """True when Q ends on the wrong side of VDD/2 and the storage node agrees, False when both
     hold; anything else fails."""
-    needed = ("qheld", "storeheld", "qend", "storeend", "points")
+    inputs = {f"input_{pin.lower()}": bit for pin, bit in zip(state.inputs, state.vector)}
+    needed = ("qheld", "storeheld", "qend", "storeend", "points", *inputs)
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError(f"the run printed no {' '.join(missing)}")
@@ -277,6 +280,10 @@ def judge(figures, state, vdd):
         raise BenchError(f"the run printed no number for {' '.join(unreadable)}")
     if figures["points"] > POINT_BUDGET:
         raise BenchError(f"the run took {figures['points']:.0f} time points, above its budget of {POINT_BUDGET}")
+    wrong = [name for name, bit in inputs.items() if abs(figures[name] - bit * vdd) > HELD_MARGIN * vdd]
+    if wrong:
+        raise BenchError(f"state {state.label} was not entered: " +
+                         ", ".join(f"{name[6:].upper()} at {figures[name]:.3f} V" for name in wrong))
     rail, other = (vdd, 0.0) if state.q else (0.0, vdd)
     if abs(figures["qheld"] - rail) > HELD_MARGIN * vdd or abs(figures["storeheld"] - other) > HELD_MARGIN * vdd:
         raise BenchError(f"state {state.label} was not held before the strike: Q {figures['qheld']:.3f} V, "
@@ -349,10 +356,11 @@ class Session:
         output = self.ask([f"alterparam qfc={charge:.10g}", "reset"] + commands)
         figures = {}
         for line in output:
-            match = FIGURE.match(line) or POINTS.match(line)
+            points = POINTS.match(line)
+            match = points or FIGURE.match(line)
             if not match:
                 continue
-            name, value = (match.group(1), match.group(2)) if match.re is FIGURE else ("points", match.group(1))
+            name, value = ("points", points.group(1)) if points else (match.group(1), match.group(2))
             try:
                 figures[name] = float(value)
             except ValueError:
@@ -404,7 +412,8 @@ def search_one(bench, state, strike, folder, budget=None):
                                budget=budget)
     except (BenchError, search.CeilingError) as error:
         session.kill()
-        raise type(error)(f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}: {error}") from None
+        raise type(error)(f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}, allowed {budget} "
+                          f"runs: {error}") from None
     except BaseException:
         session.kill()
         raise
@@ -412,65 +421,150 @@ def search_one(bench, state, strike, folder, budget=None):
     return Outcome(state, strike, result, seconds)
 
 
-def _search_job(arguments):
-    bench, state, strike, folder = arguments
-    return search_one(bench, state, strike, folder, budget=search.runs_needed())
+def hold_run(bench, state, folder):
+    """A run of the state with no charge, in which the cell must hold. Returns its core-seconds."""
+    session = Session(folder, text(bench, state, bench.strikes[0]))
+    try:
+        if judge(session.strike(0.0, commands(bench)), state, bench.corner.vdd):
+            raise BenchError("the cell flips with no charge")
+    except BenchError as error:
+        session.kill()
+        raise BenchError(f"{bench.cell} {bench.corner.name}, {state.label}: {error}") from None
+    except BaseException:
+        session.kill()
+        raise
+    return session.close()
 
 
-def strike_many(benches, work, workers, report=print):
-    """Every search of several benches on a pool of one worker per core, each search held to its
-    own share of its bench's run ceiling."""
-    jobs = []
-    for index, bench in enumerate(benches):
-        report(f"strike: {bench.cell} at {bench.corner.name}: {len(bench.strikes)} strikes on "
-               f"{len({strike.node for strike in bench.strikes})} nodes in {len(bench.states)} held states, "
-               f"run ceiling {ceiling(bench)}")
-        for state_index, state in enumerate(bench.states):
-            for strike_index, strike in enumerate(bench.strikes):
-                folder = Path(work) / bench.cell / bench.corner.name / f"state{state_index}_strike{strike_index}"
-                jobs.append((index, (bench, state, strike, str(folder))))
-    report(f"strike: {len(jobs)} searches on {workers} workers")
-    found = [[] for _ in benches]
-    started = time.time()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for done, (index, outcome) in enumerate(zip((index for index, _ in jobs),
-                                                    pool.map(_search_job, (job for _, job in jobs))), 1):
-            found[index].append(outcome)
-            if done % 100 == 0 or done == len(jobs):
-                report(f"strike: {done} of {len(jobs)} searches done")
-    for bench, outcomes in zip(benches, found):
-        runs = sum(outcome.result.runs for outcome in outcomes)
-        if runs > ceiling(bench):
-            raise search.CeilingError(f"{bench.cell} at {bench.corner.name} took {runs} runs, above its "
-                                      f"ceiling of {ceiling(bench)}")
-        report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs in {len(outcomes)} searches, "
-               f"{sum(outcome.seconds for outcome in outcomes):.1f} core-seconds of ngspice, {weakest(outcomes)}")
-    report(f"strike: {time.time() - started:.1f} s wall time")
-    return found
+def searches(bench):
+    return len(bench.states) * len(bench.strikes)
 
 
 def ceiling(bench):
-    return len(bench.states) * len(bench.strikes) * search.runs_needed()
+    """Runs of one cell and corner at most: a run with no charge per state and a whole search
+    per strike."""
+    return len(bench.states) + searches(bench) * search.runs_needed()
 
 
-def strike_all(bench, work, report=print, limit=None):
-    """Every node in every held state, within the run ceiling."""
-    limit = ceiling(bench) if limit is None else limit
+def announce(bench, limit, report):
     report(f"strike: {bench.cell} at {bench.corner.name}: {len(bench.strikes)} strikes on "
            f"{len({strike.node for strike in bench.strikes})} nodes in {len(bench.states)} held states, "
            f"run ceiling {limit}")
-    outcomes, runs, started = [], 0, time.time()
+
+
+def summarise(bench, outcomes, seconds, limit, report):
+    runs = len(bench.states) + sum(outcome.result.runs for outcome in outcomes)
+    if runs > limit:
+        raise search.CeilingError(f"{bench.cell} at {bench.corner.name} took {runs} runs, above its ceiling "
+                                  f"of {limit}")
+    seconds += sum(outcome.seconds for outcome in outcomes)
+    report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs, {len(bench.states)} of them with no "
+           f"charge and the rest in {len(outcomes)} searches, {seconds:.1f} core-seconds of ngspice, "
+           f"{weakest(outcomes)}")
+    return runs, seconds
+
+
+def strike_all(bench, work, report=print, limit=None):
+    """Every node in every held state, one after another, within the run ceiling."""
+    limit = ceiling(bench) if limit is None else limit
+    announce(bench, limit, report)
+    started, seconds = time.time(), 0.0
+    for state_index, state in enumerate(bench.states):
+        if state_index >= limit:
+            raise search.CeilingError(f"{bench.cell} at {bench.corner.name}: the run ceiling of {limit} is "
+                                      f"reached before the runs with no charge are done")
+        seconds += hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+
+    outcomes, runs = [], len(bench.states)
     for state_index, state in enumerate(bench.states):
         for strike_index, strike in enumerate(bench.strikes):
             folder = Path(work) / f"state{state_index}_strike{strike_index}"
             outcome = search_one(bench, state, strike, folder, budget=limit - runs)
             outcomes.append(outcome)
             runs += outcome.result.runs
-    seconds = sum(outcome.seconds for outcome in outcomes)
-    report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs in {len(outcomes)} searches, "
-           f"{seconds:.1f} core-seconds of ngspice, {time.time() - started:.1f} s wall time")
-    report(f"strike: {bench.cell} at {bench.corner.name}: {weakest(outcomes)}")
+    runs, seconds = summarise(bench, outcomes, seconds, limit, report)
+    report(f"strike: {bench.cell} at {bench.corner.name}: {time.time() - started:.1f} s wall time")
     return outcomes, runs, seconds
+
+
+def _hold_job(arguments):
+    return hold_run(*arguments)
+
+
+def _search_job(arguments):
+    return search_one(*arguments, budget=search.runs_needed())
+
+
+def strike_many(benches, work, workers, report=print):
+    """Every search of several benches on a pool of one worker per core."""
+    started = time.time()
+    folders = [Path(work) / bench.cell / bench.corner.name for bench in benches]
+    for bench in benches:
+        announce(bench, ceiling(bench), report)
+    holds = [(index, (bench, state, str(folders[index] / f"state{state_index}_hold")))
+             for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)]
+    jobs = [(index, (bench, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}")))
+            for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)
+            for strike_index, strike in enumerate(bench.strikes)]
+    report(f"strike: {len(holds)} runs with no charge and {len(jobs)} searches on {workers} workers")
+    seconds = [0.0 for _ in benches]
+    found = [[] for _ in benches]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for (index, _), used in zip(holds, pool.map(_hold_job, (job for _, job in holds))):
+            seconds[index] += used
+        for done, ((index, _), outcome) in enumerate(zip(jobs, pool.map(_search_job, (job for _, job in jobs))), 1):
+            found[index].append(outcome)
+            if done % 100 == 0 or done == len(jobs):
+                report(f"strike: {done} of {len(jobs)} searches done")
+    for index, bench in enumerate(benches):
+        summarise(bench, found[index], seconds[index], ceiling(bench), report)
+    report(f"strike: {time.time() - started:.1f} s wall time")
+    return found
+
+
+def confirm_all(bench, rows, work, report=print):
+    """Strike every node in every held state at the ends of the bracket that a table gives it:
+    the upper end must upset and the lower end must not, and a node above 30 fC must hold at
+    30 fC. Returns the rows that disagree, the runs and the core-seconds."""
+    limit = len(bench.states) + 2 * searches(bench)
+    announce(bench, limit, report)
+    seconds, runs, differing = 0.0, 0, []
+    for state_index, state in enumerate(bench.states):
+        seconds += hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+        runs += 1
+    keys = set()
+    for state_index, state in enumerate(bench.states):
+        for strike_index, strike in enumerate(bench.strikes):
+            key = (state.label, strike.node, strike.sense)
+            keys.add(key)
+            row = rows.get(key)
+            if row is None:
+                differing.append(f"{strike.label} in {state.label}: no row in the table")
+                continue
+            checks = [(row["high"], True)] if row["high"] is not None else [(search.FIRST_FC, False)]
+            if row["high"] is not None and row["low"] > 0:
+                checks.append((row["low"], False))
+            session = Session(Path(work) / f"state{state_index}_strike{strike_index}", text(bench, state, strike))
+            try:
+                for charge_fc, expected in checks:
+                    runs += 1
+                    if runs > limit:
+                        raise search.CeilingError(f"{bench.cell} at {bench.corner.name}: the run ceiling of "
+                                                  f"{limit} is reached")
+                    if judge(session.strike(charge_fc, commands(bench)), state, bench.corner.vdd) != expected:
+                        differing.append(f"{strike.label} in {state.label}: "
+                                         f"{'no upset' if expected else 'an upset'} at {charge_fc:g} fC")
+            except BaseException:
+                session.kill()
+                raise
+            seconds += session.close()
+    differing += [f"{node} {sense} in {label}: in the table but not struck" for label, node, sense in
+                  sorted(set(rows) - keys)]
+    report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs confirming {len(keys)} rows, "
+           f"{seconds:.1f} core-seconds of ngspice, {len(differing)} rows differ")
+    for line in differing:
+        report(f"strike: differs: {line}")
+    return differing, runs, seconds
 
 
 def weakest(outcomes):

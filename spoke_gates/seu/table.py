@@ -46,15 +46,28 @@ def write(setup, outcomes, folder):
     return path
 
 
-def differing_rows(built, fresh):
-    """Data rows of a fresh table that differ from the built one, by position; a missing or
-    headerless built table fails."""
-    built = Path(built)
-    if not built.is_file():
-        raise FileNotFoundError(f"{built} not found; run make first")
-    old = [line for line in built.read_text().splitlines() if not line.startswith("#")]
-    new = [line for line in fresh.splitlines() if not line.startswith("#")]
-    if not old or old[0] != ",".join(COLUMNS):
-        raise ValueError(f"{built} has no header line {','.join(COLUMNS)}")
-    count = sum(1 for first, second in zip(old[1:], new[1:]) if first != second)
-    return count + abs(len(old) - len(new))
+def read(path):
+    """Brackets of a built table by state, node and sense; high is None above the first charge."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; run make first")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if not lines or lines[0] != ",".join(COLUMNS):
+        raise ValueError(f"{path} has no header line {','.join(COLUMNS)}")
+    found = {}
+    for number, row in enumerate(csv.DictReader(lines), 2):
+        try:
+            key = (row["state"], row["node"], row["strike"])
+            high = float(row["high_fc"]) if row["high_fc"] else None
+            low = float(row["low_fc"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: row {number} is garbled") from None
+        if key in found or not key[0] or not key[1] or key[2] not in ("up", "down"):
+            raise ValueError(f"{path}: row {number} is garbled or repeated")
+        if (high is None) != (row["critical_fc"] == f"above {search.FIRST_FC:g}") or \
+                (high is not None and not 0 <= low < high):
+            raise ValueError(f"{path}: row {number} holds no bracket")
+        found[key] = {"low": low, "high": high}
+    if not found:
+        raise ValueError(f"{path} holds no row")
+    return found

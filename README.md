@@ -142,7 +142,7 @@ The Verilog model is the hand-written UDP in `cells/CELL.v` with a specify block
 
 ### How the characteriser runs
 
-For each cell, corner and grid point, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 walk has 24. Each edge's window is the input ramp plus 0.1 ns and three times a high estimate of the output edge at that load and input transition, or the ramp plus 0.3 ns where Q does not move. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because with ngspice's default step the delays of the 1 fF column were off by up to 1,174% (design review, finding 13).
+For each cell, corner and grid point, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 walk has 24. Each edge's window is the input ramp plus 0.1 ns and three times a high estimate of the output edge at that load and input transition, or the ramp plus 0.3 ns where Q does not move. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because with ngspice's default step the delays of the 1 fF column were off by up to 1,174% (Design review, the finding on the characteriser's time step).
 
 Every run has its own folder under `build/characterise/`, with the kit's .spiceinit and `set num_threads=1`, and a pool with one worker per core runs them. ngspice exits 0 after "Timestep too small" and after other errors, so the runner fails on any error line of the log and on a data file that is missing, garbled or cut short. A crossing that a step should hold but does not is a failure, never a zero.
 
@@ -224,18 +224,11 @@ A stage that leaves one bit out of the completion tree passes every case in whic
 
 The charge-injection testbench strikes every node of a cell in every held state with a double-exponential current pulse (ta = 200 ps, tb = 50 ps) on the extracted netlist, and bisects the least charge that flips the cell, up to 30 fC. The source, the constants and their justification, the bench and the tables are described in `doc/seu_study.md`, and the tables are committed in `doc/seu/`.
 
-CI strikes all four release 1 cells at both corners twice. `make seu` builds the tables on a pool of one worker per core, and the strike benches of `signoff run` strike each cell again on signoff's own extraction and compare. No strike is left to `make study` yet. In the clean-clone `.ci/run` of the commit that added the testbench, on this machine's 8 cores, `make seu` took 99 s of wall time and the spec check of `signoff run` 194 s. The runs and core-seconds of each cell and corner were:
+CI strikes all four release 1 cells at both corners. `make seu` searches every node in every held state on a pool of one worker per core and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. No strike is left to `make study` yet.
 
-| Cell | Corner | Searches | Runs | Core-seconds |
-|---|---|---|---|---|
-| spk_th22_su_1 | typical | 48 | 75 | 50 |
-| spk_th22_vb_1 | typical | 48 | 120 | 75 |
-| spk_th22_su_st_1 | typical | 56 | 83 | 68 |
-| spk_th23_su_1 | typical | 108 | 153 | 153 |
-| spk_th22_su_1 | slow | 48 | 102 | 64 |
-| spk_th22_vb_1 | slow | 48 | 120 | 74 |
-| spk_th22_su_st_1 | slow | 56 | 110 | 79 |
-| spk_th23_su_1 | slow | 108 | 216 | 191 |
+At the run ceilings (every strike a whole search of 10 runs), `make seu` would take 5,236 runs and the strike benches 1,076. The clean-clone `.ci/run` of commit COMMIT measured RUNCOST core-seconds per run on two cores, which puts that worst case at WORSTCASE minutes of `.ci/run` under `taskset -c 0,1`, within the 45 minutes of the budget.
+
+RESULTS
 
 ## Setting up and running
 
@@ -260,7 +253,7 @@ The spec check runs the library's own benches at both corners on signoff's extra
 | Bench | Command | Rows |
 |---|---|---|
 | `source` | `python -m spoke_gates.seu source`, the strike source into Q of `spk_th22_su_1` | `source_charge`: the charge recovered from the metered current lies within 1% of the 30 fC asked for, at the nominal constants and at ta = tb |
-| `strike_CELL`, one per cell | `python -m spoke_gates.seu strike CELL` | `strike_runs_CELL`: at least one run per strike and at most the run ceiling; `strike_table_CELL`: no row of the table differs from the one that `make seu` built |
+| `strike_CELL`, one per cell | `python -m spoke_gates.seu strike CELL`, which strikes every node in every held state at the ends of its bracket in the table that `make seu` built | `strike_runs_CELL`: a run with no charge per held state and one or two runs per strike; `strike_table_CELL`: every row of the table holds |
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
