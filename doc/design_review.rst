@@ -14,7 +14,8 @@ and findings 31 to 37 by a reviewer who read the pipeline stage, its flow
 configuration and its testbench against the same two documents before they
 landed. Findings 38 to 43 come from a reviewer who read the charge-injection
 testbench, its benches and its faults against the same two documents before
-they landed.
+they landed, and findings 44 to 49 from a second reviewer who read the
+testbench again after the fixes of findings 38 to 43.
 
 .. list-table::
    :header-rows: 1
@@ -641,3 +642,53 @@ they landed.
      - ``tests/test_seu_table.py::test_study_table_is_the_committed_one``
        holds the study's table to the committed tables. The rest was read,
        not tested.
+   * - 44
+     - The README's worst case at the run ceilings counted ``make seu`` and
+       the strike benches but left out the fault build of
+       ``keeper_width_table``, a whole search of ``spk_th22_su_1`` on one
+       core (ceiling 484 runs), and the strike runs of pytest.
+     - medium
+     - The worst case adds both.
+     - README, section "Critical charge", from the 2-core ``.ci/run``.
+   * - 45
+     - ``table.read`` accepted a bracket that no search can end with (0 fC to
+       30 fC, or a critical charge that is not the bracket's upper end), and
+       the strike bench then confirmed it in two runs.
+     - low
+     - A row must hold the first charge alone above it, or a bracket exactly
+       one final bisection step wide below 30 fC whose upper end is its
+       critical charge.
+     - ``tests/test_seu_table.py::test_missing_or_garbled_built_table_fails``.
+   * - 46
+     - The tables gave the bracket ends to 0.0001 fC, so the strike bench
+       struck up to 0.00005 fC away from the charges that the search had run,
+       and could rarely report a row that holds as differing.
+     - low
+     - The ends are written exactly (up to 10 significant digits), and the
+       critical charge to 0.01 fC beside them.
+     - ``tests/test_seu_table.py::test_table_rows_give_the_bracket_or_above_30``.
+   * - 47
+     - ``differing_rows`` counted disagreements, so a row that failed at both
+       ends counted twice.
+     - low
+     - The bench counts the rows that the disagreements name.
+     - ``tests/test_seu_bench.py::test_confirm_finds_missing_and_extra_rows``
+       and ``test_confirm_finds_a_bracket_that_does_not_hold``.
+   * - 48
+     - The ``strike_runs_CELL`` rows of ``signoff run`` could not tell
+       whether the runs with no charge were made, because dropping them left
+       ``spk_th22_vb_1`` inside its bounds.
+     - low
+     - No change. Each strike bench makes the run with no charge of every
+       state before its strikes and exits non-zero when one fails, and the
+       run counts of the unit tests include them.
+     - ``tests/test_seu_bench.py::test_run_ceiling_just_reached_and_just_passed``
+       and ``tests/test_seu_sim.py::test_runs_with_no_charge_hold_in_every_state``.
+   * - 49
+     - The confirmation tests had no bracket end just past the upset
+       threshold, and the study's table called its searches strikes, which
+       the testbench's log uses for a node struck one way.
+     - low
+     - Cases with the upper end exactly at and 0.0001 fC below the threshold
+       and the lower end exactly at it, and the column is named searches.
+     - ``test_confirm_finds_a_bracket_that_does_not_hold``.

@@ -370,6 +370,9 @@ def rows(low, high):
     (17.3438, 17.4023, 1),
     (17.2266, 17.2852, 1),
     (0.0, 17.3438, 0),
+    (17.2999, 17.3, 0),
+    (17.3, 17.3001, 1),
+    (17.2998, 17.2999, 1),
 ])
 def test_confirm_finds_a_bracket_that_does_not_hold(monkeypatch, tmp_path, low, high, differ):
     setup = confirm_setup(monkeypatch)

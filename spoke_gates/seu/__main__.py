@@ -45,8 +45,9 @@ def strike(options):
     if os.environ.get("SIGNOFF_NETLIST"):
         built = Path(options.out) / table.name(setup)
         differing, runs, _ = bench.confirm_all(setup, table.read(built), work)
-        print(f"strike: {len(differing)} rows of {built} differ")
-        print(f"differing_rows = {len(differing)}")
+        rows = len(bench.rows_of(differing))
+        print(f"strike: {rows} rows of {built} differ")
+        print(f"differing_rows = {rows}")
     else:
         outcomes, runs, _ = bench.strike_all(setup, work)
         print(f"strike: wrote {table.write(setup, outcomes, Path(options.out))}")

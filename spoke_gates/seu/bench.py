@@ -522,10 +522,16 @@ def strike_many(benches, work, workers, report=print):
     return found
 
 
+def rows_of(differing):
+    """The rows that the disagreements of a confirmation name."""
+    return {line.split(":")[0] for line in differing}
+
+
 def confirm_all(bench, rows, work, report=print):
     """Strike every node in every held state at the ends of the bracket that a table gives it:
     the upper end must upset and the lower end must not, and a node above 30 fC must hold at
-    30 fC. Returns the rows that disagree, the runs and the core-seconds."""
+    30 fC. Returns a line for each disagreement, which names its row before a colon, the runs and
+    the core-seconds."""
     limit = len(bench.states) + 2 * searches(bench)
     announce(bench, limit, report)
     seconds, runs, differing = 0.0, 0, []
@@ -560,8 +566,9 @@ def confirm_all(bench, rows, work, report=print):
             seconds += session.close()
     differing += [f"{node} {sense} in {label}: in the table but not struck" for label, node, sense in
                   sorted(set(rows) - keys)]
+    rows_differing = len(rows_of(differing))
     report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs confirming {len(keys)} rows, "
-           f"{seconds:.1f} core-seconds of ngspice, {len(differing)} rows differ")
+           f"{seconds:.1f} core-seconds of ngspice, {rows_differing} rows differ")
     for line in differing:
         report(f"strike: differs: {line}")
     return differing, runs, seconds

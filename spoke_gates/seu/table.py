@@ -17,8 +17,8 @@ def rows(outcomes):
                       "node": outcome.strike.node,
                       "strike": outcome.strike.sense,
                       "critical_fc": f"{result.high:.2f}" if result.upset else f"above {search.FIRST_FC:g}",
-                      "low_fc": f"{result.low:.4f}",
-                      "high_fc": f"{result.high:.4f}" if result.upset else "",
+                      "low_fc": f"{result.low:.10g}",
+                      "high_fc": f"{result.high:.10g}" if result.upset else "",
                       "runs": result.runs})
     return found
 
@@ -46,6 +46,16 @@ def write(setup, outcomes, folder):
     return path
 
 
+def bracket_of_search(low, high, critical):
+    """True for a bracket that the search can end with: the first charge alone above it, or a
+    final bisection step below it."""
+    if high is None:
+        return low == search.FIRST_FC and critical == f"above {search.FIRST_FC:g}"
+    width = search.FIRST_FC / 2 ** search.halvings()
+    return (0 <= low < high <= search.FIRST_FC and abs(high - low - width) <= 1e-9 * search.FIRST_FC
+            and critical == f"{high:.2f}")
+
+
 def read(path):
     """Brackets of a built table by state, node and sense; high is None above the first charge."""
     path = Path(path)
@@ -64,9 +74,8 @@ def read(path):
             raise ValueError(f"{path}: row {number} is garbled") from None
         if key in found or not key[0] or not key[1] or key[2] not in ("up", "down"):
             raise ValueError(f"{path}: row {number} is garbled or repeated")
-        if (high is None) != (row["critical_fc"] == f"above {search.FIRST_FC:g}") or \
-                (high is not None and not 0 <= low < high):
-            raise ValueError(f"{path}: row {number} holds no bracket")
+        if not bracket_of_search(low, high, row["critical_fc"]):
+            raise ValueError(f"{path}: row {number} holds no bracket that the search gives")
         found[key] = {"low": low, "high": high}
     if not found:
         raise ValueError(f"{path} holds no row")

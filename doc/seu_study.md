@@ -49,13 +49,13 @@ Each search of one node in one state runs in one ngspice process in pipe mode, a
 
 ## Tables from CI
 
-`make seu` strikes every cell at both corners into `build/seu/CELL.CORNER.csv`, and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket, or "above 30"), the bracket and the runs it took. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
+`make seu` strikes every cell at both corners into `build/seu/CELL.CORNER.csv`, and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket to 0.01 fC, or "above 30"), the exact ends of the bracket and the runs that the search took. A search is one node struck one way in one held state. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
 
 In `signoff run`, one bench per cell strikes the cell again at both corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
 In the clean-clone CI run of commit COMMIT, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is not resolved by this search. The runs below are those of `make seu`, with the run ceiling that it printed.
 
-| Cell | Corner | Strikes | Runs | Run ceiling | Least upset charge |
+| Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
 |---|---|---|---|---|---|
 | spk_th22_su_1 | typical | 48 | 79 | 484 | 17.17 fC, set1 down in A=1 B=0 Q=0 |
 | spk_th22_vb_1 | typical | 48 | 124 | 484 | 15.59 fC, set_b down in A=0 B=1 Q=0 |
