@@ -589,7 +589,8 @@ testbench again after the fixes of findings 38 to 43.
        further into the rail it holds, was dropped: in ``spk_th23_su_1`` at
        the slow corner (A=1, B=0, C=0, Q=0), set2 sits at VSS between two
        off devices, and a down strike takes it below VSS, turns on the B
-       device and flips QB.
+       device and flips QB. The run ceiling allows 8 runs per search on
+       average (finding 44).
      - ``tests/test_seu_bench.py`` (``test_confirm_finds_a_bracket_that_does_not_hold``,
        ``test_confirm_finds_an_upset_below_30_listed_above``,
        ``test_confirm_finds_missing_and_extra_rows``), the
@@ -648,7 +649,11 @@ testbench again after the fixes of findings 38 to 43.
        ``keeper_width_table``, a whole search of ``spk_th22_su_1`` on one
        core (ceiling 484 runs), and the strike runs of pytest.
      - medium
-     - The worst case adds both.
+     - The worst case adds the fault build at its ceiling. The strike runs of
+       pytest are a fixed number, already in the measured time. With the
+       fault build added, a whole search per strike came to 46 minutes, so
+       the run ceiling of each cell and corner is now 8 runs per search on
+       average, for a worst case of 39 minutes.
      - README, section "Critical charge", from the 2-core ``.ci/run``.
    * - 45
      - ``table.read`` accepted a bracket that no search can end with (0 fC to

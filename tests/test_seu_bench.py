@@ -295,7 +295,7 @@ def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, 
     monkeypatch.setattr(bench, "search_one", fake_search(12.34))
     monkeypatch.setattr(bench, "hold_run", fake_holds)
     needed = len(setup.states) * (1 + len(setup.strikes) * search.runs_needed())
-    assert bench.ceiling(setup) == needed
+    assert bench.ceiling(setup) == len(setup.states) * (1 + len(setup.strikes) * bench.CEILING_PER_SEARCH)
     reports = []
     if passes:
         _, runs, _ = bench.strike_all(setup, tmp_path, report=reports.append, limit=needed + spare)
@@ -305,6 +305,21 @@ def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, 
             bench.strike_all(setup, tmp_path, report=reports.append, limit=needed + spare)
     print(reports[0])
     assert reports[0].endswith(f"run ceiling {needed + spare}")
+
+
+@pytest.mark.parametrize("extra, passes", [(0, True), (1, False)])
+def test_pool_ceiling_just_reached_and_just_passed(extra, passes):
+    setup = make()
+    strike = setup.strikes[0]
+    room = bench.ceiling(setup) - len(setup.states)
+    runs = [search.runs_needed()] * (room // search.runs_needed()) + [room % search.runs_needed() + extra]
+    outcomes = [bench.Outcome(HELD, strike, search.Result(0.0, None, [30.0] * count), 0.0) for count in runs]
+    if passes:
+        total, _ = bench.summarise(setup, outcomes, 0.0, bench.ceiling(setup), print)
+        assert total == bench.ceiling(setup)
+    else:
+        with pytest.raises(search.CeilingError, match="above its ceiling"):
+            bench.summarise(setup, outcomes, 0.0, bench.ceiling(setup), print)
 
 
 class FlippingSession:

@@ -89,5 +89,5 @@ def test_study_table_is_the_committed_one():
         states = len({row["state"] for row in data})
         assert int(strikes) == len(data)
         assert int(runs) == states + sum(int(row["runs"]) for row in data)
-        assert int(ceiling) == states + len(data) * search.runs_needed()
+        assert int(ceiling) == states + len(data) * bench.CEILING_PER_SEARCH
         assert (charge, node, sense, state) == (least["critical_fc"], least["node"], least["strike"], least["state"])

@@ -31,6 +31,9 @@ WINDOW_TA = 20
 MAX_STEP_PS = 10
 # accepted time points of one run
 POINT_BUDGET = 3000
+# Runs that the searches of a cell and corner may average. At a whole search of 10 runs each,
+# the worst case of CI came to 46 minutes on 2 cores, past its budget of 45.
+CEILING_PER_SEARCH = 8
 # inputs, Q and the storage node must lie this close to their levels at the strike time
 HELD_MARGIN = 0.1
 
@@ -137,7 +140,8 @@ def circuit(bench):
 
 
 def includes(bench):
-    paths = [bench.netlist] + [bench.kit[name] for name in dict.fromkeys((DRIVER, LOADS[catalog.CELLS[bench.cell]["drive"]]))]
+    kit_cells = dict.fromkeys((DRIVER, LOADS[catalog.CELLS[bench.cell]["drive"]]))
+    paths = [bench.netlist] + [bench.kit[name] for name in kit_cells]
     return [f".include {Path(path).resolve()}" for path in paths]
 
 
@@ -378,9 +382,10 @@ class Session:
         """Quit ngspice and return the core-seconds it used."""
         try:
             times = psutil.Process(self.process.pid).cpu_times()
-            seconds = times.user + times.system
-        except psutil.Error:
-            seconds = 0.0
+        except psutil.Error as error:
+            self.kill()
+            raise BenchError(f"the core-seconds of ngspice could not be read: {error}") from None
+        seconds = times.user + times.system
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
@@ -441,9 +446,8 @@ def searches(bench):
 
 
 def ceiling(bench):
-    """Runs of one cell and corner at most: a run with no charge per state and a whole search
-    per strike."""
-    return len(bench.states) + searches(bench) * search.runs_needed()
+    """Runs of one cell and corner at most: a run with no charge per state and the searches."""
+    return len(bench.states) + searches(bench) * CEILING_PER_SEARCH
 
 
 def announce(bench, limit, report):

@@ -226,9 +226,20 @@ The charge-injection testbench strikes every node of a cell in every held state 
 
 CI strikes all four release 1 cells at both corners. `make seu` searches every node in every held state on a pool of one worker per core and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. No strike is left to `make study` yet.
 
-At the run ceilings (every strike a whole search of 10 runs), `make seu` would take 5,236 runs and the strike benches 1,076. The clean-clone `.ci/run` of commit COMMIT measured RUNCOST core-seconds per run on two cores, which puts that worst case at WORSTCASE minutes of `.ci/run` under `taskset -c 0,1`, within the 45 minutes of the budget.
+The run ceiling of each cell and corner allows a run with no charge per state and 8 runs per search on average. At the ceilings, `make seu` would take 4,196 runs, the strike benches 1,076 (two per strike) and the fault build of `keeper_width_table` 388 on one core. The clean-clone `.ci/run` of commit ac70fc2 under `taskset -c 0,1` took 913 s, and its `make seu` 341 s for 1,015 runs, which is 0.67 core-seconds per run. The runs beyond those of that CI run (3,181 in `make seu` and 469 in the strike benches, on two cores, and 309 in the fault build, on one) would add 0.67 s × (3,650 / 2 + 309) = 1,434 s, which puts the worst case at 2,347 s (39 minutes), within the 45 minutes of the budget. At a whole search of 10 runs per strike it came to 46 minutes, which is why the ceiling is lower.
 
-RESULTS
+In the clean-clone `.ci/run` of commit ac70fc2 on this machine's 8 cores, `make seu` took 100 s of wall time, the spec check of `signoff run` 124 s and the whole `.ci/run` 451 s. The runs and core-seconds of ngspice that `make seu` and the strike benches printed were:
+
+| Cell | Corner | Searches | `make seu` runs | `make seu` core-seconds | Strike bench runs | Strike bench core-seconds |
+|---|---|---|---|---|---|---|
+| spk_th22_su_1 | typical | 48 | 79 | 54 | 55 | 36 |
+| spk_th22_vb_1 | typical | 48 | 124 | 80 | 60 | 38 |
+| spk_th22_su_st_1 | typical | 56 | 87 | 65 | 63 | 46 |
+| spk_th23_su_1 | typical | 108 | 159 | 144 | 119 | 104 |
+| spk_th22_su_1 | slow | 48 | 106 | 64 | 58 | 37 |
+| spk_th22_vb_1 | slow | 48 | 124 | 76 | 60 | 38 |
+| spk_th22_su_st_1 | slow | 56 | 114 | 86 | 66 | 47 |
+| spk_th23_su_1 | slow | 108 | 222 | 187 | 126 | 110 |
 
 ## Setting up and running
 
