@@ -7,21 +7,14 @@ from pathlib import Path
 
 import libread
 import pytest
+from built import EXTRACTED, ROOT, needs
 
 from spoke_gates import catalog
 from spoke_gates.characterise import compare, corners, deck, flow, measure, run, verilog
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 LIB = ROOT / "build" / "lib"
 CELL = "spk_th22_su_1"
 TYPICAL, SLOW = corners.load()
-
-
-def needs(path):
-    if not Path(path).exists():
-        pytest.fail(f"{path} not found; run make first")
-    return Path(path)
 
 
 def cell_of(corner, cell):

@@ -1,26 +1,18 @@
 # Strike testbench tests
 
 import math
-from pathlib import Path
 
 import psutil
 import pytest
+from built import EXTRACTED, ROOT, needs
 
 from spoke_gates import catalog
 from spoke_gates.characterise import corners
 from spoke_gates.seu import bench, netlist, search
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 CASES = ROOT / "tests" / "cases" / "seu"
 CELL = "spk_th22_su_1"
 TYPICAL, SLOW = corners.load()
-
-
-def needs(path):
-    if not Path(path).exists():
-        pytest.fail(f"{path} not found; run make first")
-    return Path(path)
 
 
 def kit():

@@ -2,24 +2,16 @@
 
 import re
 import resource
-from pathlib import Path
 
 import pytest
+from built import EXTRACTED, ROOT, needs
 
 from spoke_gates.characterise import corners, run
 from spoke_gates.seu import bench, netlist, search, source
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 CASES = ROOT / "tests" / "cases" / "seu"
 CELL = "spk_th22_su_1"
 TYPICAL, SLOW = corners.load()
-
-
-def needs(path):
-    if not Path(path).exists():
-        pytest.fail(f"{path} not found; run make first")
-    return Path(path)
 
 
 def setup():

@@ -2,24 +2,16 @@
 
 import math
 import re
-from pathlib import Path
 
 import pytest
+from built import EXTRACTED, needs
 
 from spoke_gates.characterise import corners
 from spoke_gates.seu import bench, charge, source
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL, SLOW = corners.load()
 TA, TB = source.TA, source.TB
 Q = 30e-15
-
-
-def needs(path):
-    if not Path(path).exists():
-        pytest.fail(f"{path} not found; run make first")
-    return Path(path)
 
 
 def pwl_pairs(text, qfc=1.0):
