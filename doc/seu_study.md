@@ -53,7 +53,7 @@ Each search of one node in one state runs in one ngspice process in pipe mode, a
 
 In `signoff run`, one bench per cell strikes the cell again at both corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
-In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is not resolved by this search. The runs below are those of `make seu`, with the run ceiling that it printed.
+In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is not resolved by this search. The runs below are those of `make seu` in that run, and the same in the run of commit fe508ab, which printed the run ceilings given here.
 
 | Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
 |---|---|---|---|---|---|
