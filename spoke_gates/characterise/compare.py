@@ -20,13 +20,6 @@ LOAD_ESTIMATE = FANOUT * 0.0029
 LOAD_SUPPLY = "VLOAD"
 
 
-def instance(name, cell, ports, nets):
-    missing = [port for port in ports if port.upper() not in nets]
-    if missing:
-        raise ValueError(f"{cell} port {' '.join(missing)} is not connected")
-    return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
-
-
 def kit_c_element(extracted, folder):
     """Netlist of the C-element that kit gates with Q fed back make: Q = !(!(AB) & !((A+B)Q))."""
     nand = deck.subckt_ports(Path(extracted) / "sg13g2_nand2_1.spice", "sg13g2_nand2_1")
@@ -34,12 +27,12 @@ def kit_c_element(extracted, folder):
     lines = [f"* {KIT_C_ELEMENT}: sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with Q fed back"]
     lines += [f".include {(Path(extracted) / f'{part}.spice').resolve()}" for part in KIT_PARTS]
     lines += [f".subckt {KIT_C_ELEMENT} A B Q VDD VSS",
-              instance("xset", "sg13g2_nand2_1", nand, {"Y": "set_n", "A": "A", "B": "B", "VDD": "VDD",
-                                                        "VSS": "VSS"}),
-              instance("xhold", "sg13g2_o21ai_1", oai, {"Y": "hold_n", "A1": "A", "A2": "B", "B1": "Q",
-                                                        "VDD": "VDD", "VSS": "VSS"}),
-              instance("xout", "sg13g2_nand2_1", nand, {"Y": "Q", "A": "set_n", "B": "hold_n", "VDD": "VDD",
-                                                        "VSS": "VSS"}),
+              deck.instance("xset", "sg13g2_nand2_1", nand,
+                            {"Y": "set_n", "A": "A", "B": "B", "VDD": "VDD", "VSS": "VSS"}),
+              deck.instance("xhold", "sg13g2_o21ai_1", oai,
+                            {"Y": "hold_n", "A1": "A", "A2": "B", "B1": "Q", "VDD": "VDD", "VSS": "VSS"}),
+              deck.instance("xout", "sg13g2_nand2_1", nand,
+                            {"Y": "Q", "A": "set_n", "B": "hold_n", "VDD": "VDD", "VSS": "VSS"}),
               ".ends", ""]
     path = Path(folder) / f"{KIT_C_ELEMENT}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -54,8 +47,8 @@ def fanout_load(extracted, vdd):
     ports = deck.subckt_ports(netlist, LOAD_CELL)
     lines = [f".include {netlist.resolve()}", f"vload {LOAD_SUPPLY} 0 {vdd:g}"]
     for number in range(1, FANOUT + 1):
-        lines.append(instance(f"xload{number}", LOAD_CELL, ports,
-                              {"A": "Q", "Y": f"fanout{number}", "VDD": LOAD_SUPPLY, "VSS": "VSS"}))
+        lines.append(deck.instance(f"xload{number}", LOAD_CELL, ports,
+                                   {"A": "Q", "Y": f"fanout{number}", "VDD": LOAD_SUPPLY, "VSS": "VSS"}))
     return lines
 
 

@@ -101,6 +101,14 @@ def pwl(walk, pin, vdd):
     return " ".join(f"{time:.9g}n {value:.6g}" for time, value in points)
 
 
+def instance(name, cell, ports, nets):
+    """Instance line of a subcircuit with its ports joined to nets by upper-case port name."""
+    missing = [port for port in ports if port.upper() not in nets]
+    if missing:
+        raise ValueError(f"{cell} port {' '.join(missing)} is not connected")
+    return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
+
+
 def connect(cell, ports, inputs):
     """Instance nets of the cell's ports, refusing a cell that lacks an input, Q or a supply."""
     names = {port.upper(): port for port in ports}

@@ -114,10 +114,10 @@ def held_states(cell):
 
 
 def instance(name, cell, ports, nets):
-    missing = [port for port in ports if port.upper() not in nets]
-    if missing:
-        raise BenchError(f"{cell} port {' '.join(missing)} is not connected in {name}")
-    return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
+    try:
+        return deck.instance(name, cell, ports, nets)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def circuit(bench):
