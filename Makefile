@@ -35,10 +35,10 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/spk_pipeline_stage/base
 BLOCK_SOURCES := block/config.mk block/constraint.sdc block/pipeline_stage.v
 
-.PHONY: all gds lef extracted lib compare block seu views check test second signoff clean
+.PHONY: all gds lef extracted lib compare block seu spacing views study study-views check test second signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef lib compare block seu
+all: gds lef lib compare block seu spacing
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -105,6 +105,29 @@ build/seu/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates/c
 	rm -rf build/seu build/seu_work
 	$(PYTHON) -m spoke_gates.seu tables
 	touch $@
+
+# spacing of the nodes that upset below 30 fC, from the layout
+spacing: build/seu/spacing.csv
+
+build/seu/spacing.csv: build/seu/.done $(GDS) $(CELLS:%=cells/%.cdl) $(STRIKER)
+	$(PYTHON) -m spoke_gates.seu spacing --out $@
+
+# critical-charge study, never run in CI: the release 1 cells and the kit-built C-element at
+# every corner with every search continued to 200 fC and a transient search, the sweep of the
+# source constants, and the output stages' drive and hysteresis
+study: build/study/.done
+
+build/study/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates/catalog.py signoff/spoke_gates.limits.toml
+	rm -rf build/study build/study_work
+	start=$$(date +%s); \
+	$(PYTHON) -m spoke_gates.seu study --work build/study_work/study && \
+	$(PYTHON) -m spoke_gates.seu stage --work build/study_work/stage && \
+	echo "study: finished in $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+	touch $@
+
+# copy the study's tables into their committed folder
+study-views: study
+	mkdir -p doc/seu/study && cp build/study/*.csv doc/seu/study/
 
 # copy built views into their committed folders; never run in CI
 views: all

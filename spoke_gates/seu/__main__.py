@@ -7,7 +7,7 @@ from pathlib import Path
 
 from spoke_gates import catalog
 from spoke_gates.characterise import corners
-from spoke_gates.seu import bench, charge, search, table
+from spoke_gates.seu import bench, charge, search, spacing, stage, study, table
 
 
 def corner_of(name):
@@ -68,6 +68,23 @@ def tables(options):
     return 0
 
 
+def study_tables(options):
+    """The study's benches on a pool of one worker per core, each search continued to 200 fC and
+    followed by its transient search."""
+    setups = study.benches(options.extracted, options.work)
+    found, _ = study.run_all(setups, Path(options.work), options.workers or study.workers())
+    for setup, outcomes in zip(setups, found):
+        print(f"study: wrote {study.write(setup, outcomes, Path(options.out))}")
+    return 0
+
+
+def stage_figures(options):
+    """Drive and hysteresis of every cell's output stage at every corner."""
+    rows = stage.measure_all(Path(options.extracted), Path(options.work))
+    print(f"stage: wrote {stage.write(rows, Path(options.out))}")
+    return 0
+
+
 def source_check(options):
     corner, header, netlist, work = context(options)
     for label, ta, tb in charge.SETTINGS:
@@ -82,23 +99,31 @@ def source_check(options):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spoke_gates.seu")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("strike", "tables", "source"):
+    for name in ("strike", "tables", "source", "study", "stage"):
         command = commands.add_parser(name)
         command.add_argument("--extracted", default="build/extracted")
         command.add_argument("--work", default=f"build/seu_work/{name}")
         if name == "tables":
             command.add_argument("cells", nargs="*", help="catalogue cells (default: all)")
             command.add_argument("--workers", type=int, default=0)
-        else:
+        elif name == "study":
+            command.add_argument("--workers", type=int, default=0)
+        elif name != "stage":
             command.add_argument("--corner", default="typ_1p20V_25C")
         if name == "strike":
             command.add_argument("cell")
         if name == "source":
             command.add_argument("--cell", default=charge.CELL, choices=[charge.CELL])
         else:
-            command.add_argument("--out", default="build/seu")
+            command.add_argument("--out", default="build/study" if name in ("study", "stage") else "build/seu")
+    commands.add_parser("spacing", add_help=False)
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["spacing"]:
+        return spacing.main(argv[1:])
     options = parser.parse_args(argv)
-    run = {"strike": strike, "tables": tables, "source": source_check}[options.command]
+    run = {"strike": strike, "tables": tables, "source": source_check, "study": study_tables,
+           "stage": stage_figures}[options.command]
     try:
         return run(options)
     except (bench.BenchError, search.CeilingError, FileNotFoundError, ValueError, RuntimeError) as error:

@@ -83,6 +83,8 @@ class Bench:
     inputs: tuple
     ta: float = source.TA
     tb: float = source.TB
+    load: str = LOADS[1]
+    storage: str = STORAGE
     strikes: list = field(default_factory=list)
     states: list = field(default_factory=list)
 
@@ -103,9 +105,9 @@ def signoff_header(path):
     return [f".include {path.resolve()}"]
 
 
-def held_states(cell):
+def held_states(cell, function=None):
     """Every input vector on which the cell holds, with Q at 0 and at 1."""
-    function = logic.Function.of_cell(cell)
+    function = function or logic.Function.of_cell(cell)
     found = [State(function.inputs, vector, q) for vector, action in sorted(function.table.items())
              if action == "hold" for q in (0, 1)]
     if not found:
@@ -123,7 +125,7 @@ def instance(name, cell, ports, nets):
 def circuit(bench):
     """Drivers, cell and load of the bench, without models or strike."""
     driver_ports = deck.subckt_ports(bench.kit[DRIVER], DRIVER)
-    load_cell = LOADS[catalog.CELLS[bench.cell]["drive"]]
+    load_cell = bench.load
     load_ports = deck.subckt_ports(bench.kit[load_cell], load_cell)
     lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
     for pin in bench.inputs:
@@ -140,7 +142,7 @@ def circuit(bench):
 
 
 def includes(bench):
-    kit_cells = dict.fromkeys((DRIVER, LOADS[catalog.CELLS[bench.cell]["drive"]]))
+    kit_cells = dict.fromkeys((DRIVER, bench.load))
     paths = [bench.netlist] + [bench.kit[name] for name in kit_cells]
     return [f".include {Path(path).resolve()}" for path in paths]
 
@@ -167,8 +169,10 @@ def strikes_of(bench):
     kinds = netlist.diffusions(all_subckts, top)
     names = {port.lower(): port for port in bench.ports}
 
-    # order ports as the cell lists them, then internal nets by name
-    ordered = [net for net in cell.ports] + sorted(net for net in netlist.nets(cell) if net not in cell.ports)
+    # order ports as the cell lists them, then internal nets by name, those of a cell built from
+    # subcircuits under their instance path
+    inside = f"{DUT}."
+    ordered = [net for net in cell.ports] + sorted(net[len(inside):] for net in kinds if net.startswith(inside))
     found = []
     for net in ordered:
         if netlist.is_supply(net):
@@ -184,12 +188,15 @@ def strikes_of(bench):
     return found
 
 
-def make(cell, corner, netlist_path, kit, header=None, ta=source.TA, tb=source.TB):
-    """A bench with its node list and held states, built before any run."""
+def make(cell, corner, netlist_path, kit, header=None, ta=source.TA, tb=source.TB, like=None, storage=STORAGE):
+    """A bench with its node list and held states, built before any run. A cell from outside the
+    catalogue is struck with the function and drive of the catalogue cell that like names."""
     source.check_setting(ta, tb)
-    if catalog.CELLS.get(cell) is None:
-        raise BenchError(f"{cell} is not a catalogue cell")
-    missing = [name for name in (DRIVER, LOADS[catalog.CELLS[cell]["drive"]]) if name not in kit]
+    entry = catalog.CELLS.get(like or cell)
+    if entry is None:
+        raise BenchError(f"{like or cell} is not a catalogue cell")
+    load = LOADS[entry["drive"]]
+    missing = [name for name in (DRIVER, load) if name not in kit]
     if missing:
         raise BenchError(f"no netlist given for {' '.join(missing)}")
     for path in [netlist_path, *kit.values()]:
@@ -199,20 +206,19 @@ def make(cell, corner, netlist_path, kit, header=None, ta=source.TA, tb=source.T
         ports = deck.subckt_ports(netlist_path, cell)
     except ValueError as error:
         raise BenchError(str(error)) from None
-    function = logic.Function.of_cell(cell)
+    function = logic.Function.of_cell(like or cell)
     missing = [port for port in (*function.inputs, "Q", "VDD", "VSS") if port not in {p.upper() for p in ports}]
     if missing:
         raise BenchError(f"{cell} in {netlist_path} has no port {' '.join(missing)}")
     bench = Bench(cell, Corner(corner.name, corner.vdd, header or own_header(corner)), str(netlist_path),
-                  dict(kit), ports, function.inputs, ta, tb)
+                  dict(kit), ports, function.inputs, ta, tb, load, storage)
     try:
         bench.strikes = strikes_of(bench)
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-    bench.states = held_states(cell)
-    storage = f"{DUT}.{STORAGE}"
-    if not any(strike.net == storage for strike in bench.strikes):
-        raise BenchError(f"{cell} has no storage node {STORAGE}")
+    bench.states = held_states(cell, function)
+    if not any(strike.net == f"{DUT}.{storage}" for strike in bench.strikes):
+        raise BenchError(f"{cell} has no storage node {storage}")
     return bench
 
 
@@ -255,7 +261,7 @@ def text(bench, state, strike):
 
 def commands(bench):
     """Run and measures of one strike."""
-    storage = f"v({DUT}.{STORAGE})"
+    storage = f"v({DUT}.{bench.storage})"
     step = f"{MAX_STEP_PS}p"
     lines = [f"tran {step} {bench.stop + 0.01:.6g}n 0 {step}",
              f"meas tran qheld find v(q) at={STRIKE:.6g}n",
@@ -291,13 +297,13 @@ def judge(figures, state, vdd):
     rail, other = (vdd, 0.0) if state.q else (0.0, vdd)
     if abs(figures["qheld"] - rail) > HELD_MARGIN * vdd or abs(figures["storeheld"] - other) > HELD_MARGIN * vdd:
         raise BenchError(f"state {state.label} was not held before the strike: Q {figures['qheld']:.3f} V, "
-                         f"{STORAGE} {figures['storeheld']:.3f} V")
+                         f"storage node {figures['storeheld']:.3f} V")
     half = vdd / 2
     q_flipped = (figures["qend"] < half) if state.q else (figures["qend"] > half)
     storage_flipped = (figures["storeend"] > half) if state.q else (figures["storeend"] < half)
     if q_flipped != storage_flipped:
         raise BenchError(f"undecided at the end of the window: Q {figures['qend']:.3f} V, "
-                         f"{STORAGE} {figures['storeend']:.3f} V")
+                         f"storage node {figures['storeend']:.3f} V")
     return q_flipped
 
 

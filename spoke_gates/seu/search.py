@@ -45,14 +45,17 @@ def runs_needed(first=FIRST_FC, resolution=RESOLUTION_FC):
     return 1 + halvings(first, resolution)
 
 
-def bisect(upsets, first=FIRST_FC, resolution=RESOLUTION_FC, limit=MAX_RUNS, budget=None):
-    """Least charge (fC) that upsets, by bisection from 0 to the first charge. upsets(charge)
-    runs one strike. budget, when given, is the number of runs left to the cell and corner."""
-    planned = runs_needed(first, resolution)
+def bisect(upsets, first=FIRST_FC, resolution=RESOLUTION_FC, limit=MAX_RUNS, budget=None, floor=0.0):
+    """Least charge (fC) that upsets, by bisection from floor, a charge known to hold, to the first
+    charge. upsets(charge) runs one strike. budget, when given, is the number of runs left to the
+    cell and corner."""
+    if not 0 <= floor < first:
+        raise ValueError(f"a search from {floor:g} fC to {first:g} fC holds no charge")
+    planned = runs_needed(first - floor, resolution)
     if planned > limit:
         raise CeilingError(f"a search from {first:g} fC to {resolution:g} fC needs {planned} runs, "
                            f"above the limit of {limit}")
-    result = Result(0.0, None)
+    result = Result(floor, None)
 
     def run(charge):
         if budget is not None and result.runs >= budget:
