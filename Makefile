@@ -127,6 +127,7 @@ build/study/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates
 
 # copy the study's tables into their committed folder
 study-views: study
+	rm -rf doc/seu/study
 	mkdir -p doc/seu/study && cp build/study/*.csv doc/seu/study/
 
 # copy built views into their committed folders; never run in CI

@@ -149,3 +149,16 @@ def test_least_skips_what_did_not_upset():
     assert search.least([]) is None
     upset = search.Result(11.0, 11.05)
     assert search.least([("x", above), ("y", upset)]) == ("y", upset)
+
+
+@pytest.mark.parametrize("floor", [30.0, 30.5, -0.1])
+def test_floor_must_lie_below_the_first_charge(floor):
+    with pytest.raises(ValueError, match="holds no charge"):
+        search.bisect(lambda charge: True, first=30.0, floor=floor)
+
+
+def test_floor_narrows_the_search():
+    result = search.bisect(lambda charge: charge >= 87.55, first=200.0, floor=30.0)
+    print(f"{result.low} to {result.high} fC in {result.runs} runs")
+    assert result.runs == search.runs_needed(170.0) == 12
+    assert result.low < 87.55 <= result.high and result.high - result.low <= search.RESOLUTION_FC

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from spoke_gates import catalog
 from spoke_gates.characterise import corners
-from spoke_gates.seu import bench, charge, search, spacing, stage, study, table
+from spoke_gates.seu import bench, charge, report, search, spacing, stage, study, table
 
 
 def corner_of(name):
@@ -72,9 +72,10 @@ def study_tables(options):
     """The study's benches on a pool of one worker per core, each search continued to 200 fC and
     followed by its transient search."""
     setups = study.benches(options.extracted, options.work)
+    made = study.commit()
     found, _ = study.run_all(setups, Path(options.work), options.workers or study.workers())
     for setup, outcomes in zip(setups, found):
-        print(f"study: wrote {study.write(setup, outcomes, Path(options.out))}")
+        print(f"study: wrote {study.write(setup, outcomes, Path(options.out), made)}")
     return 0
 
 
@@ -82,6 +83,13 @@ def stage_figures(options):
     """Drive and hysteresis of every cell's output stage at every corner."""
     rows = stage.measure_all(Path(options.extracted), Path(options.work))
     print(f"stage: wrote {stage.write(rows, Path(options.out))}")
+    return 0
+
+
+def study_report(options):
+    """The study's tables in Markdown, from the committed tables."""
+    for title, text in report.sections(Path(options.study), Path(options.tables)).items():
+        print(f"### {title}\n\n{text}")
     return 0
 
 
@@ -116,6 +124,9 @@ def main(argv=None):
             command.add_argument("--cell", default=charge.CELL, choices=[charge.CELL])
         else:
             command.add_argument("--out", default="build/study" if name in ("study", "stage") else "build/seu")
+    command = commands.add_parser("report")
+    command.add_argument("--study", default="doc/seu/study")
+    command.add_argument("--tables", default="doc/seu")
     commands.add_parser("spacing", add_help=False)
     if argv is None:
         argv = sys.argv[1:]
@@ -123,7 +134,7 @@ def main(argv=None):
         return spacing.main(argv[1:])
     options = parser.parse_args(argv)
     run = {"strike": strike, "tables": tables, "source": source_check, "study": study_tables,
-           "stage": stage_figures}[options.command]
+           "stage": stage_figures, "report": study_report}[options.command]
     try:
         return run(options)
     except (bench.BenchError, search.CeilingError, FileNotFoundError, ValueError, RuntimeError) as error:

@@ -53,7 +53,7 @@ def bisect(upsets, first=FIRST_FC, resolution=RESOLUTION_FC, limit=MAX_RUNS, bud
         raise ValueError(f"a search from {floor:g} fC to {first:g} fC holds no charge")
     planned = runs_needed(first - floor, resolution)
     if planned > limit:
-        raise CeilingError(f"a search from {first:g} fC to {resolution:g} fC needs {planned} runs, "
+        raise CeilingError(f"a search from {floor:g} fC to {first:g} fC at {resolution:g} fC needs {planned} runs, "
                            f"above the limit of {limit}")
     result = Result(floor, None)
 

@@ -38,7 +38,7 @@ def exposed(text, cell, net):
 
 
 def cell_lines(cell, netlist, folder):
-    """Include and instance of the cell with its storage node as a port, inputs at a hold vector."""
+    """Include and instance of the cell with its storage node as a port."""
     path = Path(folder) / f"{cell}.exposed.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     if not Path(netlist).is_file():
@@ -50,6 +50,8 @@ def cell_lines(cell, netlist, folder):
 
 
 def header(corner):
+    """Models, supplies and every input low. The stacks and keeper then fight only the ideal source
+    on QB, so the inputs set no figure."""
     return bench.own_header(corner) + ["vsupply vdd 0 {vdd}", "vground vss 0 0", "va a 0 0", "vb b 0 0",
                                        "vc c 0 0"]
 
