@@ -74,5 +74,5 @@ def test_report_refuses_a_missing_table(tmp_path):
 def test_report_refuses_a_garbled_spacing_table(tmp_path):
     path = tmp_path / "spacing.csv"
     path.write_text("# spacing\ncell,node_a,distance_um\nspk_th22_su_1,qb,0.130\n")
-    with pytest.raises(report.ReportError, match="no header line"):
+    with pytest.raises(ValueError, match="no header line"):
         report.spacing_table(path, STUDY)

@@ -1,5 +1,7 @@
 # Critical-charge study tests
 
+import re
+
 import pytest
 from built import EXTRACTED, ROOT, needs
 
@@ -171,8 +173,10 @@ def test_study_tables_read_back():
         if path.name == "stage.csv":
             continue
         rows = study.read(path)
+        made = path.read_text().splitlines()[2]
+        print(f"{path.name}: {len(rows)} rows, {made[2:]}")
+        assert re.fullmatch(r"# Made at commit [0-9a-f]{7,}", made)
         assert all(entry["runs"] + entry["transient_runs"] <= study.RUNS_PER_SEARCH for entry in rows.values())
-        print(f"{path.name}: {len(rows)} rows")
 
 
 # kit-built C-element

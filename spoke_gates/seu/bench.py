@@ -505,27 +505,34 @@ def _search_job(arguments):
     return search_one(*arguments, budget=search.runs_needed())
 
 
+def pool(benches, folders, workers, search_job, report, label):
+    """The runs with no charge and then every search of several benches on a pool of workers.
+    Returns the core-seconds of the runs with no charge and the outcomes, by bench."""
+    holds = [(index, (bench, state, str(folders[index] / f"state{state_index}_hold")))
+             for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)]
+    jobs = [(index, (bench, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}")))
+            for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)
+            for strike_index, strike in enumerate(bench.strikes)]
+    report(f"{label}: {len(holds)} runs with no charge and {len(jobs)} searches on {workers} workers")
+    seconds = [0.0 for _ in benches]
+    found = [[] for _ in benches]
+    with ProcessPoolExecutor(max_workers=workers) as executor:
+        for (index, _), used in zip(holds, executor.map(_hold_job, (job for _, job in holds))):
+            seconds[index] += used
+        for done, ((index, _), outcome) in enumerate(zip(jobs, executor.map(search_job, (job for _, job in jobs))), 1):
+            found[index].append(outcome)
+            if done % 100 == 0 or done == len(jobs):
+                report(f"{label}: {done} of {len(jobs)} searches done")
+    return seconds, found
+
+
 def strike_many(benches, work, workers, report=print):
     """Every search of several benches on a pool of one worker per core."""
     started = time.time()
     folders = [Path(work) / bench.cell / bench.corner.name for bench in benches]
     for bench in benches:
         announce(bench, ceiling(bench), report)
-    holds = [(index, (bench, state, str(folders[index] / f"state{state_index}_hold")))
-             for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)]
-    jobs = [(index, (bench, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}")))
-            for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)
-            for strike_index, strike in enumerate(bench.strikes)]
-    report(f"strike: {len(holds)} runs with no charge and {len(jobs)} searches on {workers} workers")
-    seconds = [0.0 for _ in benches]
-    found = [[] for _ in benches]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for (index, _), used in zip(holds, pool.map(_hold_job, (job for _, job in holds))):
-            seconds[index] += used
-        for done, ((index, _), outcome) in enumerate(zip(jobs, pool.map(_search_job, (job for _, job in jobs))), 1):
-            found[index].append(outcome)
-            if done % 100 == 0 or done == len(jobs):
-                report(f"strike: {done} of {len(jobs)} searches done")
+    seconds, found = pool(benches, folders, workers, _search_job, report, "strike")
     for index, bench in enumerate(benches):
         summarise(bench, found[index], seconds[index], ceiling(bench), report)
     report(f"strike: {time.time() - started:.1f} s wall time")

@@ -1,6 +1,5 @@
 # Study tables in Markdown
 
-import csv
 import re
 from pathlib import Path
 
@@ -137,13 +136,7 @@ def sweep_table(folder):
 
 
 def read_csv(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} not found")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    if not lines or lines[0] != ",".join(columns):
-        raise ReportError(f"{path} has no header line {','.join(columns)}")
-    rows = list(csv.DictReader(lines))
+    rows = list(table.csv_rows(path, columns))
     if not rows or any(None in row.values() or None in row for row in rows):
         raise ReportError(f"{path} holds no rows or a garbled one")
     return rows

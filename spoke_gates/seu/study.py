@@ -6,13 +6,12 @@ import math
 import os
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from spoke_gates import catalog
 from spoke_gates.characterise import compare, corners
-from spoke_gates.seu import bench, search, source
+from spoke_gates.seu import bench, search, source, table
 
 # searches that hold at 30 fC go on to this charge
 EXTENDED_FC = 200.0
@@ -161,10 +160,6 @@ def _search_job(arguments):
     return search_one(*arguments)
 
 
-def _hold_job(arguments):
-    return bench.hold_run(*arguments)
-
-
 def setting_label(setup):
     return f"ta{setup.ta * 1e12:g}_tb{setup.tb * 1e12:g}"
 
@@ -238,14 +233,8 @@ def write(setup, outcomes, folder, made=None):
 def read(path):
     """Rows of a study table by state, node and sense, with the charges as numbers (None above
     the search)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; run make study first")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    if not lines or lines[0] != ",".join(COLUMNS):
-        raise ValueError(f"{path} has no header line {','.join(COLUMNS)}")
     found = {}
-    for number, row in enumerate(csv.DictReader(lines), 2):
+    for number, row in enumerate(table.csv_rows(path, COLUMNS, "run make study first"), 2):
         try:
             key = (row["state"], row["node"], row["strike"])
             entry = {"low": float(row["low_fc"]),
@@ -295,21 +284,7 @@ def run_all(setups, work, workers, report=print):
     for setup in setups:
         report(f"study: {setup.cell} at {setup.corner.name}, ta {setup.ta * 1e12:g} ps, tb {setup.tb * 1e12:g} ps: "
                f"{len(setup.strikes)} strikes in {len(setup.states)} held states, run ceiling {ceiling(setup)}")
-    holds = [(index, (setup, state, str(folders[index] / f"state{state_index}_hold")))
-             for index, setup in enumerate(setups) for state_index, state in enumerate(setup.states)]
-    jobs = [(index, (setup, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}")))
-            for index, setup in enumerate(setups) for state_index, state in enumerate(setup.states)
-            for strike_index, strike in enumerate(setup.strikes)]
-    report(f"study: {len(holds)} runs with no charge and {len(jobs)} searches on {workers} workers")
-    seconds = [0.0 for _ in setups]
-    found = [[] for _ in setups]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for (index, _), used in zip(holds, pool.map(_hold_job, (job for _, job in holds))):
-            seconds[index] += used
-        for done, ((index, _), outcome) in enumerate(zip(jobs, pool.map(_search_job, (job for _, job in jobs))), 1):
-            found[index].append(outcome)
-            if done % 100 == 0 or done == len(jobs):
-                report(f"study: {done} of {len(jobs)} searches done")
+    seconds, found = bench.pool(setups, folders, workers, _search_job, report, "study")
     total = 0
     for index, setup in enumerate(setups):
         runs = len(setup.states) + sum(len(outcome.finding.runs) for outcome in found[index])

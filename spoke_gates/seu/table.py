@@ -56,16 +56,21 @@ def bracket_of_search(low, high, critical):
             and critical == f"{high:.2f}")
 
 
-def read(path):
-    """Brackets of a built table by state, node and sense; high is None above the first charge."""
+def csv_rows(path, columns, missing="run make first"):
+    """The rows of a CSV file after its comment lines, refusing a file without the header."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; run make first")
+        raise FileNotFoundError(f"{path} not found; {missing}")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    if not lines or lines[0] != ",".join(COLUMNS):
-        raise ValueError(f"{path} has no header line {','.join(COLUMNS)}")
+    if not lines or lines[0] != ",".join(columns):
+        raise ValueError(f"{path} has no header line {','.join(columns)}")
+    return csv.DictReader(lines)
+
+
+def read(path):
+    """Brackets of a built table by state, node and sense; high is None above the first charge."""
     found = {}
-    for number, row in enumerate(csv.DictReader(lines), 2):
+    for number, row in enumerate(csv_rows(path, COLUMNS), 2):
         try:
             key = (row["state"], row["node"], row["strike"])
             high = float(row["high_fc"]) if row["high_fc"] else None
