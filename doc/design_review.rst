@@ -15,7 +15,12 @@ configuration and its testbench against the same two documents before they
 landed. Findings 38 to 43 come from a reviewer who read the charge-injection
 testbench, its benches and its faults against the same two documents before
 they landed, and findings 44 to 49 from a second reviewer who read the
-testbench again after the fixes of findings 38 to 43.
+testbench again after the fixes of findings 38 to 43. Findings 58 to 66
+come from a reviewer who read the critical-charge study (its continued and
+transient searches, the kit-built C-element's bench, the output-stage runs
+and the node-spacing report) against the same two documents before it
+landed. Findings 50 to 57 belong to the plan's review of the release 2
+work and are taken up by the issues that repair them.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +160,12 @@ testbench again after the fixes of findings 38 to 43.
        rows of ``signoff run`` hold each cell and corner between one run per
        strike and its ceiling. ``tests/test_seu_sim.py::
        test_bisection_agrees_with_a_linear_sweep`` is the cross-check at one
-       node. The transient charge comes with the critical-charge study.
+       node. The study searches the transient charge from the bracket of the
+       upset runs in at most 7 more runs, and fails a search past 20 runs.
+       ``tests/test_seu_study.py::test_transient_is_searched_below_the_upset``
+       and ``test_runs_of_a_search_stay_within_its_limit`` check both, and
+       the study's 1,048 searches took 6,161 runs in the run that made its
+       tables.
    * - 9
      - The release 1 routed stage used C-elements with reset, which arrive
        only in release 2. A TH23 dual-rail majority fires on two inputs, so a
@@ -187,8 +197,15 @@ testbench again after the fixes of findings 38 to 43.
        against the CDL. The report fails on a sensitive node with no layout
        net or no diffusion, and the TH22 pair of QB and the set-stack node is
        checked against a hand measurement.
-     - Not covered yet. It comes with the node-spacing report of the
-       charge-injection testbench.
+     - ``make spacing`` (part of ``make``) names the nets of a KLayout LVS
+       of each cell from its cross-reference with the CDL and fails on a
+       mismatch. ``tests/test_seu_spacing.py`` checks the qb to set1
+       distance of ``spk_th22_su_1`` (0.130 um, one gate length) and two
+       more pairs against values worked out from the PCell's rules, two
+       rectangles at known distances, and the failures on a node with no
+       layout net, a net with no diffusion, a CDL with a device removed and
+       missing or garbled inputs. ``doc/seu/spacing.csv`` has a
+       ``[[rebuilt]]`` entry.
    * - 11
      - A change doubles the keeper width. Every QB critical charge moves and
        CI reruns and passes, but the committed table and the stated answer
@@ -216,7 +233,13 @@ testbench again after the fixes of findings 38 to 43.
        every search that ends above 30 fC on to 200 fC (a first run at
        200 fC, then bisection to 0.1 fC in at most 12 runs), and the answer
        cites both tables.
-     - Not covered yet. It comes with the critical-charge study.
+     - ``make study`` carries every search on to 200 fC, and the study's
+       class table sets the 30 fC figures beside the 200 fC ones. Q upsets
+       at 54.07 fC to 105.62 fC at the typical corner in the run of commit
+       26cbd85, and the answer cites both.
+       ``tests/test_seu_study.py::test_search_past_30_is_continued_to_200``
+       checks the continued search just past 30 fC and at 200 fC, and
+       ``test_search_just_past_200_is_above_200`` just past it.
    * - 13
      - With ngspice's default step, delays in the 1 fF column were off by up
        to 1,174% against a 0.5 ps reference, because the output edge there
@@ -255,7 +278,10 @@ testbench again after the fixes of findings 38 to 43.
      - Five settings (nominal, ta halved and doubled, tb halved and doubled)
        on the plain and Schmitt TH22 at the typical corner, run only in
        ``make study``.
-     - Not covered yet. It comes with the critical-charge study.
+     - ``study.SETTINGS`` holds the five settings, and
+       ``tests/test_seu_study_sim.py::test_source_constants_of_the_sweep_keep_ta_at_least_2_tb``
+       checks them. The sweep took 416 searches and 2,370 runs in the run
+       of commit 26cbd85.
    * - 16
      - The kit's X2 cells carry a load index up to 600 fF and a maximum
        capacitance of 0.6 pF. A 300 fF limit on our X2 cells would make the
@@ -697,3 +723,88 @@ testbench again after the fixes of findings 38 to 43.
      - Cases with the upper end exactly at and 0.0001 fC below the threshold
        and the lower end exactly at it, and the column is named searches.
      - ``test_confirm_finds_a_bracket_that_does_not_hold``.
+   * - 58
+     - ``make`` wrote ``build/seu/spacing.csv``, and the ``[[rebuilt]]``
+       entry of ``doc/seu/*.csv`` found 8 files committed and 9 built, so a
+       clean-clone ``signoff run`` failed ``rebuilt``.
+     - high
+     - The report is committed as ``doc/seu/spacing.csv``, and
+       ``make views`` copies it with the tables.
+     - The ``rebuilt`` check of ``signoff run`` in the clean-clone
+       ``.ci/run`` of the commit that lands the study.
+   * - 59
+     - Seven transient runs narrow a 30 fC bracket only to 0.23 fC and a
+       170 fC bracket to 1.33 fC, while the table printed the upper end to
+       0.01 fC as if it were resolved.
+     - medium
+     - A bracket still wider than 0.1 fC is written as its two ends, and
+       the study says that the 7 runs resolve 0.1 fC only from a bracket of
+       12.8 fC or less.
+     - ``tests/test_seu_study.py::test_charge_text_gives_an_unresolved_bracket_its_ends``
+       (a bracket of 0.1001 fC and one of 0.1 fC) and
+       ``test_transient_is_searched_below_the_upset``.
+   * - 60
+     - The continued search, the transient search, the crossing measure,
+       the floor of the bisection and the output-stage runs had no tests.
+     - medium
+     - Tests for each, with cases just past 30 fC and 200 fC, unequal
+       values in both orders, and missing or garbled figures and tables.
+     - ``tests/test_seu_study.py``, ``tests/test_seu_study_sim.py`` (Q's
+       upset and transient brackets under ngspice's own EXP source, each
+       end moved out by 3%, and the output inverter's drive against the
+       kit's ``sg13g2_inv_1``), ``tests/test_seu_report.py`` and the floor
+       cases of ``tests/test_seu_search.py``.
+   * - 61
+     - The study's tables did not name the run that made them, and
+       ``make study-views`` left the tables of an older setting in place.
+     - low
+     - Each table names the commit of the tree that ran it in its third
+       line, and ``make study-views`` empties ``doc/seu/study/`` first.
+     - ``tests/test_seu_study.py::test_study_tables_read_back`` reads the
+       commit line of every committed table.
+   * - 62
+     - The docstring of the output-stage deck said the inputs sat at a hold
+       vector while all were low, and the plain stages showed 0.5 mV of
+       hysteresis.
+     - low
+     - The docstring says the inputs are low and why that sets no figure,
+       and the study calls the 0.5 mV to 1.1 mV of the plain stages the lag
+       of the sweep.
+     - ``tests/test_seu_study_sim.py::test_output_inverter_drives_as_the_kit_inverter``
+       holds the plain stage's gap under 2 mV at both corners.
+   * - 63
+     - The kit-built C-element is struck without the wiring between its
+       three gates, so ``set_n``, ``hold_n`` and Q lack the wire
+       capacitance of a placed circuit, and their critical charge reads a
+       little low against the library cells, which carry their own.
+     - low
+     - No change. The study states the bias beside the comparison.
+     - Not covered. A placed and extracted kit-built C-element would cover
+       it.
+   * - 64
+     - Once the X2 cells exist, the study would strike ``spk_th22_su_st_2``
+       with four ``sg13g2_inv_2``, and the equal-drive comparison needs
+       four ``sg13g2_inv_1`` on both cells.
+     - low
+     - The load of a study bench must be settable apart from the drive.
+     - Not covered yet. It comes with the X2 drives.
+   * - 65
+     - An input that upsets below 30 fC has no diffusion inside the cell,
+       so the spacing report would stop ``make`` on a physical result
+       rather than on broken naming.
+     - low
+     - No change, because the plan asks the report to fail on a sensitive
+       node without diffusion. No input upsets below 49.59 fC in any
+       table today.
+     - ``tests/test_seu_spacing.py::test_pairs_refuse_a_faulty_input``
+       (the case of an input in a table copy).
+   * - 66
+     - ``study.read`` was never called, ``signoff/pending`` still listed
+       the spacing and the kit-built C-element as not built, and the
+       bisection's ceiling message left out its floor.
+     - low
+     - The report and the tests read the study's tables with
+       ``study.read``, the settled rows are dropped, and the message names
+       both ends.
+     - ``tests/test_seu_study.py::test_study_table_refuses_garbled_input``
+       and ``signoff run`` comparing ``signoff/pending`` with the lock.

@@ -222,9 +222,9 @@ A stage that leaves one bit out of the completion tree passes every case in whic
 
 ## Critical charge
 
-The charge-injection testbench strikes every node of a cell in every held state with a double-exponential current pulse (ta = 200 ps, tb = 50 ps) on the extracted netlist, and bisects the least charge that flips the cell, up to 30 fC. The source, the constants and their justification, the bench and the tables are described in `doc/seu_study.md`, and the tables are committed in `doc/seu/`.
+The charge-injection testbench strikes every node of a cell in every held state with a double-exponential current pulse (ta = 200 ps, tb = 50 ps) on the extracted netlist, and bisects the least charge that flips the cell, up to 30 fC. The source, the constants and their justification, the bench, the tables and the study's answer on the Schmitt output stage are in `doc/seu_study.md`. The CI tables and the spacing of the sensitive nodes are committed in `doc/seu/`, and the study's tables in `doc/seu/study/`.
 
-CI strikes all four release 1 cells at both corners. `make seu` searches every node in every held state on a pool of one worker per core and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. No strike is left to `make study` yet.
+CI strikes all four release 1 cells at both corners. `make seu` searches every node in every held state on a pool of one worker per core and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. `make spacing` then measures the distance between the diffusions of every pair of nodes that upset below 30 fC, from a KLayout LVS of each cell against its CDL.
 
 The run ceiling of each cell and corner allows a run with no charge per state and 8 runs per search on average. At the ceilings, `make seu` would take 4,196 runs, the strike benches 1,076 (two per strike) and the fault build of `keeper_width_table` 388 on one core. The clean-clone `.ci/run` of commit ac70fc2 under `taskset -c 0,1` took 913 s, and its `make seu` 341 s for 1,015 runs, which is 0.67 core-seconds per run. The runs beyond those of that CI run (3,181 in `make seu` and 469 in the strike benches, on two cores, and 309 in the fault build, on one) would add 0.67 s × (3,650 / 2 + 309) = 1,434 s, which puts the worst case at 2,347 s (39 minutes), within the 45 minutes of the budget. At a whole search of 10 runs per strike it came to 46 minutes, which is why the ceiling is lower.
 
@@ -241,15 +241,29 @@ In the clean-clone `.ci/run` of commit ac70fc2 on this machine's 8 cores, `make 
 | spk_th22_su_st_1 | slow | 56 | 114 | 86 | 66 | 47 |
 | spk_th23_su_1 | slow | 108 | 222 | 187 | 126 | 110 |
 
+### The critical-charge study
+
+`make study` runs the study, which CI never runs, and `make study-views` copies its tables into `doc/seu/study/` when you mean to commit them. `python -m spoke_gates.seu report` then prints the Markdown tables of `doc/seu_study.md` from the committed tables. The study needs only the extracted netlists, so on a clean clone it draws and extracts the cells first.
+
+| Strikes | CI (`make seu` and `signoff run`) | `make study` |
+|---|---|---|
+| release 1 cells, every node and held state | typical and slow corners, searched to 30 fC | typical and slow corners, searched to 30 fC and carried on to 200 fC, with the transient charge |
+| kit-built C-element | none | typical and slow corners, as the release 1 cells |
+| source constants ta and tb halved and doubled | none | spk_th22_su_1 and spk_th22_su_st_1 at the typical corner |
+| output-stage drive and hysteresis | none | release 1 cells at both corners |
+
+On a clean clone of commit 26cbd85, `make study` took 869 s of wall time on this machine's 8 cores, with an empty HOME and the virtual environment, layouts and extraction built first. Its 6,161 strike runs in 1,048 searches took 840 s of that on a pool of one worker per core. The searches of one cell and corner take at most 20 runs each, so the run ceilings that the study prints are counts, like those of CI.
+
 ## Setting up and running
 
 You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`), and strikes every cell at both corners into `build/seu/` (`make seu`) |
+| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`), strikes every cell at both corners into `build/seu/` (`make seu`), and writes the spacing of the sensitive nodes into `build/seu/spacing.csv` (`make spacing`) |
 | `make check` | runs the tests (`pytest`), draws every cell again with a second Python release and compares the two layouts (`make second`), and runs `signoff run signoff/spoke_gates.toml` on what `make` built |
-| `make views` | copies the built LEF, Liberty and Verilog files and the critical-charge tables into `lef/`, `lib/`, `verilog/` and `doc/seu/` when you mean to commit them |
+| `make views` | copies the built LEF, Liberty and Verilog files, the critical-charge tables and the spacing report into `lef/`, `lib/`, `verilog/` and `doc/seu/` when you mean to commit them |
+| `make study` | runs the critical-charge study into `build/study/` (never in CI), and `make study-views` copies its tables into `doc/seu/study/` |
 
 The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`, and `make second` makes its own environment in `build/second/venv`. Run `make views` and commit the result whenever a layout, the characteriser or the strike testbench changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
 
@@ -314,7 +328,7 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
 | `spoke_gates/blocktb.py` | compiles and runs the pipeline stage's testbench on a netlist and judges its output |
 | `spoke_gates/characterise/` | walks and ngspice decks, the run pool, measurements, the Liberty and Verilog writers, and the FO4 comparison |
-| `spoke_gates/seu/` | the double-exponential source, the strike bench and its critical-charge search, the source charge check, and the tables |
+| `spoke_gates/seu/` | the double-exponential source, the strike bench and its critical-charge search, the source charge check, the tables, the node-spacing report, and the study with its output-stage runs and Markdown report |
 | `cells/` | hand-written CDL netlists and behavioural models (Verilog UDPs without timing) |
 | `lef/` | committed LEF, generated by `spoke_gates/lef.py` |
 | `lib/` | committed Liberty per corner, generated by `spoke_gates/characterise/` |
@@ -323,7 +337,7 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/design_review.rst` | the review of the plan and what covers each finding |
-| `doc/seu_study.md`, `doc/seu/` | the charge-injection testbench, its constants and the committed critical-charge tables |
+| `doc/seu_study.md`, `doc/seu/` | the charge-injection testbench, its constants, the study and its answer, the committed critical-charge tables and spacing report, and the study's tables in `doc/seu/study/` |
 
 ## Gate plans
 

@@ -1,6 +1,6 @@
 # Critical charge of the spoke-gates cells
 
-This study measures how much collected charge flips each node of each cell, on the netlist that `signoff extract` writes from the cell's layout, with the kit's models at the typical and slow corners. The testbench and its source are described here. The critical-charge tables that CI makes are committed under `doc/seu/`, and the comparison with the kit-built C-element, the node spacing and the answer on the Schmitt output stage follow with the study.
+This study measures how much collected charge flips each node of each cell, on the netlist that `signoff extract` writes from the cell's layout, with the kit's models at the typical and slow corners. It answers whether a Schmitt-trigger output stage lowers the output node's critical charge at small drives on this process. The tables that CI makes are committed under `doc/seu/`, and those of the study, which `make study` makes outside CI, under `doc/seu/study/`.
 
 ## The strike source
 
@@ -24,7 +24,7 @@ These constants were chosen for SG13G2 as follows.
 - ta is 4 tb, the least ratio at which every setting of the study's sweep (ta halved or doubled, tb halved or doubled) keeps ta at least 2 tb. With ta halved to 100 ps, or tb doubled to 100 ps, the ratio is exactly 2.
 - tb = 50 ps puts the PWL points 10 ps apart over the rise, the same as the maximum step. A strike run at tb = 5 ps needed a 1 ps step and took 1.94 s against 0.40 s (Design review, the finding on strike run time).
 
-No heavy-ion or device-simulation data for SG13G2 were available for this study, so these constants are not measured for the kit. The study will sweep each constant from half to twice its value to show how much each critical charge depends on them, and that sweep is not run yet.
+No heavy-ion or device-simulation data for SG13G2 were available for this study, so these constants are not measured for the kit. The study sweeps each constant from half to twice its value, and the section "Sweep of the source constants" shows how much each figure depends on them.
 
 The generator refuses a tb longer than ta, and the testbench refuses ta below 2 tb. `tests/test_seu_source.py` checks the formula and its limit against hand calculations, the PWL spacing, and the charge that ngspice collects from the PWL, which must lie within 1% of Q at the nominal constants and at ta = tb. The sign-off bench `source` does the same into `spk_th22_su_1` and is held to the specification's `source_charge` row of at most 1% at both corners. In the `signoff run` of the clean-clone CI run of commit ac70fc2, 30 fC came back as 29.977 fC at the nominal constants (0.076%) and 29.900 fC at ta = tb = 200 ps (0.333%) at both corners. The small loss is the linear interpolation of the PWL between its points.
 
@@ -53,7 +53,7 @@ Each search of one node in one state runs in one ngspice process in pipe mode, a
 
 In `signoff run`, one bench per cell strikes the cell again at both corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
-In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is not resolved by this search. The runs below are those of `make seu` in that run, and the same in the run of commit fe508ab, which printed the run ceilings given here.
+In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, and the same in the run of commit fe508ab, which printed the run ceilings given here.
 
 | Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
 |---|---|---|---|---|---|
@@ -65,3 +65,248 @@ In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the 
 | spk_th22_vb_1 | slow | 48 | 124 | 388 | 11.19 fC, qb down in A=0 B=1 Q=0 |
 | spk_th22_su_st_1 | slow | 56 | 114 | 452 | 17.99 fC, set1 down in A=1 B=0 Q=0 |
 | spk_th23_su_1 | slow | 108 | 222 | 870 | 10.78 fC, set2 down in A=0 B=1 C=0 Q=0 |
+
+## The study
+
+`make study` runs outside CI. It strikes every release 1 cell and the kit-built C-element at both corners with every search carried past 30 fC, sweeps the source constants on the plain and the Schmitt TH22, and measures the drive and hysteresis of each output stage. `make study-views` copies its tables into `doc/seu/study/`.
+
+| Part | Cells | Corners | Searches |
+|---|---|---|---|
+| Critical and transient charge up to 200 fC | the four release 1 cells and the kit-built C-element | typical and slow | 632 |
+| Sweep of ta and tb, four settings besides the nominal one | spk_th22_su_1 and spk_th22_su_st_1 | typical | 416 |
+| Output-stage drive and hysteresis, one DC and one transient run each | the four release 1 cells | typical and slow | none |
+
+A study search starts as the CI search does, at 30 fC, and bisects down to 0.1 fC when that run upsets, so its bracket below 30 fC is exactly the one in the CI table (`tests/test_seu_study.py::test_study_agrees_with_ci_below_30` compares the committed tables row by row). A search that holds at 30 fC goes on with a run at 200 fC and, where that upsets, bisects from 30 fC to 200 fC down to 0.1 fC, which is 12 runs with the one at 200 fC. A node that holds at 200 fC is given as above 200.
+
+Every run also records the extremes of Q after the strike. The transient charge is the least charge that takes Q past VDD/2 at any time after the strike, whether or not the cell then flips. It is searched from the tightest bracket that the runs of the upset search left, in at most 7 more runs. Those runs reach 0.1 fC only from a bracket of 12.8 fC or less, and a bracket still wider than 0.1 fC after them is given by its two ends. A search therefore takes at most 20 runs, and the study fails when one would take more.
+
+The kit-built C-element is the circuit that the customer builds today: `set_n` is the NAND of A and B (`sg13g2_nand2_1`), `hold_n` is the OAI21 of A, B and Q (`sg13g2_o21ai_1`), and Q is the NAND of `set_n` and `hold_n` (`sg13g2_nand2_1`). Each gate is its kit cell as `signoff extract` writes it. The bench gives it the drivers, the load of four `sg13g2_inv_1` and the held states of `spk_th22_su_1`, and takes `hold_n`, the inverse of Q in every held state, as its storage node. The nodes inside the kit cells are struck too, under their instance path (`xset.net1` is the stack node of the first NAND). The three gates are not placed and routed here, so `set_n`, `hold_n` and Q carry the capacitance of the kit cells but no wiring between them, which puts the critical charge of those nodes a little low against a placed version.
+
+The tables of this study were made by `make study` on a clean clone of commit 26cbd85, which took 869 s of wall time on this machine's 8 cores, 840 s of it in 6,161 strike runs. Each table names that commit in its third line. The Markdown tables below are printed by `python -m spoke_gates.seu report` from the committed tables, and `tests/test_seu_report.py` checks that this page holds each of them as printed.
+
+## Critical charge by node class
+
+Each entry is the least critical charge of a class of nodes over every node, strike sense and held state of the cell. The 30 fC columns answer the requirement as it is written, with the search ending at 30 fC, and come from the CI tables (for the kit-built C-element, from the first part of the study's own searches). The 200 fC columns give the same classes with every search carried on to 200 fC. The storage node is `qb` in the library cells and `hold_n` in the kit-built C-element, the stack nodes lie between series devices, the keeper nodes are those of the keeper and its hold networks, and a gate output is `set_n` of the kit-built C-element.
+
+| Cell | Node class | 30 fC typ | 200 fC typ | 30 fC slow | 200 fC slow |
+|---|---|---|---|---|---|
+| spk_th22_su_1 | input | above 30 | 77.48 | above 30 | 50.09 |
+| spk_th22_su_1 | storage | 17.34 | 17.34 | 12.13 | 12.13 |
+| spk_th22_su_1 | stack | 17.17 | 17.17 | 12.07 | 12.07 |
+| spk_th22_su_1 | keeper | above 30 | 167.21 | above 30 | 122.72 |
+| spk_th22_su_1 | Q | above 30 | 85.12 | above 30 | 60.96 |
+| spk_th22_vb_1 | input | above 30 | 77.07 | above 30 | 49.59 |
+| spk_th22_vb_1 | storage | 15.64 | 15.64 | 11.19 | 11.19 |
+| spk_th22_vb_1 | stack | 15.59 | 15.59 | 11.25 | 11.25 |
+| spk_th22_vb_1 | Q | above 30 | 94.33 | above 30 | 68.93 |
+| spk_th22_su_st_1 | input | above 30 | 83.12 | above 30 | 54.90 |
+| spk_th22_su_st_1 | storage | 25.31 | 25.31 | 18.28 | 18.28 |
+| spk_th22_su_st_1 | stack | 24.96 | 24.96 | 17.99 | 17.99 |
+| spk_th22_su_st_1 | keeper | above 30 | above 200 | above 30 | above 200 |
+| spk_th22_su_st_1 | Schmitt | above 30 | above 200 | above 30 | above 200 |
+| spk_th22_su_st_1 | Q | above 30 | 54.07 | above 30 | 40.38 |
+| spk_th23_su_1 | input | above 30 | 85.12 | above 30 | 57.72 |
+| spk_th23_su_1 | storage | 14.71 | 14.71 | 10.84 | 10.84 |
+| spk_th23_su_1 | stack | 14.59 | 14.59 | 10.78 | 10.78 |
+| spk_th23_su_1 | keeper | above 30 | 174.27 | above 30 | 127.37 |
+| spk_th23_su_1 | Q | above 30 | 91.59 | above 30 | 67.10 |
+| kit_c_element | input | above 30 | 81.96 | above 30 | 53.82 |
+| kit_c_element | storage | above 30 | 52.99 | above 30 | 32.57 |
+| kit_c_element | stack | above 30 | 53.49 | above 30 | 33.15 |
+| kit_c_element | gate output | above 30 | 81.55 | above 30 | 52.16 |
+| kit_c_element | Q | above 30 | 60.71 | above 30 | 39.63 |
+In every library cell only the storage node and the stack nodes upset below 30 fC, and the least critical charge of the cell lies between 14.59 fC (`spk_th23_su_1`) and 24.96 fC (`spk_th22_su_st_1`) at the typical corner, and between 10.78 fC and 17.99 fC at the slow corner. The inputs need 77 fC to 85 fC at the typical corner and Q needs 54 fC to 94 fC. The kit-built C-element has no node below 30 fC at either corner.
+
+## The output node
+
+The table gives Q's critical charge and its transient charge in every held state, for the strike that pushes Q away from its level (down while Q is high, up while it is low). Two figures joined by "to" are the ends of a transient bracket that the 7 runs left wider than 0.1 fC.
+
+| Cell | Held state | Strike | critical typ | transient typ | critical slow | transient slow |
+|---|---|---|---|---|---|---|
+| spk_th22_su_1 | A=0 B=1 Q=0 | up | 105.62 | 101.47 | 69.26 | 61.63 |
+| spk_th22_su_1 | A=0 B=1 Q=1 | down | 85.12 | 76.90 | 60.96 | 49.92 to 50.09 |
+| spk_th22_su_1 | A=1 B=0 Q=0 | up | 103.21 | 101.22 | 67.93 | 62.37 |
+| spk_th22_su_1 | A=1 B=0 Q=1 | down | 87.61 | 77.23 | 62.87 | 49.76 to 49.92 |
+| spk_th22_vb_1 | A=0 B=1 Q=0 | up | 114.34 | 104.29 | 75.82 | 61.88 to 62.21 |
+| spk_th22_vb_1 | A=0 B=1 Q=1 | down | 94.33 | 78.64 to 78.81 | 68.93 | 50.25 to 50.42 |
+| spk_th22_vb_1 | A=1 B=0 Q=0 | up | 115.66 | 105.04 to 105.70 | 77.23 | 62.54 to 62.87 |
+| spk_th22_vb_1 | A=1 B=0 Q=1 | down | 96.32 | 78.97 to 79.14 | 70.67 | 50.25 to 50.42 |
+| spk_th22_su_st_1 | A=0 B=1 Q=0 | up | 68.52 | 64.28 | 47.35 | 40.79 |
+| spk_th22_su_st_1 | A=0 B=1 Q=1 | down | 54.07 | 47.10 to 47.27 | 40.38 | 31.83 |
+| spk_th22_su_st_1 | A=1 B=0 Q=0 | up | 67.02 | 64.37 | 46.60 | 41.21 |
+| spk_th22_su_st_1 | A=1 B=0 Q=1 | down | 55.23 | 47.10 to 47.27 | 41.29 | 31.83 |
+| spk_th23_su_1 | A=0 B=0 C=1 Q=0 | up | 109.94 | 104.21 | 71.92 | 62.95 |
+| spk_th23_su_1 | A=0 B=0 C=1 Q=1 | down | 91.59 | 78.31 | 67.10 | 50.75 to 50.92 |
+| spk_th23_su_1 | A=0 B=1 C=0 Q=0 | up | 108.53 | 104.79 | 71.50 | 63.95 |
+| spk_th23_su_1 | A=0 B=1 C=0 Q=1 | down | 94.33 | 78.31 to 78.48 | 69.10 | 50.59 to 50.75 |
+| spk_th23_su_1 | A=1 B=0 C=0 Q=0 | up | 110.93 | 103.46 | 72.17 | 62.12 |
+| spk_th23_su_1 | A=1 B=0 C=0 Q=1 | down | 96.32 | 78.48 to 78.64 | 70.59 | 50.59 to 50.75 |
+| kit_c_element | A=0 B=1 Q=0 | up | 60.71 | 59.88 | 39.63 | 37.64 |
+| kit_c_element | A=0 B=1 Q=1 | down | 75.32 | 74.58 | 50.25 | 48.59 |
+| kit_c_element | A=1 B=0 Q=0 | up | 62.29 | 60.13 | 41.04 | 37.72 |
+| kit_c_element | A=1 B=0 Q=1 | down | 75.32 | 74.66 | 50.34 | 48.59 |
+The output stage of each cell drives Q as the next table gives. Q is held at VDD/2 by an ideal source while an ideal source holds QB at one rail and then the other, and the current into the Q source is the stage's pull-up (QB low) or pull-down (QB high) current. The hysteresis run sweeps QB from 0 V to VDD and back over 1 us each way with Q free and gives the QB levels at which Q crosses VDD/2. The plain inverter stages show 0.5 mV to 1.1 mV between the two levels, which is the lag of the sweep, not hysteresis. `spk_th22_su_1` drives Q with exactly the current of the kit's `sg13g2_inv_1`, whose devices have the same widths, within 2% at both corners (`tests/test_seu_study_sim.py::test_output_inverter_drives_as_the_kit_inverter`).
+
+| Cell | Corner | Pull-down (uA) | Pull-up (uA) | QB where Q falls (V) | QB where Q rises (V) | Hysteresis (mV) |
+|---|---|---|---|---|---|---|
+| spk_th22_su_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.5 |
+| spk_th22_vb_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.6 |
+| spk_th22_su_st_1 | typ_1p20V_25C | 139.5 | 96.6 | 0.7451 | 0.4931 | 252.1 |
+| spk_th23_su_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.7 |
+| spk_th22_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
+| spk_th22_vb_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
+| spk_th22_su_st_1 | slow_1p08V_125C | 75.7 | 55.6 | 0.6719 | 0.4451 | 226.8 |
+| spk_th23_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5459 | 0.5448 | 1.1 |
+## The answer on the Schmitt output stage
+
+At X1, the Schmitt-trigger output stage lowers the output node's critical charge on this process. With the output inverter of `spk_th22_su_1` replaced by the Schmitt stage of the same device widths, which is the comparison of the Schmitt-trigger paper (Guazzelli et al., "Schmitt Trigger on Output Inverters of NCL Gates for Soft Error Hardening: is it Enough?", Section IV), Q struck down needs 54.07 fC and 55.23 fC instead of 85.12 fC and 87.61 fC at the typical corner, and 40.38 fC and 41.29 fC instead of 60.96 fC and 62.87 fC at the slow corner. Struck up, Q needs 68.52 fC and 67.02 fC instead of 105.62 fC and 103.21 fC at the typical corner, and 47.35 fC and 46.60 fC instead of 69.26 fC and 67.93 fC at the slow corner. That is 31% to 37% less in every state at both corners, and the transient charge falls by 34% to 39%. The same change raises the critical charge of the storage node from 17.34 fC to 25.31 fC and of the set-stack node from 17.17 fC to 24.96 fC at the typical corner, and that of the inputs from 77.48 fC to 83.12 fC. The output-node loss that the paper found at its smallest drives therefore appears here at X1, together with the gain at the inputs and internal nodes that the paper also found. Because the storage and stack nodes are the weakest nodes of both cells, the Schmitt cell's least critical charge is still the higher one, 24.96 fC against 17.17 fC at the typical corner.
+
+The two stages do not give the same drive. At the same widths the Schmitt stage's series pairs give 55% of the inverter's pull-down current and 50% of its pull-up current at the typical corner, so this answer holds at equal device widths, and part of the loss may come from the weaker drive of Q rather than from the hysteresis. The comparison at equal output drive, `spk_th22_su_st_2` beside `spk_th22_su_1` with both loaded by four `sg13g2_inv_1`, follows with the release 2 drives and can give the opposite answer. It is a row of `signoff/pending` until then.
+
+The paper's Table 1 (65 nm bulk, X2 and X4) is context only. There the SU gate's output critical charge fell from 19.9 fC to 13.8 fC at X2 with the Schmitt stage, while its internal nodes rose from 8.5 fC to 13.8 fC. The figures here come from another process, another source and another pulse, and only the direction of each change is compared.
+
+## Sweep of the source constants
+
+The sweep repeats the study's searches on `spk_th22_su_1` and `spk_th22_su_st_1` at the typical corner with each constant halved and doubled. The table gives the least critical charge of Q and the least of all nodes, each with the node, sense and held state that gave it.
+
+| Setting | ta (ps) | tb (ps) | spk_th22_su_1 Q | spk_th22_su_1 least | spk_th22_su_st_1 Q | spk_th22_su_st_1 least |
+|---|---|---|---|---|---|---|
+| nominal | 200 | 50 | 85.12 (Q down, A=0 B=1 Q=1) | 17.17 (set1 down, A=1 B=0 Q=0) | 54.07 (Q down, A=0 B=1 Q=1) | 24.96 (set1 down, A=1 B=0 Q=0) |
+| ta halved | 100 | 50 | 63.62 (Q down, A=0 B=1 Q=1) | 12.89 (set1 down, A=1 B=0 Q=0) | 42.78 (Q down, A=0 B=1 Q=1) | 19.45 (set1 down, A=1 B=0 Q=0) |
+| ta doubled | 400 | 50 | 126.46 (Q down, A=0 B=1 Q=1) | 25.37 (set1 down, A=1 B=0 Q=0) | 75.90 (Q down, A=0 B=1 Q=1) | 35.31 (set1 down, A=1 B=0 Q=0) |
+| tb halved | 200 | 25 | 80.39 (Q down, A=0 B=1 Q=1) | 16.29 (set1 down, A=1 B=0 Q=0) | 52.08 (Q down, A=0 B=1 Q=1) | 24.08 (set1 down, A=1 B=0 Q=0) |
+| tb doubled | 200 | 100 | 96.41 (Q down, A=0 B=1 Q=1) | 19.28 (set1 down, A=1 B=0 Q=0) | 59.22 (Q down, A=0 B=1 Q=1) | 27.30 (set1 down, A=1 B=0 Q=0) |
+Every figure moves with the constants, ta most of all. Q's critical charge in `spk_th22_su_1` goes from 63.62 fC to 126.46 fC as ta goes from 100 ps to 400 ps, and the least critical charge of the cell from 12.89 fC to 25.37 fC, because a longer pulse delivers its charge more slowly against the same restoring current. Halving or doubling tb moves the figures by 3% to 13%. The answer does not move: in every setting the Schmitt cell's Q needs 60% to 67% of the plain cell's charge, and the set-stack node in A=1 B=0 Q=0 stays the weakest node of both cells. Absolute critical charges of this study therefore carry the uncertainty of ta, which is not measured for SG13G2, while the comparisons between cells do not.
+
+## Node spacing
+
+`make spacing`, part of `make` and so of CI, reads each cell's GDS, extracts its devices and nets with KLayout, and compares the extracted netlist with the cell's CDL. The cross-reference of that comparison gives every layout net its schematic name, because only the pins carry labels in the layout. For every pair of nodes that upset below 30 fC at either corner in the CI tables, it gives the least distance between the source and drain diffusions (Activ outside GatPoly) of the two nets. It fails when the comparison does not match, or when a sensitive node has no layout net or no diffusion. The report is committed as `doc/seu/spacing.csv` and compared with the one that each CI run builds.
+
+| Cell | Node | Node | Distance (um) | First node, typ / slow (fC) | Second node, typ / slow (fC) |
+|---|---|---|---|---|---|
+| spk_th22_su_1 | qb | reset1 | 0.130 | 17.34 / 12.13 | 30.17 / 19.10 |
+| spk_th22_su_1 | qb | set1 | 0.130 | 17.34 / 12.13 | 17.17 / 12.07 |
+| spk_th22_su_1 | reset1 | set1 | 0.960 | 30.17 / 19.10 | 17.17 / 12.07 |
+| spk_th22_vb_1 | qb | reset_a | 0.130 | 15.64 / 11.19 | 23.32 / 15.29 |
+| spk_th22_vb_1 | qb | reset_b | 0.130 | 15.64 / 11.19 | 23.50 / 15.41 |
+| spk_th22_vb_1 | qb | set_a | 0.130 | 15.64 / 11.19 | 15.70 / 11.31 |
+| spk_th22_vb_1 | qb | set_b | 0.130 | 15.64 / 11.19 | 15.59 / 11.25 |
+| spk_th22_vb_1 | reset_a | reset_b | 0.130 | 23.32 / 15.29 | 23.50 / 15.41 |
+| spk_th22_vb_1 | reset_a | set_a | 1.840 | 23.32 / 15.29 | 15.70 / 11.31 |
+| spk_th22_vb_1 | reset_a | set_b | 1.984 | 23.32 / 15.29 | 15.59 / 11.25 |
+| spk_th22_vb_1 | reset_b | set_a | 1.984 | 23.50 / 15.41 | 15.70 / 11.31 |
+| spk_th22_vb_1 | reset_b | set_b | 1.840 | 23.50 / 15.41 | 15.59 / 11.25 |
+| spk_th22_vb_1 | set_a | set_b | 0.130 | 15.70 / 11.31 | 15.59 / 11.25 |
+| spk_th22_su_st_1 | qb | reset1 | 0.130 | 25.31 / 18.28 | 41.04 / 26.72 |
+| spk_th22_su_st_1 | qb | set1 | 0.130 | 25.31 / 18.28 | 24.96 / 17.99 |
+| spk_th22_su_st_1 | reset1 | set1 | 0.960 | 41.04 / 26.72 | 24.96 / 17.99 |
+| spk_th23_su_1 | qb | reset1 | 0.640 | 14.71 / 10.84 | 34.15 / 22.62 |
+| spk_th23_su_1 | qb | reset2 | 0.130 | 14.71 / 10.84 | 31.49 / 20.33 |
+| spk_th23_su_1 | qb | set1 | 0.130 | 14.71 / 10.84 | 17.05 / 12.89 |
+| spk_th23_su_1 | qb | set2 | 0.130 | 14.71 / 10.84 | 14.59 / 10.78 |
+| spk_th23_su_1 | reset1 | reset2 | 0.130 | 34.15 / 22.62 | 31.49 / 20.33 |
+| spk_th23_su_1 | reset1 | set1 | 2.014 | 34.15 / 22.62 | 17.05 / 12.89 |
+| spk_th23_su_1 | reset1 | set2 | 3.854 | 34.15 / 22.62 | 14.59 / 10.78 |
+| spk_th23_su_1 | reset2 | set1 | 1.607 | 31.49 / 20.33 | 17.05 / 12.89 |
+| spk_th23_su_1 | reset2 | set2 | 3.368 | 31.49 / 20.33 | 14.59 / 10.78 |
+| spk_th23_su_1 | set1 | set2 | 0.640 | 17.05 / 12.89 | 14.59 / 10.78 |
+Most sensitive pairs are neighbouring diffusions across one gate, 0.130 um apart (the gate length): `qb` and the set-stack node across the A gate of the set stack, and `qb` and the reset-stack node across the A gate of the reset stack, so a single strike near that gate can charge both nodes at once. Such a strike would push both toward the same flip (the set-stack node down and `qb` down in A=1 B=0 Q=0), so a charge shared between them is at least as harmful as one collected by either node. The set-stack and reset-stack nodes of the Sutherland cells lie 0.960 um apart across the gap between the two rows. `tests/test_seu_spacing.py` checks the `qb` to `set1` distance (one gate length), `reset1` to `set1` (the gap between the stack rows) and `keep_n` to `set1` (the keeper gate, a contacted `qb` region and the A gate) of `spk_th22_su_1` against values worked out from the PCell's rules, and the measurement itself on two rectangles at known distances.
+
+## Comparison with the kit-built C-element
+
+The kit-built C-element upsets at no node below 30 fC. Its weakest node is `hold_n` struck up in A=0 B=1 Q=1, at 52.99 fC at the typical corner and 32.57 fC at the slow corner, against 17.17 fC and 12.07 fC for the set-stack node of `spk_th22_su_1`. Its internal nodes are the outputs of full-strength kit gates, whereas the storage node of a weak-keeper C-element is held by minimum-width keeper devices. Its output node is weaker than that of `spk_th22_su_1` (60.71 fC struck up and 75.32 fC struck down at the typical corner, against 103.21 fC and 85.12 fC), because Q is itself part of that circuit's feedback loop, so a dip on Q reaches `hold_n` through one full-strength gate, and Q is held low through two NMOS in series. The kit-built circuit takes 23.59 um2 in 13 sites against 14.515 um2 in 8 sites for `spk_th22_su_1`, and STA sees a combinational loop through it. The three TH22 cells therefore give up 28 fC to 37 fC of the least critical charge of the circuit that they replace at the typical corner, in exchange for area and a state that STA can see. On charge alone the library's cells do not win.
+
+## Critical charge of every node
+
+Each entry gives the critical charge at the typical corner and then at the slow corner, in fC, with every search carried on to 200 fC. A dash means no upset up to 200 fC, which is always the case for a strike that pushes a node toward its held level.
+
+### spk_th22_su_1
+
+| Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
+|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | 79.6 / 51.3 |
+| A | up | 98.5 / 58.9 | - / - | - / - | - / - |
+| B | down | - / - | 77.5 / 50.1 | - / - | - / - |
+| B | up | - / - | - / - | 97.1 / 58.1 | - / - |
+| Q | down | - / - | 85.1 / 61.0 | - / - | 87.6 / 62.9 |
+| Q | up | 105.6 / 69.3 | - / - | 103.2 / 67.9 | - / - |
+| keep_n | down | 171.7 / 128.9 | - / - | 167.2 / 122.7 | - / - |
+| keep_p | up | - / - | - / - | - / - | - / - |
+| qb | down | 18.2 / 12.9 | - / - | 17.3 / 12.1 | - / - |
+| qb | up | - / - | 30.4 / 19.2 | - / - | 31.2 / 19.9 |
+| reset1 | up | - / - | 30.2 / 19.1 | - / - | - / 151.5 |
+| set1 | down | - / 167.5 | - / - | 17.2 / 12.1 | - / - |
+### spk_th22_vb_1
+
+| Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
+|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | 77.1 / 49.6 |
+| A | up | 96.2 / 57.4 | - / - | - / - | - / - |
+| B | down | - / - | 77.1 / 49.6 | - / - | - / - |
+| B | up | - / - | - / - | 96.2 / 57.5 | - / - |
+| Q | down | - / - | 94.3 / 68.9 | - / - | 96.3 / 70.7 |
+| Q | up | 114.3 / 75.8 | - / - | 115.7 / 77.2 | - / - |
+| qb | down | 15.6 / 11.2 | - / - | 15.8 / 11.3 | - / - |
+| qb | up | - / - | 23.4 / 15.2 | - / - | 23.6 / 15.4 |
+| reset_a | up | - / - | 23.3 / 15.3 | - / - | 115.4 / 82.5 |
+| reset_b | up | - / - | 114.9 / 82.0 | - / - | 23.5 / 15.4 |
+| set_a | down | 136.2 / 92.3 | - / - | 15.7 / 11.3 | - / - |
+| set_b | down | 15.6 / 11.2 | - / - | 136.3 / 92.4 | - / - |
+### spk_th22_su_st_1
+
+| Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
+|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | 85.1 / 55.6 |
+| A | up | 103.3 / 62.5 | - / - | - / - | - / - |
+| B | down | - / - | 83.1 / 54.9 | - / - | - / - |
+| B | up | - / - | - / - | 101.6 / 61.6 | - / - |
+| Q | down | - / - | 54.1 / 40.4 | - / - | 55.2 / 41.3 |
+| Q | up | 68.5 / 47.3 | - / - | 67.0 / 46.6 | - / - |
+| keep_n | down | - / - | - / - | - / - | - / - |
+| keep_p | up | - / - | - / - | - / - | - / - |
+| qb | down | 25.7 / 18.6 | - / - | 25.3 / 18.3 | - / - |
+| qb | up | - / - | 41.7 / 27.2 | - / - | 41.6 / 27.1 |
+| reset1 | up | - / - | 41.0 / 26.7 | - / - | - / 188.0 |
+| schmitt_n | down | - / - | - / - | - / - | - / - |
+| schmitt_p | up | - / - | - / - | - / - | - / - |
+| set1 | down | - / 195.4 | - / - | 25.0 / 18.0 | - / - |
+### spk_th23_su_1
+
+| Node | Strike | A=0 B=0 C=1 Q=0 | A=0 B=0 C=1 Q=1 | A=0 B=1 C=0 Q=0 | A=0 B=1 C=0 Q=1 | A=1 B=0 C=0 Q=0 | A=1 B=0 C=0 Q=1 |
+|---|---|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | - / - | - / - | 85.1 / 57.7 |
+| A | up | 100.6 / 60.8 | - / - | 99.9 / 60.3 | - / - | - / - | - / - |
+| B | down | - / - | - / - | - / - | 88.4 / 59.1 | - / - | - / - |
+| B | up | 103.1 / 63.0 | - / - | - / - | - / - | 102.5 / 62.5 | - / - |
+| C | down | - / - | 86.6 / 58.4 | - / - | - / - | - / - | - / - |
+| C | up | - / - | - / - | 101.2 / 61.9 | - / - | 103.5 / 63.5 | - / - |
+| Q | down | - / - | 91.6 / 67.1 | - / - | 94.3 / 69.1 | - / - | 96.3 / 70.6 |
+| Q | up | 109.9 / 71.9 | - / - | 108.5 / 71.5 | - / - | 110.9 / 72.2 | - / - |
+| hold0_1 | up | - / - | - / - | - / - | - / - | - / - | - / - |
+| hold0_2 | up | - / - | - / - | - / - | - / - | - / - | - / - |
+| keep_n | down | 179.9 / 133.5 | - / - | 174.3 / 127.4 | - / - | 187.1 / 142.9 | - / - |
+| keep_p | up | - / - | 191.2 / - | - / - | - / - | - / - | - / - |
+| qb | down | 15.5 / 11.5 | - / - | 14.7 / 10.8 | - / - | 17.1 / 12.9 | - / - |
+| qb | up | - / - | 31.7 / 20.4 | - / - | 32.6 / 21.1 | - / - | 34.0 / 22.3 |
+| reset1 | up | - / - | - / 151.4 | - / - | - / - | - / - | 34.2 / 22.6 |
+| reset2 | up | - / - | 31.5 / 20.3 | - / - | 125.9 / 93.4 | - / - | 34.2 / 22.7 |
+| set1 | down | - / 179.2 | - / - | - / 174.8 | - / - | 17.1 / 12.9 | - / - |
+| set2 | down | - / 166.9 | - / - | 14.6 / 10.8 | - / - | 31.5 / 24.1 | - / - |
+### kit_c_element
+
+| Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
+|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | 82.0 / 53.8 |
+| A | up | 102.0 / 62.1 | - / - | - / - | - / - |
+| B | down | - / - | 83.3 / 54.3 | - / - | - / - |
+| B | up | - / - | - / - | 101.6 / 62.2 | - / - |
+| Q | down | - / - | 75.3 / 50.3 | - / - | 75.3 / 50.3 |
+| Q | up | 60.7 / 39.6 | - / - | 62.3 / 41.0 | - / - |
+| hold_n | down | 56.6 / 37.6 | - / - | 58.3 / 39.0 | - / - |
+| hold_n | up | - / - | 53.0 / 32.6 | - / - | 54.1 / 33.6 |
+| set_n | down | 81.5 / 52.2 | - / - | 83.5 / 53.9 | - / - |
+| set_n | up | - / - | - / - | - / - | - / - |
+| xhold.net1 | down | - / - | - / - | - / - | - / - |
+| xhold.net14 | up | - / - | - / - | - / - | 53.5 / 33.2 |
+| xout.net1 | down | - / - | 74.7 / 49.9 | - / - | 74.8 / 50.0 |
+| xset.net1 | down | - / - | - / - | 82.4 / 52.9 | - / - |
