@@ -115,6 +115,7 @@ Each entry is the least critical charge of a class of nodes over every node, str
 | kit_c_element | stack | above 30 | 53.49 | above 30 | 33.15 |
 | kit_c_element | gate output | above 30 | 81.55 | above 30 | 52.16 |
 | kit_c_element | Q | above 30 | 60.71 | above 30 | 39.63 |
+
 In every library cell only the storage node and the stack nodes upset below 30 fC, and the least critical charge of the cell lies between 14.59 fC (`spk_th23_su_1`) and 24.96 fC (`spk_th22_su_st_1`) at the typical corner, and between 10.78 fC and 17.99 fC at the slow corner. The inputs need 77 fC to 85 fC at the typical corner and Q needs 54 fC to 94 fC. The kit-built C-element has no node below 30 fC at either corner.
 
 ## The output node
@@ -145,6 +146,7 @@ The table gives Q's critical charge and its transient charge in every held state
 | kit_c_element | A=0 B=1 Q=1 | down | 75.32 | 74.58 | 50.25 | 48.59 |
 | kit_c_element | A=1 B=0 Q=0 | up | 62.29 | 60.13 | 41.04 | 37.72 |
 | kit_c_element | A=1 B=0 Q=1 | down | 75.32 | 74.66 | 50.34 | 48.59 |
+
 The output stage of each cell drives Q as the next table gives. Q is held at VDD/2 by an ideal source while an ideal source holds QB at one rail and then the other, and the current into the Q source is the stage's pull-up (QB low) or pull-down (QB high) current. The hysteresis run sweeps QB from 0 V to VDD and back over 1 us each way with Q free and gives the QB levels at which Q crosses VDD/2. The plain inverter stages show 0.5 mV to 1.1 mV between the two levels, which is the lag of the sweep, not hysteresis. `spk_th22_su_1` drives Q with exactly the current of the kit's `sg13g2_inv_1`, whose devices have the same widths, within 2% at both corners (`tests/test_seu_study_sim.py::test_output_inverter_drives_as_the_kit_inverter`).
 
 | Cell | Corner | Pull-down (uA) | Pull-up (uA) | QB where Q falls (V) | QB where Q rises (V) | Hysteresis (mV) |
@@ -157,6 +159,7 @@ The output stage of each cell drives Q as the next table gives. Q is held at VDD
 | spk_th22_vb_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
 | spk_th22_su_st_1 | slow_1p08V_125C | 75.7 | 55.6 | 0.6719 | 0.4451 | 226.8 |
 | spk_th23_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5459 | 0.5448 | 1.1 |
+
 ## The answer on the Schmitt output stage
 
 At X1, the Schmitt-trigger output stage lowers the output node's critical charge on this process. With the output inverter of `spk_th22_su_1` replaced by the Schmitt stage of the same device widths, which is the comparison of the Schmitt-trigger paper (Guazzelli et al., "Schmitt Trigger on Output Inverters of NCL Gates for Soft Error Hardening: is it Enough?", Section IV), Q struck down needs 54.07 fC and 55.23 fC instead of 85.12 fC and 87.61 fC at the typical corner, and 40.38 fC and 41.29 fC instead of 60.96 fC and 62.87 fC at the slow corner. Struck up, Q needs 68.52 fC and 67.02 fC instead of 105.62 fC and 103.21 fC at the typical corner, and 47.35 fC and 46.60 fC instead of 69.26 fC and 67.93 fC at the slow corner. That is 31% to 37% less in every state at both corners, and the transient charge falls by 34% to 39%. The same change raises the critical charge of the storage node from 17.34 fC to 25.31 fC and of the set-stack node from 17.17 fC to 24.96 fC at the typical corner, and that of the inputs from 77.48 fC to 83.12 fC. The output-node loss that the paper found at its smallest drives therefore appears here at X1, together with the gain at the inputs and internal nodes that the paper also found. Because the storage and stack nodes are the weakest nodes of both cells, the Schmitt cell's least critical charge is still the higher one, 24.96 fC against 17.17 fC at the typical corner.
@@ -176,6 +179,7 @@ The sweep repeats the study's searches on `spk_th22_su_1` and `spk_th22_su_st_1`
 | ta doubled | 400 | 50 | 126.46 (Q down, A=0 B=1 Q=1) | 25.37 (set1 down, A=1 B=0 Q=0) | 75.90 (Q down, A=0 B=1 Q=1) | 35.31 (set1 down, A=1 B=0 Q=0) |
 | tb halved | 200 | 25 | 80.39 (Q down, A=0 B=1 Q=1) | 16.29 (set1 down, A=1 B=0 Q=0) | 52.08 (Q down, A=0 B=1 Q=1) | 24.08 (set1 down, A=1 B=0 Q=0) |
 | tb doubled | 200 | 100 | 96.41 (Q down, A=0 B=1 Q=1) | 19.28 (set1 down, A=1 B=0 Q=0) | 59.22 (Q down, A=0 B=1 Q=1) | 27.30 (set1 down, A=1 B=0 Q=0) |
+
 Every figure moves with the constants, ta most of all. Q's critical charge in `spk_th22_su_1` goes from 63.62 fC to 126.46 fC as ta goes from 100 ps to 400 ps, and the least critical charge of the cell from 12.89 fC to 25.37 fC, because a longer pulse delivers its charge more slowly against the same restoring current. Halving or doubling tb moves the figures by 3% to 13%. The answer does not move: in every setting the Schmitt cell's Q needs 60% to 67% of the plain cell's charge, and the set-stack node in A=1 B=0 Q=0 stays the weakest node of both cells. Absolute critical charges of this study therefore carry the uncertainty of ta, which is not measured for SG13G2, while the comparisons between cells do not.
 
 ## Node spacing
@@ -210,6 +214,7 @@ Every figure moves with the constants, ta most of all. Q's critical charge in `s
 | spk_th23_su_1 | reset2 | set1 | 1.607 | 31.49 / 20.33 | 17.05 / 12.89 |
 | spk_th23_su_1 | reset2 | set2 | 3.368 | 31.49 / 20.33 | 14.59 / 10.78 |
 | spk_th23_su_1 | set1 | set2 | 0.640 | 17.05 / 12.89 | 14.59 / 10.78 |
+
 Most sensitive pairs are neighbouring diffusions across one gate, 0.130 um apart (the gate length): `qb` and the set-stack node across the A gate of the set stack, and `qb` and the reset-stack node across the A gate of the reset stack, so a single strike near that gate can charge both nodes at once. Such a strike would push both toward the same flip (the set-stack node down and `qb` down in A=1 B=0 Q=0), so a charge shared between them is at least as harmful as one collected by either node. The set-stack and reset-stack nodes of the Sutherland cells lie 0.960 um apart across the gap between the two rows. `tests/test_seu_spacing.py` checks the `qb` to `set1` distance (one gate length), `reset1` to `set1` (the gap between the stack rows) and `keep_n` to `set1` (the keeper gate, a contacted `qb` region and the A gate) of `spk_th22_su_1` against values worked out from the PCell's rules, and the measurement itself on two rectangles at known distances.
 
 ## Comparison with the kit-built C-element
@@ -236,6 +241,7 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | qb | up | - / - | 30.4 / 19.2 | - / - | 31.2 / 19.9 |
 | reset1 | up | - / - | 30.2 / 19.1 | - / - | - / 151.5 |
 | set1 | down | - / 167.5 | - / - | 17.2 / 12.1 | - / - |
+
 ### spk_th22_vb_1
 
 | Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
@@ -252,6 +258,7 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | reset_b | up | - / - | 114.9 / 82.0 | - / - | 23.5 / 15.4 |
 | set_a | down | 136.2 / 92.3 | - / - | 15.7 / 11.3 | - / - |
 | set_b | down | 15.6 / 11.2 | - / - | 136.3 / 92.4 | - / - |
+
 ### spk_th22_su_st_1
 
 | Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
@@ -270,6 +277,7 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | schmitt_n | down | - / - | - / - | - / - | - / - |
 | schmitt_p | up | - / - | - / - | - / - | - / - |
 | set1 | down | - / 195.4 | - / - | 25.0 / 18.0 | - / - |
+
 ### spk_th23_su_1
 
 | Node | Strike | A=0 B=0 C=1 Q=0 | A=0 B=0 C=1 Q=1 | A=0 B=1 C=0 Q=0 | A=0 B=1 C=0 Q=1 | A=1 B=0 C=0 Q=0 | A=1 B=0 C=0 Q=1 |
@@ -292,6 +300,7 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | reset2 | up | - / - | 31.5 / 20.3 | - / - | 125.9 / 93.4 | - / - | 34.2 / 22.7 |
 | set1 | down | - / 179.2 | - / - | - / 174.8 | - / - | 17.1 / 12.9 | - / - |
 | set2 | down | - / 166.9 | - / - | 14.6 / 10.8 | - / - | 31.5 / 24.1 | - / - |
+
 ### kit_c_element
 
 | Node | Strike | A=0 B=1 Q=0 | A=0 B=1 Q=1 | A=1 B=0 Q=0 | A=1 B=0 Q=1 |
@@ -310,3 +319,4 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | xhold.net14 | up | - / - | - / - | - / - | 53.5 / 33.2 |
 | xout.net1 | down | - / - | 74.7 / 49.9 | - / - | 74.8 / 50.0 |
 | xset.net1 | down | - / - | - / - | 82.4 / 52.9 | - / - |
+
