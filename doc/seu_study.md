@@ -166,7 +166,7 @@ At X1, the Schmitt-trigger output stage lowers the output node's critical charge
 
 The two stages do not give the same drive. At the same widths the Schmitt stage's series pairs give 55% of the inverter's pull-down current and 50% of its pull-up current at the typical corner, so this answer holds at equal device widths, and part of the loss may come from the weaker drive of Q rather than from the hysteresis. The comparison at equal output drive, `spk_th22_su_st_2` beside `spk_th22_su_1` with both loaded by four `sg13g2_inv_1`, follows with the release 2 drives and can give the opposite answer. It is a row of `signoff/pending` until then.
 
-The paper's Table 1 (65 nm bulk, X2 and X4) is context only. There the SU gate's output critical charge fell from 19.9 fC to 13.8 fC at X2 with the Schmitt stage, while its internal nodes rose from 8.5 fC to 13.8 fC. The figures here come from another process, another source and another pulse, and only the direction of each change is compared.
+The paper's Table 1 (its X2 and X4 cells, on another bulk process) is context only. There the SU gate's output critical charge fell from 19.9 fC to 13.8 fC at X2 with the Schmitt stage, while its internal nodes rose from 8.5 fC to 13.8 fC. The figures here come from another process, another source and another pulse, and only the direction of each change is compared.
 
 ## Sweep of the source constants
 
