@@ -414,37 +414,45 @@ class Outcome:
     seconds: float
 
 
-def search_one(bench, state, strike, folder, budget=None):
-    """The critical-charge search of one node in one held state, in one ngspice process."""
-    session = Session(folder, text(bench, state, strike))
-    steps = commands(bench)
+def in_session(folder, deck_text, action, where):
+    """action(session) in one ngspice process, which is killed on any failure. A failure of the
+    bench or of its run ceiling names where it happened. Returns what action gave and the
+    core-seconds of the process."""
+    session = Session(folder, deck_text)
     try:
-        result = search.bisect(lambda charge: judge(session.strike(charge, steps), state, bench.corner.vdd),
-                               budget=budget)
+        value = action(session)
     except (BenchError, search.CeilingError) as error:
         session.kill()
-        raise type(error)(f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}, allowed {budget} "
-                          f"runs: {error}") from None
+        raise type(error)(f"{where}: {error}") from None
     except BaseException:
         session.kill()
         raise
-    seconds = session.close()
+    return value, session.close()
+
+
+def search_one(bench, state, strike, folder, budget=None):
+    """The critical-charge search of one node in one held state, in one ngspice process."""
+    steps = commands(bench)
+
+    def find(session):
+        return search.bisect(lambda charge: judge(session.strike(charge, steps), state, bench.corner.vdd),
+                             budget=budget)
+
+    result, seconds = in_session(folder, text(bench, state, strike), find,
+                                 f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}, "
+                                 f"allowed {budget} runs")
     return Outcome(state, strike, result, seconds)
 
 
 def hold_run(bench, state, folder):
     """A run of the state with no charge, in which the cell must hold. Returns its core-seconds."""
-    session = Session(folder, text(bench, state, bench.strikes[0]))
-    try:
+    def hold(session):
         if judge(session.strike(0.0, commands(bench)), state, bench.corner.vdd):
             raise BenchError("the cell flips with no charge")
-    except BenchError as error:
-        session.kill()
-        raise BenchError(f"{bench.cell} {bench.corner.name}, {state.label}: {error}") from None
-    except BaseException:
-        session.kill()
-        raise
-    return session.close()
+
+    _, seconds = in_session(folder, text(bench, state, bench.strikes[0]), hold,
+                            f"{bench.cell} {bench.corner.name}, {state.label}")
+    return seconds
 
 
 def searches(bench):

@@ -133,27 +133,24 @@ class Outcome:
 
 
 def search_one(setup, state, strike, folder):
-    session = bench.Session(folder, bench.text(setup, state, strike))
     steps = commands(setup)
-    count = [0]
 
-    def strike_at(charge):
-        count[0] += 1
-        if count[0] > RUNS_PER_SEARCH:
-            raise search.CeilingError(f"a search would pass {RUNS_PER_SEARCH} runs")
-        figures = session.strike(charge, steps)
-        return bench.judge(figures, state, setup.corner.vdd), crossed(figures, state, setup.corner.vdd)
+    def find(session):
+        count = [0]
 
-    try:
-        finding = study_search(strike_at)
-    except (bench.BenchError, search.CeilingError) as error:
-        session.kill()
-        raise type(error)(f"{setup.cell} {setup.corner.name} ta {setup.ta * 1e12:g} ps tb {setup.tb * 1e12:g} ps, "
-                          f"{strike.label} in {state.label}: {error}") from None
-    except BaseException:
-        session.kill()
-        raise
-    return Outcome(state, strike, finding, session.close())
+        def strike_at(charge):
+            count[0] += 1
+            if count[0] > RUNS_PER_SEARCH:
+                raise search.CeilingError(f"a search would pass {RUNS_PER_SEARCH} runs")
+            figures = session.strike(charge, steps)
+            return bench.judge(figures, state, setup.corner.vdd), crossed(figures, state, setup.corner.vdd)
+
+        return study_search(strike_at)
+
+    finding, seconds = bench.in_session(folder, bench.text(setup, state, strike), find,
+                                        f"{setup.cell} {setup.corner.name} ta {setup.ta * 1e12:g} ps "
+                                        f"tb {setup.tb * 1e12:g} ps, {strike.label} in {state.label}")
+    return Outcome(state, strike, finding, seconds)
 
 
 def _search_job(arguments):
