@@ -16,12 +16,15 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 
 # A second Python release draws the catalogue again, because float sums once
-# moved shapes between releases. Debian's own python3 is the second release
-# where the first comes from elsewhere.
-export SECOND_PYTHON ?= /usr/bin/python3
+# moved shapes between releases. SECOND_PYTHON names it; when it is not set,
+# the build takes the first python3.N on PATH or in /usr/bin whose release
+# differs from its own, says which, and fails with the list it tried when
+# there is none. build/second/python names the pick.
+export SECOND_PYTHON
+SECOND_PICK := build/second/python
 SECOND_VENV := build/second/venv
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
-SOURCES := $(filter-out spoke_gates/blocktb.py,$(wildcard spoke_gates/*.py))
+SOURCES := $(filter-out spoke_gates/blocktb.py spoke_gates/secondpython.py,$(wildcard spoke_gates/*.py))
 CHARACTERISER := $(wildcard spoke_gates/characterise/*.py)
 STRIKER := $(wildcard spoke_gates/seu/*.py)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -35,7 +38,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/spk_pipeline_stage/base
 BLOCK_SOURCES := block/config.mk block/constraint.sdc block/pipeline_stage.v
 
-.PHONY: all gds lef extracted lib compare block seu spacing views study study-views check test second signoff clean
+.PHONY: all gds lef extracted lib compare block seu spacing views study study-views check test second signoff clean FORCE
 .DELETE_ON_ERROR:
 
 all: gds lef lib compare block seu spacing
@@ -92,7 +95,15 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(LEF) build/characterise/
 	tail -24 build/block/flow.log; \
 	echo "block: flow finished in $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-build/blocktb/.done: $(BLOCK_RESULTS)/6_final.odb block/tb_pipeline_stage.v spoke_gates/blocktb.py $(MODELS)
+# the block testbench's watchdog, a VPI module for the vvp on PATH, with the
+# compiler flags of that Icarus installation and no warning let through
+build/vpi/spk_watchdog.vpi: block/spk_watchdog.c
+	rm -rf build/vpi
+	mkdir -p build/vpi
+	$(CC) $$(iverilog-vpi --cflags) -Werror -c -o build/vpi/spk_watchdog.o $<
+	$(CC) $$(iverilog-vpi --ldflags) -o $@ build/vpi/spk_watchdog.o $$(iverilog-vpi --ldlibs)
+
+build/blocktb/.done: $(BLOCK_RESULTS)/6_final.odb block/tb_pipeline_stage.v spoke_gates/blocktb.py $(MODELS) build/vpi/spk_watchdog.vpi
 	rm -rf build/blocktb
 	$(PYTHON) -m spoke_gates.blocktb --netlist block/pipeline_stage.v --models build/verilog --work build/blocktb/structural
 	$(PYTHON) -m spoke_gates.blocktb --netlist $(BLOCK_RESULTS)/6_final.v --models build/verilog --work build/blocktb/routed
@@ -140,9 +151,13 @@ views: all
 # the same layouts under a second Python release
 second: build/second/.same
 
-$(SECOND_VENV)/.installed: pyproject.toml
+# picked on every run, and rewritten only when the pick changes
+$(SECOND_PICK): FORCE $(VENV)/.installed
+	$(PYTHON) -m spoke_gates.secondpython --out $@
+
+$(SECOND_VENV)/.installed: pyproject.toml $(SECOND_PICK)
 	rm -rf $(SECOND_VENV)
-	$(SECOND_PYTHON) -m venv $(SECOND_VENV)
+	$$(cat $(SECOND_PICK)) -m venv $(SECOND_VENV)
 	$(SECOND_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
@@ -155,11 +170,13 @@ build/second/.same: $(GDS) $(SOURCES) $(SECOND_VENV)/.installed
 # tests and sign-off
 check: test second signoff
 
-test: all
-	$(PYTHON) -m pytest -q -rxX tests
+test: all $(SECOND_PICK)
+	SECOND_PYTHON=$$(cat $(SECOND_PICK)) $(PYTHON) -m pytest -q -rxX tests
 
 signoff: all
 	signoff run signoff/spoke_gates.toml
 
 clean:
 	rm -rf build
+
+FORCE:

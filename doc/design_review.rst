@@ -19,8 +19,9 @@ testbench again after the fixes of findings 38 to 43. Findings 58 to 66
 come from a reviewer who read the critical-charge study (its continued and
 transient searches, the kit-built C-element's bench, the output-stage runs
 and the node-spacing report) against the same two documents before it
-landed. Findings 50 to 57 belong to the plan's review of the release 2
-work and are taken up by the issues that repair them.
+landed. Findings 50 to 52 come from the review of the landed release 1
+library, and 53 to 57 from the review of the release 2 part of the plan;
+each enters the table with the work that repairs it.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +487,9 @@ work and are taken up by the issues that repair them.
        catalogue cell under a second Python release and compares the
        shapes.
      - ``make second``, which ``make check`` and so ``.ci/run`` run, makes
-       ``build/second/venv`` from ``/usr/bin/python3`` (3.13.5 here), draws
+       ``build/second/venv`` from the second release that the build picks
+       (finding 52; pyenv's ``python3.13``, which runs Debian's 3.13.5,
+       with this machine's usual ``PATH``), draws
        the catalogue with it and runs ``python -m spoke_gates.samelayout``,
        which printed both releases and found all four cells the same. Run on
        the code before this change in a scratch copy, it named
@@ -564,10 +567,13 @@ work and are taken up by the issues that repair them.
        runner waits for ever.
      - medium
      - The reviewer proposed a time-out in seconds on the simulator. The
-       project limits runs by count and not by seconds, and Icarus has no
-       event count limit, so the case is written and listed as a miss.
-     - ``test_zero_delay_loop_fails`` with ``block_zero_delay_loop.patch``,
-       an xfail that is not run. Not covered.
+       project limits runs by count and not by seconds, so the case was
+       first listed as a miss. Finding 51 repairs it with a watchdog that
+       counts each net's value changes within one time step and fails the
+       run past 1,000.
+     - ``tests/test_block.py::test_zero_delay_loop_fails`` with
+       ``block_zero_delay_loop.patch``, which runs and ends with the
+       watchdog's message naming ``spin``.
    * - 34
      - A true-rail majority of kit gates with no hysteresis passed, although
        its output fell while one of its rails was still data.
@@ -723,6 +729,64 @@ work and are taken up by the issues that repair them.
      - Cases with the upper end exactly at and 0.0001 fC below the threshold
        and the lower end exactly at it, and the column is named searches.
      - ``test_confirm_finds_a_bracket_that_does_not_hold``.
+   * - 50
+     - On the extracted X1 netlists, doubling the Schmitt stage's series
+       devices, which gives it the inverter's output current, raised Q's
+       critical charge of ``spk_th22_su_st_1`` above that of
+       ``spk_th22_su_1``, while the plan compared the two stages only at
+       equal device widths, where the Schmitt cell is the weaker. The
+       single comparison confounds drive with hysteresis.
+     - high
+     - The study gives each output stage's drive and each Schmitt stage's
+       hysteresis beside the comparison at equal widths, and states that
+       its answer holds at equal widths only. The comparison at equal
+       drive, ``spk_th22_su_st_2`` beside ``spk_th22_su_1``, comes with
+       the X2 drives.
+     - Partly covered. ``make study`` on a clean clone of 26cbd85 measured
+       the drive (55% of the inverter's pull-down and 50% of its pull-up
+       current at the typical corner) and the hysteresis, and
+       ``tests/test_seu_study_sim.py`` checks the drive against the kit's
+       ``sg13g2_inv_1``. The equal-drive comparison is not covered yet:
+       ``signoff/pending`` holds ``plan:study:answer`` until the X2 drives
+       give it.
+   * - 51
+     - With ``block_zero_delay_loop.patch``, vvp loops at one time step,
+       the limit of simulated time never comes, and only CI's own time
+       limit would end ``make block``.
+     - medium
+     - Every run of ``python -m spoke_gates.blocktb`` loads a watchdog, a
+       VPI module built from ``block/spk_watchdog.c``, on every net that
+       the runner reads from the netlist under test. It counts each net's
+       value changes within one time step and, past 1,000, forces that net
+       to x, names it and ends the run. The runner refuses a run whose
+       first line is not the watchdog's.
+     - ``tests/test_block.py``: ``test_zero_delay_loop_fails`` (the patch
+       fails with ``net spin changed 1001 times``), a burst net of
+       ``tests/cases/block_burst.v`` that changes 1,000 times in one time
+       step (passes) and 1,001 times (fails), as a scalar and as a bit of
+       a vector, two bursts in both orders (the one with more changes is
+       named), both netlists' six cases at a limit of 1, the net reader on
+       a netlist in the flow's form, on eleven garbled ones, on a file with
+       two stages and on a missing file, and the watchdog's refusal of a
+       faulty net list, a faulty limit and a missing module.
+   * - 52
+     - With ``/usr/bin/python3`` (3.13) first on ``PATH``, a clean-clone
+       ``.ci/run`` failed 13 tests of ``tests/test_samelayout.py`` because
+       the build's second Python was ``/usr/bin/python3``, of the same
+       release, although ``/usr/bin/python3.11`` is on the machine.
+     - medium
+     - When ``SECOND_PYTHON`` is not set, the build takes the first
+       ``python3.N`` on ``PATH`` or in ``/usr/bin`` of a release other
+       than its own and prints it, and fails with one line naming every
+       interpreter it tried when there is none.
+     - ``tests/test_secondpython.py``, with fake interpreters that print a
+       release: the first of another release on ``PATH``, ``PATH`` order
+       in both orders, ``/usr/bin`` after ``PATH``, interpreters that fail
+       or print a garbled release, none at all, ``SECOND_PYTHON`` set to a
+       good and a faulty interpreter, and the build's own rule with a fake
+       first on ``PATH``. The clean-clone ``.ci/run`` of the commit that
+       lands the repair, run once with the machine's ``PATH`` and once
+       with ``/usr/bin`` first.
    * - 58
      - ``make`` wrote ``build/seu/spacing.csv``, and the ``[[rebuilt]]``
        entry of ``doc/seu/*.csv`` found 8 files committed and 9 built, so a

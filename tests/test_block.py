@@ -1,5 +1,6 @@
 # Pipeline stage testbench tests
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -43,6 +44,14 @@ def test_stage_passes(netlist, tmp_path):
     assert failures == {case: None for case in blocktb.CASES}
 
 
+# the figure behind the watchdog's limit: no net changes twice in one time step
+@pytest.mark.parametrize("netlist", [STRUCTURAL, ROUTED], ids=["structural", "routed"])
+def test_no_net_changes_twice_in_one_step(netlist, tmp_path):
+    assert netlist.is_file(), f"{netlist} missing: run make block"
+    failures = blocktb.run(str(netlist), str(MODELS), str(tmp_path), watch_limit=1)
+    assert failures == {case: None for case in blocktb.CASES}
+
+
 # planted bugs: the cases that must fail each, and the first error they report
 ALL_CASES = set(blocktb.CASES)
 PLANTED = {
@@ -66,15 +75,163 @@ def test_planted_bug_caught(name, tmp_path):
         assert message in failures[case]
 
 
-@pytest.mark.xfail(run=False, strict=True, reason="listed miss: a zero-delay loop holds vvp at one time step, "
-                   "where the testbench's limit of simulated time never comes, and the runner has no "
-                   "count limit that ends it")
+# the watchdog
 def test_zero_delay_loop_fails(tmp_path):
     netlist = planted("block_zero_delay_loop", tmp_path)
     image = blocktb.compile_bench(str(netlist), str(MODELS), str(tmp_path / "run"))
     status, lines = blocktb.run_case(image, "tokens", str(tmp_path / "run"))
-    with pytest.raises(blocktb.BenchError):
+    print("\n".join(lines))
+    # vvp returned, and the watchdog's line is the last
+    assert lines[-1].startswith("tb: FAIL: watchdog:")
+    with pytest.raises(blocktb.BenchError, match=r"^tb: FAIL: watchdog: net spin changed 1001 times at 20\.500 ns, "
+                       r"past the limit of 1000 changes of one net in one time step$"):
         blocktb.judge(status, lines, "tokens")
+
+
+def with_bursts(tmp_path, bursts):
+    """A copy of the stage with a burst net per (name, changes, wait), each started by ki.
+
+    A name with a bit, such as bus[1], is that bit of a two-bit vector.
+    """
+    text = STRUCTURAL.read_text()
+    head, tail = text.rsplit("endmodule", 1)
+    for number, (name, changes, wait) in enumerate(bursts):
+        vector = re.fullmatch(r"(\w+)\[\d\]", name)
+        head += f"  wire [1:0] {vector.group(1)};\n" if vector else f"  wire {name};\n"
+        head += f"  spk_burst #(.CHANGES({changes}), .WAIT({wait})) burst_maker{number} (.start(ki), .out({name}));\n"
+    netlist = tmp_path / "burst_stage.v"
+    netlist.write_text(head + "endmodule" + tail + (CASES / "block_burst.v").read_text())
+    return netlist
+
+
+def run_tokens(netlist, work):
+    image = blocktb.compile_bench(str(netlist), str(MODELS), str(work))
+    status, lines = blocktb.run_case(image, "tokens", str(work))
+    return status, lines
+
+
+@pytest.mark.parametrize("net", ["burst", "bus[1]"])
+def test_burst_at_the_limit_passes(tmp_path, net):
+    status, lines = run_tokens(with_bursts(tmp_path, [(net, blocktb.WATCH_LIMIT, 0)]), tmp_path / "run")
+    assert blocktb.judge(status, lines, "tokens") == blocktb.TOKENS
+
+
+@pytest.mark.parametrize("net", ["burst", "bus[1]"])
+def test_burst_past_the_limit_fails(tmp_path, net):
+    status, lines = run_tokens(with_bursts(tmp_path, [(net, blocktb.WATCH_LIMIT + 1, 0)]), tmp_path / "run")
+    with pytest.raises(blocktb.BenchError, match=f"watchdog: net {re.escape(net)} changed {blocktb.WATCH_LIMIT + 1} "
+                       r"times at 20\.500 ns, past the limit"):
+        blocktb.judge(status, lines, "tokens")
+
+
+# faulty inputs of the watchdog
+@pytest.mark.parametrize("text, message", [
+    ("spin\ttb_pipeline_stage.dut.spin\t-1\n", "no net tb_pipeline_stage.dut.spin in the simulation"),
+    ("d_t[4]\ttb_pipeline_stage.dut.d_t\t4\n", "d_t[4] is no one-bit net"),
+    ("d_t\ttb_pipeline_stage.dut.d_t\t-1\n", "d_t is no one-bit net"),
+    ("ki[0]\ttb_pipeline_stage.dut.ki\t0\n", "ki[0] is no one-bit net"),
+    ("ki tb_pipeline_stage.dut.ki -1\n", "line not understood"),
+    ("ki\ttb_pipeline_stage.dut.ki\tone\n", "line of ki not understood"),
+    ("ki\ttb_pipeline_stage.dut.ki\t-1", "too long or not ended"),
+    ("", "names no net"),
+])
+def test_watchdog_refuses_a_faulty_net_list(structural, tmp_path, text, message):
+    image, _ = structural
+    copy = tmp_path / "tb.vvp"
+    shutil.copy(image, copy)
+    (tmp_path / blocktb.WATCH_FILE).write_text(text)
+    status, lines = blocktb.run_case(str(copy), "tokens", str(tmp_path))
+    with pytest.raises(blocktb.BenchError, match=re.escape(message)):
+        blocktb.judge(status, lines, "tokens")
+
+
+@pytest.mark.parametrize("limit, message", [
+    ("ten", "limit ten is not a count"),
+    ("0", "limit 0 is not a count"),
+    ("", "no +watch_limit= given"),
+])
+def test_watchdog_refuses_a_faulty_limit(structural, limit, message):
+    image, work = structural
+    status, lines = blocktb.run_case(image, "tokens", str(work / "limit"), watch_limit=limit)
+    with pytest.raises(blocktb.BenchError, match=re.escape(message)):
+        blocktb.judge(status, lines, "tokens")
+
+
+def test_watchdog_missing(structural, tmp_path):
+    image, work = structural
+    with pytest.raises(blocktb.BenchError, match="spk_watchdog.vpi: missing, run make"):
+        blocktb.run_case(image, "tokens", str(work / "module"), watchdog=str(tmp_path))
+    copy = tmp_path / "tb.vvp"
+    shutil.copy(image, copy)
+    with pytest.raises(blocktb.BenchError, match="watch.txt: missing"):
+        blocktb.run_case(str(copy), "tokens", str(tmp_path))
+
+
+@pytest.mark.parametrize("first", ["early", "late"])
+def test_watchdog_names_the_net_with_most_changes(tmp_path, first):
+    # both bursts pass the limit; the early one starts 300 rounds sooner and
+    # so has the most changes when the limit is passed, whichever comes first
+    bursts = {"early": ("early", 2 * blocktb.WATCH_LIMIT, 0), "late": ("late", 2 * blocktb.WATCH_LIMIT, 300)}
+    order = [bursts[first], *(burst for name, burst in bursts.items() if name != first)]
+    status, lines = run_tokens(with_bursts(tmp_path, order), tmp_path / "run")
+    with pytest.raises(blocktb.BenchError, match=f"watchdog: net early changed {blocktb.WATCH_LIMIT + 1} times"):
+        blocktb.judge(status, lines, "tokens")
+
+
+# the nets that the watchdog reads
+def test_nets_of_both_netlists():
+    structural = blocktb.stage_nets(str(STRUCTURAL))
+    assert len(structural) == 27
+    assert ("bit_done[3]", "bit_done[3]") in structural and ("ko", "ko") in structural
+    assert ROUTED.is_file(), f"{ROUTED} missing: run make block"
+    routed = dict(blocktb.stage_nets(str(ROUTED)))
+    assert routed["bit_done[0]"] == "\\bit_done[0] "
+    assert {name for name, _ in structural} - set(routed) == set()
+
+
+def test_nets_of_a_flow_netlist():
+    assert blocktb.stage_nets(str(CASES / "watch_netlist.v")) == [
+        ("ki", "ki"), ("ko", "ko"), ("d_t[0]", "d_t[0]"), ("d_t[1]", "d_t[1]"), ("done[0]", "\\done[0] "),
+        ("near", "near"), ("far", "far"), ("undeclared", "undeclared")]
+
+
+GARBLED = {
+    "no stage": ("module spk_pipeline_stage (ki,", "module spk_other_stage (ki,", "0 modules named"),
+    "no endmodule": ("endmodule\n", "", "has no endmodule"),
+    "unknown statement": (" wire near, far;", " always @(ki) near = ki;", "statement always"),
+    "garbled range": ("input [1:0] d_t", "input [1:x] d_t", "range"),
+    "concatenation": (".A(d_t[0])", ".A({d_t[0], ki})", "connection"),
+    "undeclared bit": (".A(far)", ".A(far2[0])", "far2[0] is connected but never declared"),
+    "bit outside the range": (".A(d_t[0])", ".A(d_t[2])", "d_t[2] is outside the range"),
+    "port without direction": (" output ko;", " wire ko;", "port ko of spk_pipeline_stage has no direction"),
+    "two ranges": (" wire near, far;", " wire near, far;\n wire [3:0] d_t;", "declared twice"),
+    "open comment": ("// wire commented;", "/* wire commented;", "not closed"),
+    "no semicolon": (" sg13g2_buf_1 implied (.A(far), .X(undeclared));", " sg13g2_buf_1 implied (.A(far), .X(undeclared))",
+                     "no semicolon"),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_netlist_fails(name, tmp_path):
+    old, new, message = GARBLED[name]
+    text = (CASES / "watch_netlist.v").read_text()
+    assert text.count(old) == 1 or name == "no endmodule"
+    netlist = tmp_path / "garbled.v"
+    netlist.write_text(text.replace(old, new) if name != "no endmodule" else text.rsplit(old, 1)[0])
+    with pytest.raises(blocktb.BenchError, match=re.escape(message)):
+        blocktb.stage_nets(str(netlist))
+
+
+def test_two_stages_fail(tmp_path):
+    netlist = tmp_path / "twice.v"
+    netlist.write_text((CASES / "watch_netlist.v").read_text() * 2)
+    with pytest.raises(blocktb.BenchError, match="2 modules named spk_pipeline_stage"):
+        blocktb.stage_nets(str(netlist))
+
+
+def test_missing_netlist_has_no_nets(tmp_path):
+    with pytest.raises(blocktb.BenchError, match="missing"):
+        blocktb.stage_nets(str(tmp_path / "none.v"))
 
 
 # limits of the case
@@ -143,8 +300,16 @@ def test_garbled_netlist(tmp_path):
     text = STRUCTURAL.read_text()
     garbled = tmp_path / "garbled_stage.v"
     garbled.write_text(text[:text.index(".B(ki)") + len(".B(ki)")] + "\n")
-    with pytest.raises(blocktb.BenchError, match="iverilog: .* error"):
+    with pytest.raises(blocktb.BenchError, match="spk_pipeline_stage has no endmodule"):
         blocktb.compile_bench(str(garbled), str(MODELS), str(tmp_path))
+
+
+def test_netlist_that_iverilog_refuses(tmp_path):
+    # the watchdog reads this netlist, and the compiler finds no such cell
+    netlist = tmp_path / "unknown_cell.v"
+    netlist.write_text(STRUCTURAL.read_text().replace("sg13g2_or2_1 bit_or0", "spk_none bit_or0"))
+    with pytest.raises(blocktb.BenchError, match="iverilog: .*spk_none"):
+        blocktb.compile_bench(str(netlist), str(MODELS), str(tmp_path))
 
 
 def test_notice_outside_kit_refused(tmp_path):
@@ -155,6 +320,7 @@ def test_notice_outside_kit_refused(tmp_path):
 
 
 # the judge of a run's output
+WATCHING = "tb: watchdog: 27 nets, limit 1000 changes of one net in one time step"
 GOOD = [
     "tb: case tokens 20 seed 1 late bit -1 consumer 500 ps limit 2000 ns",
     "tb: cleared at 20.000 ns",
@@ -165,7 +331,7 @@ GOOD = [
 
 
 def test_judge_passes_a_clean_run():
-    assert blocktb.judge(0, GOOD, "tokens") == 20
+    assert blocktb.judge(0, [WATCHING] + GOOD, "tokens") == 20
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -176,6 +342,7 @@ def test_judge_passes_a_clean_run():
     (GOOD[:4] + GOOD[3:], "two PASS lines"),
     (GOOD[:1] + ["VCD info: dumpfile opened"] + GOOD[1:], "unknown line"),
     (GOOD[:1] + ["tb: something unexpected went wrong"] + GOOD[1:], "unknown line"),
+    (GOOD[:1] + [WATCHING] + GOOD[1:], "unknown line"),
     (GOOD[:3] + ["tb: PASS: 19 tokens, 0 errors", GOOD[4]], "19 of 20 tokens"),
     (["tb: case tokens 20 seed 1 late bit 2 consumer 500 ps limit 2000 ns"] + GOOD[1:], "did not echo its case"),
     (GOOD[1:], "did not echo its case"),
@@ -183,12 +350,24 @@ def test_judge_passes_a_clean_run():
 ])
 def test_judge_refuses(lines, message):
     with pytest.raises(blocktb.BenchError, match=message):
+        blocktb.judge(0, [WATCHING] + lines, "tokens")
+
+
+@pytest.mark.parametrize("lines, message", [
+    (GOOD, "the watchdog did not start with a limit of 1000: tb: case"),
+    ([], "the watchdog did not start with a limit of 1000: no output"),
+    ([WATCHING.replace("limit 1000", "limit 1001")] + GOOD, "the watchdog did not start"),
+    ([WATCHING.replace("limit 1000", "limit 999")] + GOOD, "the watchdog did not start"),
+    (["tb: FAIL: watchdog: no net tb_pipeline_stage.dut.spin in the simulation"] + GOOD, "no net"),
+])
+def test_judge_refuses_a_run_without_its_watchdog(lines, message):
+    with pytest.raises(blocktb.BenchError, match=message):
         blocktb.judge(0, lines, "tokens")
 
 
 def test_judge_refuses_a_failed_status():
     with pytest.raises(blocktb.BenchError, match="status 1"):
-        blocktb.judge(1, GOOD, "tokens")
+        blocktb.judge(1, [WATCHING] + GOOD, "tokens")
 
 
 def test_no_kit_variables(tmp_path, monkeypatch):

@@ -14,9 +14,21 @@ BOXES = {(8, 0): [db.Box(0, 0, 1000, 200), db.Box(0, 3000, 1000, 3200)], (1, 0):
 TEXTS = {(8, 25): [("A", 500, 100)]}
 
 
+PICK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "second", "python")
+
+
 def second_release():
-    """The second interpreter of the build, which must be of another release than this one."""
-    python = os.environ.get("SECOND_PYTHON", "/usr/bin/python3")
+    """The second interpreter of the build, which must be of another release than this one.
+
+    It is SECOND_PYTHON, which make test sets to the build's pick, or else the
+    pick that the build wrote.
+    """
+    python = os.environ.get("SECOND_PYTHON")
+    if not python:
+        if not os.path.isfile(PICK):
+            pytest.fail(f"SECOND_PYTHON is not set and {PICK} is missing: run make test")
+        with open(PICK) as stream:
+            python = stream.read().strip()
     here = sys.version_info[:2]
     answer = subprocess.run([python, "-c", "import sys; print(*sys.version_info[:2])"], capture_output=True,
                             text=True)

@@ -217,8 +217,11 @@ A late case measures the handshake over the first four tokens and from then on d
 | `block_crossed_rail.patch` | the false-rail register of bit 1 reads the false rail of bit 0 | all (both rails of bit 1 high) |
 | `block_no_registers.patch` | kit buffers in place of the eight registers | `slow_consumer` (a register output rises while `ki` is low) |
 | `block_plain_majority.patch` | a true-rail majority of kit gates, without hysteresis | all (`m_t` falls before its rails are null) |
+| `block_zero_delay_loop.patch` | a kit NAND that feeds itself while `ki` is high, a loop of zero delay | `tokens`, the one case that its test runs (the watchdog below ends it) |
 
-A stage that leaves one bit out of the completion tree passes every case in which that bit is not late, because the consumer waits for every output bit and so completes it itself. One weakness is listed as a miss (an xfail that does not run): `block_zero_delay_loop.patch` adds a kit NAND that feeds itself while `ki` is high, and vvp then loops at one time step, where the limit of simulated time never comes. The runner has no limit by count that ends such a run.
+A stage that leaves one bit out of the completion tree passes every case in which that bit is not late, because the consumer waits for every output bit and so completes it itself.
+
+The kit's cell models have no delay, so a loop through kit cells holds vvp at one time step, where the testbench's limit of simulated time never comes. Every run therefore carries a watchdog, a VPI module that `make` builds from `block/spk_watchdog.c` with the compiler flags of the Icarus installation on `PATH`. The runner reads every net of the netlist it is given (ports, declared nets, each bit of a vector on its own and nets used without a declaration), so the routed netlist gets the same watchdog as `block/pipeline_stage.v`. The watchdog counts each net's value changes within one time step. When one count passes 1,000 it forces that net to x, which breaks the loop, prints the net and the count and ends the run, and the runner fails the case. The limit is a count and is given once, with its reason, in `spoke_gates/blocktb.py`. No net of either netlist changes more than once in one time step in the six cases (each passes with a limit of 1, a test in `tests/test_block.py`). On `block_zero_delay_loop.patch` the `tokens` case ends with `tb: FAIL: watchdog: net spin changed 1001 times at 20.500 ns, past the limit of 1000 changes of one net in one time step`. A net of `tests/cases/block_burst.v` that changes 1,000 times within one time step passes, and one that changes 1,001 times fails, as a scalar net and as a bit of a vector. The runner also fails a run whose first line is not the watchdog's, and the watchdog fails a run whose net list or limit it cannot read. The watchdog added 8% to the wall time of the testbench on both netlists (352 ms against 327 ms, the mean of 30 runs of `python -m spoke_gates.blocktb` on both netlists before and after the change, on this machine).
 
 ## Critical charge
 
@@ -256,7 +259,9 @@ On a clean clone of commit 26cbd85, `make study` took 869 s of wall time on this
 
 ## Setting up and running
 
-You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv (`/usr/bin/python3` unless you set `SECOND_PYTHON`, and of another release than `python3`), GNU make, Icarus Verilog, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
+You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv, GNU make, Icarus Verilog with `iverilog-vpi`, a C compiler, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
+
+The second Python release is the one that `SECOND_PYTHON` names. When it is not set, the build takes the first interpreter named `python3.N` in the folders of `PATH` and then in `/usr/bin` (within a folder by N) whose release differs from that of `python3`, which made `.venv`, and prints which one it took. When there is none, `make test` and `make second` stop with one line that names every interpreter tried and says to set `SECOND_PYTHON`. The pick is written to `build/second/python`, and `build/second/venv` is made again when it changes. On this machine, with its usual `PATH`, the build takes pyenv's `python3.13`, which runs Debian's 3.13.5; with `/usr/bin` first on `PATH`, `python3` is Debian's 3.13 and the build takes `/usr/bin/python3.11`.
 
 | Command | What it does |
 |---|---|
@@ -326,14 +331,15 @@ The NWell of `sg13g2_dlhq_1` reaches 0.25 um and 0.30 um past its sides, so the 
 | `spoke_gates/samelayout.py` | compares the cells drawn under two Python releases, shape by shape on every layer |
 | `spoke_gates/lef.py` | writes a cell's LEF from its GDS and CDL, with the antenna figures measured from the layout |
 | `spoke_gates/rowrules.py` | measures a cell against the row rules |
-| `spoke_gates/blocktb.py` | compiles and runs the pipeline stage's testbench on a netlist and judges its output |
+| `spoke_gates/blocktb.py` | compiles and runs the pipeline stage's testbench on a netlist with the watchdog on every net of the netlist, and judges its output |
+| `spoke_gates/secondpython.py` | picks the second Python release of the build |
 | `spoke_gates/characterise/` | walks and ngspice decks, the run pool, measurements, the Liberty and Verilog writers, and the FO4 comparison |
 | `spoke_gates/seu/` | the double-exponential source, the strike bench and its critical-charge search, the source charge check, the tables, the node-spacing report, and the study with its output-stage runs and Markdown report |
 | `cells/` | hand-written CDL netlists and behavioural models (Verilog UDPs without timing) |
 | `lef/` | committed LEF, generated by `spoke_gates/lef.py` |
 | `lib/` | committed Liberty per corner, generated by `spoke_gates/characterise/` |
 | `verilog/` | committed models with specify blocks, generated by `spoke_gates/characterise/` |
-| `block/` | the pipeline stage's netlist, flow configuration, constraints and testbench |
+| `block/` | the pipeline stage's netlist, flow configuration, constraints and testbench, and the testbench's watchdog (`spk_watchdog.c`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/design_review.rst` | the review of the plan and what covers each finding |
