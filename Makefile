@@ -22,6 +22,7 @@ PYTHON := $(VENV)/bin/python
 # there is none. build/second/python names the pick.
 export SECOND_PYTHON
 SECOND_PICK := build/second/python
+SECOND_SYSTEM := /usr/bin
 SECOND_VENV := build/second/venv
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0, '.'); from spoke_gates.catalog import CELLS; print(' '.join(CELLS))")
 SOURCES := $(filter-out spoke_gates/blocktb.py spoke_gates/secondpython.py,$(wildcard spoke_gates/*.py))
@@ -153,7 +154,7 @@ second: build/second/.same
 
 # picked on every run, and rewritten only when the pick changes
 $(SECOND_PICK): FORCE $(VENV)/.installed
-	$(PYTHON) -m spoke_gates.secondpython --out $@
+	$(PYTHON) -m spoke_gates.secondpython --out $@ --system $(SECOND_SYSTEM)
 
 $(SECOND_VENV)/.installed: pyproject.toml $(SECOND_PICK)
 	rm -rf $(SECOND_VENV)

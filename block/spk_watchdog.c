@@ -1,22 +1,4 @@
-/*
- * Watchdog of the pipeline stage testbench, a VPI module for vvp.
- *
- * It counts the value changes of every net that +watch=FILE names within one
- * simulated time step, and when one net's count passes +watch_limit=N it
- * forces that net to x, which breaks any loop through it, prints a FAIL line
- * naming the net and ends the run. Every other net has changed no more often
- * in that time step, so the named net is the one with the most changes.
- *
- * FILE holds one line per one-bit net: the name to print, the Verilog name of
- * the net or vector, and the bit of the vector or -1 for a scalar net, in
- * that order and separated by tabs. python -m spoke_gates.blocktb writes it
- * from the netlist under test. A net that vvp cannot find, a bit outside its
- * vector, a missing or garbled file or limit ends the run with a FAIL line.
- *
- * The count is kept in C because a Verilog process per net, which reads the
- * simulated time at each change, doubled the time vvp spends on the stage's
- * events.
- */
+/* Block testbench watchdog */
 
 #include <limits.h>
 #include <stdio.h>
@@ -27,18 +9,20 @@
 
 #define NAME_LENGTH 512
 
-/* one net, or one vector of which some bits are watched */
+/* one net, or a vector with its watched bits */
 typedef struct watched {
     vpiHandle handle;
+    char net[NAME_LENGTH];        /* Verilog name in the net list */
     int size;                     /* bits of the net or vector */
     int lsb;                      /* index of bit 0 of the value */
     int msb;
-    s_vpi_vecval last;            /* value before the change, for vectors */
+    s_vpi_vecval last;            /* logic value before the change */
     int bits;                     /* watched bits */
     int *bit;                     /* position of each watched bit in the value */
     char (*name)[NAME_LENGTH];    /* name printed for each watched bit */
     PLI_UINT64 *step;             /* time step of each bit's last change */
     long *changes;                /* changes of each bit in that time step */
+    int *forced;
 } watched_t;
 
 static watched_t *watched;
@@ -61,37 +45,71 @@ static PLI_UINT64 ticks(p_vpi_time time)
     return ((PLI_UINT64) time->high << 32) | time->low;
 }
 
-/* count one change of bit index of w, and stop the run past the limit */
+/* the logic value of a scalar or of a vector of at most 32 bits, without strength */
+static s_vpi_vecval word_of(p_vpi_value value)
+{
+    s_vpi_vecval word = {0, 0};
+
+    if (value->format == vpiVectorVal)
+        return value->value.vector[0];
+    word.aval = value->value.scalar == vpi1 || value->value.scalar == vpiX;
+    word.bval = value->value.scalar == vpiZ || value->value.scalar == vpiX;
+    return word;
+}
+
+static s_vpi_vecval logic_value(vpiHandle handle, int size)
+{
+    s_vpi_value value;
+
+    value.format = size == 1 ? vpiScalarVal : vpiVectorVal;
+    vpi_get_value(handle, &value);
+    return word_of(&value);
+}
+
+/* force one watched bit to x */
+static void force(watched_t *w, int index)
+{
+    s_vpi_value value;
+    s_vpi_vecval word;
+
+    if (w->forced[index])
+        return;
+    w->forced[index] = 1;
+    if (w->size == 1) {
+        value.format = vpiScalarVal;
+        value.value.scalar = vpiX;
+    } else {
+        word = logic_value(w->handle, w->size);
+        word.aval |= 1u << w->bit[index];
+        word.bval |= 1u << w->bit[index];
+        value.format = vpiVectorVal;
+        value.value.vector = &word;
+    }
+    vpi_put_value(w->handle, &value, NULL, vpiForceFlag);
+}
+
+/* Count one change of a watched bit in its time step. Past the limit, force
+   the bit to x, and after that every watched bit that changes again, because
+   $finish takes effect only at the end of a time step, which a loop never
+   reaches, and every loop of the netlist runs through a watched net. */
 static void count(watched_t *w, int index, PLI_UINT64 now)
 {
     long changes;
-    s_vpi_value value;
 
+    if (stopped) {
+        force(w, index);
+        return;
+    }
     if (w->changes[index] == 0 || w->step[index] != now) {
         w->step[index] = now;
         w->changes[index] = 0;
     }
     changes = ++w->changes[index];
-    if (changes <= limit || stopped)
+    if (changes <= limit)
         return;
+
     stopped = 1;
-
-    /* force the net, or its bit of the vector, to x */
-    if (w->size == 1) {
-        value.format = vpiScalarVal;
-        value.value.scalar = vpiX;
-        vpi_put_value(w->handle, &value, NULL, vpiForceFlag);
-    } else {
-        s_vpi_vecval word;
-        value.format = vpiVectorVal;
-        vpi_get_value(w->handle, &value);
-        word = value.value.vector[0];
-        word.aval |= 1u << w->bit[index];
-        word.bval |= 1u << w->bit[index];
-        value.value.vector = &word;
-        vpi_put_value(w->handle, &value, NULL, vpiForceFlag);
-    }
-
+    force(w, index);
     vpi_printf("tb: FAIL: watchdog: net %s changed %ld times at %.3f ns, past the limit of %ld "
                "changes of one net in one time step\n",
                w->name[index], changes, (double) now * ns_per_tick, limit);
@@ -102,20 +120,14 @@ static PLI_INT32 changed(p_cb_data data)
 {
     watched_t *w = (watched_t *) data->user_data;
     PLI_UINT64 now = ticks(data->time);
+    s_vpi_vecval word = word_of(data->value);
+    PLI_UINT32 moved = (word.aval ^ w->last.aval) | (word.bval ^ w->last.bval);
     int index;
 
-    if (w->size == 1) {
-        count(w, 0, now);
-        return 0;
-    }
-    {
-        s_vpi_vecval word = data->value->value.vector[0];
-        PLI_UINT32 moved = (word.aval ^ w->last.aval) | (word.bval ^ w->last.bval);
-        w->last = word;
-        for (index = 0; index < w->bits && !stopped; index++)
-            if (moved & (1u << w->bit[index]))
-                count(w, index, now);
-    }
+    w->last = word;
+    for (index = 0; index < w->bits; index++)
+        if (moved & (1u << w->bit[index]))
+            count(w, index, now);
     return 0;
 }
 
@@ -141,8 +153,10 @@ static watched_t *entry(const char *net)
     watched_t *w;
 
     for (i = 0; i < watched_count; i++)
-        if (strcmp(vpi_get_str(vpiFullName, watched[i].handle), net) == 0)
+        if (strcmp(watched[i].net, net) == 0)
             return &watched[i];
+    if (strlen(net) >= NAME_LENGTH)
+        return NULL;
     handle = vpi_handle_by_name((PLI_BYTE8 *) net, NULL);
     if (!handle)
         return NULL;
@@ -152,6 +166,7 @@ static watched_t *entry(const char *net)
     w = &watched[watched_count++];
     memset(w, 0, sizeof *w);
     w->handle = handle;
+    memcpy(w->net, net, strlen(net) + 1);
     w->size = vpi_get(vpiSize, handle);
     w->msb = w->size > 1 ? vpi_get(vpiLeftRange, handle) : 0;
     w->lsb = w->size > 1 ? vpi_get(vpiRightRange, handle) : 0;
@@ -177,15 +192,20 @@ static int add_bit(watched_t *w, const char *name, int bit)
     w->name = realloc(w->name, (size_t) w->bits * sizeof *w->name);
     w->step = realloc(w->step, (size_t) w->bits * sizeof *w->step);
     w->changes = realloc(w->changes, (size_t) w->bits * sizeof *w->changes);
-    if (!w->bit || !w->name || !w->step || !w->changes)
+    w->forced = realloc(w->forced, (size_t) w->bits * sizeof *w->forced);
+    if (!w->bit || !w->name || !w->step || !w->changes || !w->forced)
         return 0;
     w->bit[w->bits - 1] = position;
     memcpy(w->name[w->bits - 1], name, strlen(name) + 1);
     w->step[w->bits - 1] = 0;
     w->changes[w->bits - 1] = 0;
+    w->forced[w->bits - 1] = 0;
     return 1;
 }
 
+/* Read the net list and the limit, and watch every net. The net list has
+   one line per one-bit net: the name to print, the Verilog name of the net
+   or vector, and the bit of the vector or -1, separated by tabs. */
 static PLI_INT32 start(p_cb_data data)
 {
     static s_vpi_time time = {vpiSimTime, 0, 0, 0};
@@ -273,6 +293,7 @@ static PLI_INT32 start(p_cb_data data)
         s_cb_data callback;
         watched_t *w = &watched[i];
 
+        w->last = logic_value(w->handle, w->size);
         memset(&callback, 0, sizeof callback);
         callback.reason = cbValueChange;
         callback.cb_rtn = changed;
@@ -280,12 +301,6 @@ static PLI_INT32 start(p_cb_data data)
         callback.time = &time;
         callback.value = w->size == 1 ? &scalar : &vector;
         callback.user_data = (PLI_BYTE8 *) w;
-        if (w->size > 1) {
-            s_vpi_value value;
-            value.format = vpiVectorVal;
-            vpi_get_value(w->handle, &value);
-            w->last = value.value.vector[0];
-        }
         if (!vpi_register_cb(&callback)) {
             fail("no callback on %s", w->name[0]);
             return 0;

@@ -19,7 +19,9 @@ testbench again after the fixes of findings 38 to 43. Findings 58 to 66
 come from a reviewer who read the critical-charge study (its continued and
 transient searches, the kit-built C-element's bench, the output-stage runs
 and the node-spacing report) against the same two documents before it
-landed. Findings 50 to 52 come from the review of the landed release 1
+landed, and findings 67 to 73 from a reviewer who read the block
+testbench's watchdog and the build's pick of its second Python release in
+the same way. Findings 50 to 52 come from the review of the landed release 1
 library, and 53 to 57 from the review of the release 2 part of the plan;
 each enters the table with the work that repairs it.
 
@@ -766,7 +768,7 @@ each enters the table with the work that repairs it.
        step (passes) and 1,001 times (fails), as a scalar and as a bit of
        a vector, two bursts in both orders (the one with more changes is
        named), both netlists' six cases at a limit of 1, the net reader on
-       a netlist in the flow's form, on eleven garbled ones, on a file with
+       a netlist in the flow's form, on thirteen garbled ones, on a file with
        two stages and on a missing file, and the watchdog's refusal of a
        faulty net list, a faulty limit and a missing module.
    * - 52
@@ -872,3 +874,74 @@ each enters the table with the work that repairs it.
        both ends.
      - ``tests/test_seu_study.py::test_study_table_refuses_garbled_input``
        and ``signoff run`` comparing ``signoff/pending`` with the lock.
+   * - 67
+     - A loop with an XOR tap on the loop net and its inverse, or two loops
+       at once, printed the watchdog's FAIL line and then held vvp for ever,
+       because only the first net past the limit was forced, and that net
+       need not be in a loop that keeps running.
+     - high
+     - After the first net passes the limit, the watchdog forces every
+       watched net that changes again, so that every loop through a net of
+       the netlist is cut.
+     - ``tests/test_block.py::test_zero_delay_loop_fails`` with
+       ``block_loop_glitch_tap.patch`` and ``block_two_loops.patch``
+       beside ``block_zero_delay_loop.patch``.
+   * - 68
+     - A net that only an ``assign`` used, such as
+       ``assign spin = ~(ki & spin);`` with no declaration, was not
+       watched, and the loop through it hung vvp.
+     - medium
+     - The net reader takes the nets of an assignment of nets or constants
+       and refuses any other assignment.
+     - ``tests/test_block.py::test_nets_of_a_flow_netlist`` (an
+       undeclared net on the left of an assignment) and the ``expression``
+       case of ``test_garbled_netlist_fails``.
+   * - 69
+     - A flattened escaped name (``\u_a.n1``), an escaped vector and a
+       one-bit vector (``[0:0]``) were refused with a FAIL line, because
+       the net list dropped the backslash, split the escaped vector wrongly
+       and gave a bit to a vector that vvp treats as a net.
+     - low
+     - The net list keeps the escaped name, gives the bit of a vector
+       apart from its name, and watches a one-bit vector as a net.
+     - ``tests/test_block.py::test_nets_of_a_flow_netlist`` on
+       ``tests/cases/watch_netlist.v``, which holds all three.
+   * - 70
+     - A net that changed only its strength 1,001 times in one time step
+       failed as a net, while a bit of a vector did not.
+     - low
+     - The watchdog counts changes of logic value only, for nets and for
+       bits of vectors.
+     - ``tests/test_block.py::test_changes_of_strength_alone_are_not_counted``
+       (a net and a bit of a vector).
+   * - 71
+     - The pick took the oldest ``python3.N`` of a folder, which could be
+       older than the project's ``requires-python`` (3.9 with pyenv's
+       ``PYENV_VERSION=3.11.7:3.9.18``), and never checked that the
+       interpreter could make a venv.
+     - medium
+     - A release below the least that ``requires-python`` in
+       ``pyproject.toml`` allows is passed over, and so is an interpreter
+       that cannot import ``venv`` and ``ensurepip``. The list of tried
+       interpreters gives the reason for each.
+     - ``tests/test_secondpython.py::test_release_older_than_the_project_allows_is_passed_over``
+       (3.10 passed over, 3.11 taken), ``test_least_release_refuses_a_faulty_project``
+       and ``test_only_python3_n_that_runs_is_taken``.
+   * - 72
+     - ``SECOND_PYTHON`` of the build's own release was accepted and failed
+       only after a whole second environment had been made.
+     - low
+     - The pick refuses a ``SECOND_PYTHON`` of the build's release, of a
+       release older than the project allows, or one that gives no
+       release.
+     - ``tests/test_secondpython.py::test_second_python_set_to_one_of_no_use_fails``.
+   * - 73
+     - The make-level test of the pick ran the real ``.venv`` rule, which
+       could make a venv in the tree, and the case with no second release
+       could not be reached through make, because ``/usr/bin`` was fixed.
+     - low
+     - The folder searched after ``PATH`` is the make variable
+       ``SECOND_SYSTEM`` (``/usr/bin``), and the tests run make with
+       ``-o .venv/.installed``.
+     - ``tests/test_secondpython.py::test_make_takes_the_first_on_path``
+       and ``test_make_fails_when_there_is_none``.

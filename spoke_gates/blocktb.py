@@ -46,6 +46,8 @@ PROGRESS = (
 # time move on, and the testbench's limit of simulated time never comes. It is
 # the VPI module built from block/spk_watchdog.c, which counts each net's value
 # changes in one time step and fails the run when one count passes WATCH_LIMIT.
+# It is written in C because a Verilog process per net that read the time at
+# each change doubled the time vvp spent on the stage's events.
 # A netlist without a loop changes a net in one time step only as often as
 # events reach it along different paths, and in the six cases no net of either
 # netlist changes more than once in one time step (each case passes with a
@@ -174,6 +176,22 @@ def _connection(tokens, path, statement):
     raise BenchError(f"{path}: connection {' '.join(tokens)} of {' '.join(statement[:2])} not understood")
 
 
+def _assignments(tokens, path):
+    """The nets of a continuous assignment of nets or constants to nets, or raise BenchError."""
+    nets = []
+    for part in _split(tokens[1:]):
+        if part.count("=") != 1:
+            raise BenchError(f"{path}: assignment {' '.join(part) or '(empty)'} not understood")
+        at = part.index("=")
+        for side in (part[:at], part[at + 1:]):
+            if not side:
+                raise BenchError(f"{path}: assignment {' '.join(part)} not understood")
+            net = _connection(side, path, tokens)
+            if net:
+                nets.append(net)
+    return nets
+
+
 def _instance(tokens, path):
     """The nets that one instance connects, or raise BenchError on an unknown form."""
     if len(tokens) < 4 or not _identifier(tokens[0]):
@@ -207,7 +225,7 @@ def _instance(tokens, path):
 
 
 def stage_nets(netlist, module=STAGE):
-    """Every one-bit net of the module in netlist, as (name, Verilog reference) in file order.
+    """Every one-bit net of the module in netlist, as (name, Verilog name of its net, bit or None) in file order.
 
     Raise BenchError on a missing file, a missing module or a statement that
     is not understood.
@@ -268,7 +286,7 @@ def stage_nets(netlist, module=STAGE):
             if statement[0] in DIRECTIONS:
                 directed.update(names)
         elif statement[0] == "assign":
-            continue
+            connected.extend(_assignments(statement, netlist))
         else:
             connected.extend(_instance(statement, netlist))
     for name in named:
@@ -285,9 +303,12 @@ def stage_nets(netlist, module=STAGE):
     for name in order:
         bits = declared[name]
         if bits is None:
-            nets.append((name, _reference(name)))
+            nets.append((name, _reference(name), None))
+        elif len(bits) == 1:
+            # vvp gives a one-bit vector no bits, so it is watched as a net
+            nets.append((f"{name}[{bits[0]}]", _reference(name), None))
         else:
-            nets.extend((f"{name}[{bit}]", f"{_reference(name)}[{bit}]") for bit in sorted(bits))
+            nets.extend((f"{name}[{bit}]", _reference(name), bit) for bit in sorted(bits))
     if not nets:
         raise BenchError(f"{netlist}: {module} has no nets")
     return nets
@@ -296,17 +317,10 @@ def stage_nets(netlist, module=STAGE):
 def watch_list(nets):
     """The lines of the watchdog's net file: printed name, Verilog name of the net or vector, bit or -1."""
     lines = []
-    for name, reference in nets:
-        match = re.fullmatch(r"(?P<net>.+?)\[(?P<bit>\d+)\]", reference)
-        if match and not reference.startswith("\\"):
-            net, bit = match.group("net"), int(match.group("bit"))
-        else:
-            net, bit = reference.strip(), -1
-        if net.startswith("\\"):
-            net = net[1:]
-        if "\t" in name or "\t" in net:
+    for name, reference, bit in nets:
+        if "\t" in name or "\t" in reference:
             raise BenchError(f"net {name} holds a tab")
-        lines.append(f"{name}\t{DUT}.{net}\t{bit}")
+        lines.append(f"{name}\t{DUT}.{reference}\t{-1 if bit is None else bit}")
     return "\n".join(lines) + "\n"
 
 

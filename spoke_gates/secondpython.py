@@ -1,26 +1,19 @@
 # The second Python release of the build
 
-"""Pick the interpreter that draws the catalogue a second time.
-
-SECOND_PYTHON, when it is set, names it. Otherwise it is the first
-interpreter named python3.N, in the folders of PATH and then in /usr/bin,
-whose release differs from that of the interpreter running this module,
-which is the build's. Within a folder the names go by N. The pick is
-printed, and written to the file given with --out only when it differs from
-what the file holds, so that a build that depends on the file is redone only
-when the pick changes.
-"""
-
 import argparse
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 SYSTEM = "/usr/bin"
+PROJECT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pyproject.toml")
 NAME = re.compile(r"^python3\.(?P<minor>\d+)$")
 RELEASE = re.compile(r"^(?P<major>\d+)\.(?P<minor>\d+)$")
-ASK = "import sys; print('%d.%d' % sys.version_info[:2])"
+
+# the release, printed only by an interpreter that can make a venv with pip
+ASK = "import sys, venv, ensurepip; print('%d.%d' % sys.version_info[:2])"
 
 
 class PickError(RuntimeError):
@@ -28,7 +21,7 @@ class PickError(RuntimeError):
 
 
 def candidates(path, system=SYSTEM):
-    """Every file named python3.N in the folders of path and then in system, in order."""
+    """Every executable named python3.N in the folders of path and then in system, by N within a folder."""
     found = []
     for folder in [part for part in path.split(os.pathsep) if part] + [system]:
         try:
@@ -55,39 +48,73 @@ def release(python):
     return lines[0]
 
 
-def pick(build, path, system=SYSTEM):
-    """The first candidate whose release differs from build, as (python, release, tried).
+def least_release(project=PROJECT):
+    """The least release that the project's requires-python allows, as (major, minor), or raise PickError."""
+    try:
+        with open(project, "rb") as stream:
+            needed = tomllib.load(stream)["project"]["requires-python"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise PickError(f"{project}: no requires-python ({error})") from None
+    match = re.fullmatch(r">=\s*(\d+)\.(\d+)", needed.strip())
+    if not match:
+        raise PickError(f"{project}: requires-python {needed!r} is not of the form >=3.N")
+    return int(match.group(1)), int(match.group(2))
 
-    tried lists each candidate looked at before it with what it gave. Raise
-    PickError, naming every candidate tried, when none differs.
+
+def usable(found, build, least):
+    """Why a release cannot be the second one, or None when it can."""
+    if found is None:
+        return "gave no release or cannot make a venv"
+    if found == build:
+        return "the build's own release"
+    if tuple(map(int, found.split("."))) < least:
+        return f"older than {least[0]}.{least[1]}"
+    return None
+
+
+def pick(build, path, system=SYSTEM, least=(3, 11)):
+    """The first candidate of a release other than build and not below least, as (python, release, tried).
+
+    tried lists each candidate looked at before it and why it was passed
+    over. Raise PickError, naming every candidate tried, when there is none.
     """
     tried = []
     for python in candidates(path, system):
         found = release(python)
-        if found is not None and found != build:
+        reason = usable(found, build, least)
+        if reason is None:
             return python, found, tried
-        tried.append(f"{python} ({found or 'gave no release'})")
+        tried.append(f"{python} ({found + ', ' if found else ''}{reason})")
     raise PickError(f"no python3.N of a release other than {build} on PATH or in {system}; tried "
                     f"{', '.join(tried) if tried else 'none, as there are none'}; set SECOND_PYTHON")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m spoke_gates.secondpython", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m spoke_gates.secondpython",
+                                     description="Pick the second Python release of the build.")
     parser.add_argument("--out", required=True, help="file that names the pick")
     parser.add_argument("--system", default=SYSTEM, help="folder searched after PATH")
+    parser.add_argument("--project", default=PROJECT, help="pyproject.toml with the least release")
     options = parser.parse_args(argv)
 
+    # SECOND_PYTHON, or the first python3.N of another release
     build = "%d.%d" % sys.version_info[:2]
+    try:
+        least = least_release(options.project)
+    except PickError as error:
+        print(f"second: FAIL: {error}", flush=True)
+        return 1
     chosen = os.environ.get("SECOND_PYTHON")
     if chosen:
         found = release(chosen)
-        if found is None:
-            print(f"second: FAIL: SECOND_PYTHON={chosen} gives no release", flush=True)
+        reason = usable(found, build, least)
+        if reason is not None:
+            print(f"second: FAIL: SECOND_PYTHON={chosen} cannot be the second release ({reason})", flush=True)
             return 1
         print(f"second: {chosen}, release {found}, from SECOND_PYTHON; the build's release is {build}", flush=True)
     else:
         try:
-            chosen, found, tried = pick(build, os.environ.get("PATH", ""), options.system)
+            chosen, found, tried = pick(build, os.environ.get("PATH", ""), options.system, least)
         except PickError as error:
             print(f"second: FAIL: {error}", flush=True)
             return 1
@@ -95,6 +122,8 @@ def main(argv=None):
         print(f"second: {chosen}, release {found}, the first python3.N on PATH or in {options.system} "
               f"of a release other than the build's {build}{passed}", flush=True)
 
+    # Rewrite the pick only when it changes, so that the second environment
+    # that depends on it is made again only then.
     old = None
     if os.path.isfile(options.out):
         with open(options.out) as stream:

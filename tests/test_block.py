@@ -75,30 +75,39 @@ def test_planted_bug_caught(name, tmp_path):
         assert message in failures[case]
 
 
-# the watchdog
-def test_zero_delay_loop_fails(tmp_path):
-    netlist = planted("block_zero_delay_loop", tmp_path)
+# the watchdog: loops of zero delay, and the net that each names
+LOOPS = {
+    "block_zero_delay_loop": "spin",
+    "block_loop_glitch_tap": "glitch",
+    "block_two_loops": "spin|spin2",
+}
+
+
+@pytest.mark.parametrize("name", list(LOOPS))
+def test_zero_delay_loop_fails(tmp_path, name):
+    netlist = planted(name, tmp_path)
     image = blocktb.compile_bench(str(netlist), str(MODELS), str(tmp_path / "run"))
     status, lines = blocktb.run_case(image, "tokens", str(tmp_path / "run"))
     print("\n".join(lines))
     # vvp returned, and the watchdog's line is the last
     assert lines[-1].startswith("tb: FAIL: watchdog:")
-    with pytest.raises(blocktb.BenchError, match=r"^tb: FAIL: watchdog: net spin changed 1001 times at 20\.500 ns, "
-                       r"past the limit of 1000 changes of one net in one time step$"):
+    with pytest.raises(blocktb.BenchError, match=rf"^tb: FAIL: watchdog: net ({LOOPS[name]}) changed 1001 times at "
+                       r"20\.500 ns, past the limit of 1000 changes of one net in one time step$"):
         blocktb.judge(status, lines, "tokens")
 
 
 def with_bursts(tmp_path, bursts):
-    """A copy of the stage with a burst net per (name, changes, wait), each started by ki.
+    """A copy of the stage with a burst net per (name, changes, wait[, module]), each started by ki.
 
     A name with a bit, such as bus[1], is that bit of a two-bit vector.
     """
     text = STRUCTURAL.read_text()
     head, tail = text.rsplit("endmodule", 1)
-    for number, (name, changes, wait) in enumerate(bursts):
+    for number, (name, changes, wait, *module) in enumerate(bursts):
         vector = re.fullmatch(r"(\w+)\[\d\]", name)
         head += f"  wire [1:0] {vector.group(1)};\n" if vector else f"  wire {name};\n"
-        head += f"  spk_burst #(.CHANGES({changes}), .WAIT({wait})) burst_maker{number} (.start(ki), .out({name}));\n"
+        head += (f"  {module[0] if module else 'spk_burst'} #(.CHANGES({changes}), .WAIT({wait})) "
+                 f"burst_maker{number} (.start(ki), .out({name}));\n")
     netlist = tmp_path / "burst_stage.v"
     netlist.write_text(head + "endmodule" + tail + (CASES / "block_burst.v").read_text())
     return netlist
@@ -122,6 +131,13 @@ def test_burst_past_the_limit_fails(tmp_path, net):
     with pytest.raises(blocktb.BenchError, match=f"watchdog: net {re.escape(net)} changed {blocktb.WATCH_LIMIT + 1} "
                        r"times at 20\.500 ns, past the limit"):
         blocktb.judge(status, lines, "tokens")
+
+
+@pytest.mark.parametrize("net", ["burst", "bus[1]"])
+def test_changes_of_strength_alone_are_not_counted(tmp_path, net):
+    bursts = [(net, blocktb.WATCH_LIMIT + 1, 0, "spk_strength_burst")]
+    status, lines = run_tokens(with_bursts(tmp_path, bursts), tmp_path / "run")
+    assert blocktb.judge(status, lines, "tokens") == blocktb.TOKENS
 
 
 # faulty inputs of the watchdog
@@ -182,17 +198,20 @@ def test_watchdog_names_the_net_with_most_changes(tmp_path, first):
 def test_nets_of_both_netlists():
     structural = blocktb.stage_nets(str(STRUCTURAL))
     assert len(structural) == 27
-    assert ("bit_done[3]", "bit_done[3]") in structural and ("ko", "ko") in structural
+    assert ("bit_done[3]", "bit_done", 3) in structural and ("ko", "ko", None) in structural
     assert ROUTED.is_file(), f"{ROUTED} missing: run make block"
-    routed = dict(blocktb.stage_nets(str(ROUTED)))
-    assert routed["bit_done[0]"] == "\\bit_done[0] "
-    assert {name for name, _ in structural} - set(routed) == set()
+    routed = {name: (reference, bit) for name, reference, bit in blocktb.stage_nets(str(ROUTED))}
+    assert routed["bit_done[0]"] == ("\\bit_done[0] ", None)
+    assert routed["d_t[2]"] == ("d_t", 2)
+    assert {name for name, _, _ in structural} - set(routed) == set()
 
 
 def test_nets_of_a_flow_netlist():
     assert blocktb.stage_nets(str(CASES / "watch_netlist.v")) == [
-        ("ki", "ki"), ("ko", "ko"), ("d_t[0]", "d_t[0]"), ("d_t[1]", "d_t[1]"), ("done[0]", "\\done[0] "),
-        ("near", "near"), ("far", "far"), ("undeclared", "undeclared")]
+        ("ki", "ki", None), ("ko", "ko", None), ("d_t[0]", "d_t", 0), ("d_t[1]", "d_t", 1),
+        ("done[0]", "\\done[0] ", None), ("u_a.n1", "\\u_a.n1 ", None), ("spin-bus[0]", "\\spin-bus ", 0),
+        ("spin-bus[1]", "\\spin-bus ", 1), ("one[0]", "one", None), ("near", "near", None), ("far", "far", None),
+        ("undeclared", "undeclared", None), ("assigned", "assigned", None)]
 
 
 GARBLED = {
@@ -201,13 +220,14 @@ GARBLED = {
     "unknown statement": (" wire near, far;", " always @(ki) near = ki;", "statement always"),
     "garbled range": ("input [1:0] d_t", "input [1:x] d_t", "range"),
     "concatenation": (".A(d_t[0])", ".A({d_t[0], ki})", "connection"),
+    "expression": ("far = ki", "far = ~ki", "connection ~ ki of assign far"),
+    "no assignment": ("far = ki,", "far,", "assignment far not understood"),
     "undeclared bit": (".A(far)", ".A(far2[0])", "far2[0] is connected but never declared"),
     "bit outside the range": (".A(d_t[0])", ".A(d_t[2])", "d_t[2] is outside the range"),
     "port without direction": (" output ko;", " wire ko;", "port ko of spk_pipeline_stage has no direction"),
     "two ranges": (" wire near, far;", " wire near, far;\n wire [3:0] d_t;", "declared twice"),
     "open comment": ("// wire commented;", "/* wire commented;", "not closed"),
-    "no semicolon": (" sg13g2_buf_1 implied (.A(far), .X(undeclared));", " sg13g2_buf_1 implied (.A(far), .X(undeclared))",
-                     "no semicolon"),
+    "no semicolon": ("assigned = d_t[1];", "assigned = d_t[1]", "no semicolon"),
 }
 
 

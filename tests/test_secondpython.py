@@ -1,6 +1,7 @@
 # Tests of the pick of the second Python release
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ from spoke_gates import secondpython
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = "%d.%d" % sys.version_info[:2]
+LEAST = (3, 11)
 
 
 def fake(folder, name, text, status=0, executable=True):
@@ -26,57 +28,91 @@ def search(*folders):
     return os.pathsep.join(str(folder) for folder in folders)
 
 
+def pick(path, system):
+    return secondpython.pick(BUILD, path, str(system), LEAST)
+
+
+# the pick
 def test_first_other_release_on_path(tmp_path):
     same = fake(tmp_path / "a", "python3.11", BUILD + "\n")
     broken = fake(tmp_path / "a", "python3.9", "oops\n")
-    first = fake(tmp_path / "b", "python3.1", "3.1\n")
-    fake(tmp_path / "b", "python3.2", "3.2\n")
-    python, release, tried = secondpython.pick(BUILD, search(tmp_path / "a", tmp_path / "b"), str(tmp_path / "none"))
-    assert (python, release) == (first, "3.1")
-    assert tried == [f"{broken} (gave no release)", f"{same} ({BUILD})"]
+    first = fake(tmp_path / "b", "python3.40", "3.40\n")
+    fake(tmp_path / "b", "python3.41", "3.41\n")
+    python, release, tried = pick(search(tmp_path / "a", tmp_path / "b"), tmp_path / "none")
+    assert (python, release) == (first, "3.40")
+    assert tried == [f"{broken} (gave no release or cannot make a venv)", f"{same} ({BUILD}, the build's own release)"]
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_path_order_comes_before_the_release(tmp_path, order):
-    scripts = {"a": fake(tmp_path / "a", "python3.20", "3.20\n"), "b": fake(tmp_path / "b", "python3.1", "3.1\n")}
-    python, _, _ = secondpython.pick(BUILD, search(*(tmp_path / name for name in order)), str(tmp_path / "none"))
+    scripts = {"a": fake(tmp_path / "a", "python3.50", "3.50\n"), "b": fake(tmp_path / "b", "python3.40", "3.40\n")}
+    python, _, _ = pick(search(*(tmp_path / name for name in order)), tmp_path / "none")
     assert python == scripts[order[0]]
 
 
 def test_system_folder_after_path(tmp_path):
     fake(tmp_path / "a", "python3.11", BUILD + "\n")
-    system = fake(tmp_path / "system", "python3.5", "3.5\n")
-    python, release, _ = secondpython.pick(BUILD, search(tmp_path / "a"), str(tmp_path / "system"))
-    assert (python, release) == (system, "3.5")
+    system = fake(tmp_path / "system", "python3.45", "3.45\n")
+    python, release, _ = pick(search(tmp_path / "a"), tmp_path / "system")
+    assert (python, release) == (system, "3.45")
+
+
+def test_release_older_than_the_project_allows_is_passed_over(tmp_path):
+    # the least release the project allows is taken, and the one just below it is not
+    below = fake(tmp_path / "a", "python3.10", "3.10\n")
+    least = fake(tmp_path / "a", "python3.30", f"{LEAST[0]}.{LEAST[1]}\n")
+    python, release, tried = secondpython.pick("3.99", search(tmp_path / "a"), str(tmp_path / "none"), LEAST)
+    assert (python, release) == (least, "3.11")
+    assert tried == [f"{below} (3.10, older than 3.11)"]
 
 
 def test_only_python3_n_that_runs_is_taken(tmp_path):
     folder = tmp_path / "a"
-    fake(folder, "python3", "3.1\n")
-    fake(folder, "python3.1-config", "3.1\n")
-    fake(folder, "python3.1", "3.1\n", executable=False)
-    fake(folder, "python3.2", "3.2\n", status=1)
-    fake(folder, "python3.3", "3.3.1\n")
-    fake(folder, "python3.4", "3.4\n3.4\n")
-    taken = fake(folder, "python3.5", "3.5\n")
-    python, release, tried = secondpython.pick(BUILD, search(folder), str(tmp_path / "none"))
-    assert (python, release) == (taken, "3.5")
-    assert [entry.split(" ", 1)[1] for entry in tried] == ["(gave no release)"] * 3
+    fake(folder, "python3", "3.40\n")
+    fake(folder, "python3.40-config", "3.40\n")
+    fake(folder, "python3.40", "3.40\n", executable=False)
+    fake(folder, "python3.41", "3.41\n", status=1)
+    fake(folder, "python3.42", "3.42.1\n")
+    fake(folder, "python3.43", "3.43\n3.43\n")
+    taken = fake(folder, "python3.44", "3.44\n")
+    python, release, tried = pick(search(folder), tmp_path / "none")
+    assert (python, release) == (taken, "3.44")
+    assert [entry.split(" ", 1)[1] for entry in tried] == ["(gave no release or cannot make a venv)"] * 3
 
 
 def test_none_fails_naming_what_it_tried(tmp_path):
     same = fake(tmp_path / "a", "python3.11", BUILD + "\n")
     broken = fake(tmp_path / "system", "python3.9", "", status=127)
     with pytest.raises(secondpython.PickError) as error:
-        secondpython.pick(BUILD, search(tmp_path / "a"), str(tmp_path / "system"))
+        pick(search(tmp_path / "a"), tmp_path / "system")
     message = str(error.value)
-    assert f"tried {same} ({BUILD}), {broken} (gave no release); set SECOND_PYTHON" in message
+    assert (f"tried {same} ({BUILD}, the build's own release), {broken} (gave no release or cannot make a venv); "
+            f"set SECOND_PYTHON") in message
     assert "\n" not in message
 
 
 def test_empty_search_fails(tmp_path):
     with pytest.raises(secondpython.PickError, match="tried none, as there are none; set SECOND_PYTHON"):
-        secondpython.pick(BUILD, "", str(tmp_path / "none"))
+        pick("", tmp_path / "none")
+
+
+# the least release from the project file
+def test_least_release_of_the_project():
+    assert secondpython.least_release() == LEAST
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[project]\nname = "x"\n', "no requires-python"),
+    ('[project]\nrequires-python = "~=3.11"\n', "is not of the form"),
+    ('[project\n', "no requires-python"),
+])
+def test_least_release_refuses_a_faulty_project(tmp_path, text, message):
+    project = tmp_path / "pyproject.toml"
+    project.write_text(text)
+    with pytest.raises(secondpython.PickError, match=message):
+        secondpython.least_release(str(project))
+    with pytest.raises(secondpython.PickError, match="no requires-python"):
+        secondpython.least_release(str(tmp_path / "none.toml"))
 
 
 # the command that the build runs
@@ -92,65 +128,90 @@ def run(tmp_path, monkeypatch, capsys, path, second=None):
 
 
 def test_command_writes_and_prints_the_pick(tmp_path, monkeypatch, capsys):
-    other = fake(tmp_path / "a", "python3.1", "3.1\n")
-    status, out, pick = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
+    other = fake(tmp_path / "a", "python3.40", "3.40\n")
+    status, out, pick_file = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
     assert status == 0
-    assert out == (f"second: {other}, release 3.1, the first python3.N on PATH or in {tmp_path / 'none'} "
+    assert out == (f"second: {other}, release 3.40, the first python3.N on PATH or in {tmp_path / 'none'} "
                    f"of a release other than the build's {BUILD}\n")
-    assert pick.read_text() == other + "\n"
+    assert pick_file.read_text() == other + "\n"
 
 
 def test_command_fails_with_one_line(tmp_path, monkeypatch, capsys):
     same = fake(tmp_path / "a", "python3.11", BUILD + "\n")
-    status, out, pick = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
+    status, out, pick_file = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
     assert status == 1
     assert out.count("\n") == 1
     assert out.startswith("second: FAIL: no python3.N of a release other than")
-    assert f"tried {same} ({BUILD}); set SECOND_PYTHON" in out
-    assert not pick.exists()
+    assert f"tried {same} ({BUILD}, the build's own release); set SECOND_PYTHON" in out
+    assert not pick_file.exists()
 
 
 def test_command_rewrites_the_pick_only_when_it_changes(tmp_path, monkeypatch, capsys):
-    first = fake(tmp_path / "a", "python3.1", "3.1\n")
-    status, _, pick = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
+    fake(tmp_path / "a", "python3.40", "3.40\n")
+    status, _, pick_file = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
     assert status == 0
-    os.utime(pick, (1000, 1000))
+    os.utime(pick_file, (1000, 1000))
     run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"))
-    assert pick.stat().st_mtime == 1000
-    other = fake(tmp_path / "b", "python3.2", "3.2\n")
+    assert pick_file.stat().st_mtime == 1000
+    other = fake(tmp_path / "b", "python3.41", "3.41\n")
     run(tmp_path, monkeypatch, capsys, search(tmp_path / "b", tmp_path / "a"))
-    assert pick.read_text() == other + "\n" and pick.stat().st_mtime != 1000
-    assert first != other
+    assert pick_file.read_text() == other + "\n" and pick_file.stat().st_mtime != 1000
 
 
 def test_second_python_set_is_taken(tmp_path, monkeypatch, capsys):
-    chosen = fake(tmp_path / "elsewhere", "interpreter", "3.4\n")
-    fake(tmp_path / "a", "python3.1", "3.1\n")
-    status, out, pick = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"), second=chosen)
+    chosen = fake(tmp_path / "elsewhere", "interpreter", "3.40\n")
+    fake(tmp_path / "a", "python3.41", "3.41\n")
+    status, out, pick_file = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"), second=chosen)
     assert status == 0
-    assert out == f"second: {chosen}, release 3.4, from SECOND_PYTHON; the build's release is {BUILD}\n"
-    assert pick.read_text() == chosen + "\n"
+    assert out == f"second: {chosen}, release 3.40, from SECOND_PYTHON; the build's release is {BUILD}\n"
+    assert pick_file.read_text() == chosen + "\n"
 
 
-@pytest.mark.parametrize("second", ["missing", "garbled"])
-def test_second_python_set_to_nothing_that_runs_fails(tmp_path, monkeypatch, capsys, second):
-    chosen = str(tmp_path / "missing") if second == "missing" else fake(tmp_path / "b", "interpreter", "three\n")
-    status, out, pick = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"), second=chosen)
+@pytest.mark.parametrize("second, reason", [
+    ("missing", "gave no release or cannot make a venv"),
+    ("garbled", "gave no release or cannot make a venv"),
+    ("same", "the build's own release"),
+    ("old", "older than 3.11"),
+])
+def test_second_python_set_to_one_of_no_use_fails(tmp_path, monkeypatch, capsys, second, reason):
+    chosen = {"missing": str(tmp_path / "missing"),
+              "garbled": fake(tmp_path / "b", "garbled", "three\n"),
+              "same": fake(tmp_path / "b", "same", BUILD + "\n"),
+              "old": fake(tmp_path / "b", "old", "3.10\n")}[second]
+    status, out, pick_file = run(tmp_path, monkeypatch, capsys, search(tmp_path / "a"), second=chosen)
     assert status == 1
-    assert out == f"second: FAIL: SECOND_PYTHON={chosen} gives no release\n"
-    assert not pick.exists()
+    assert out == f"second: FAIL: SECOND_PYTHON={chosen} cannot be the second release ({reason})\n"
+    assert not pick_file.exists()
+
+
+# the build's own rule, with fake interpreters first on PATH and a fake system folder
+def make_pick(tmp_path, path):
+    pick_file = tmp_path / "pick"
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "SECOND_PYTHON")}
+    env["PATH"] = path
+    result = subprocess.run([shutil.which("make"), "-s", "-o", ".venv/.installed", f"SECOND_PICK={pick_file}",
+                             f"SECOND_SYSTEM={tmp_path / 'system'}", str(pick_file)],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result, pick_file
 
 
 def test_make_takes_the_first_on_path(tmp_path):
-    # the build's own rule, with a fake python3.1 first on PATH
-    other = fake(tmp_path / "fake", "python3.1", "3.1\n")
-    pick = tmp_path / "pick"
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "SECOND_PYTHON")}
-    env["PATH"] = search(tmp_path / "fake", os.environ["PATH"])
-    result = subprocess.run(["make", "-s", f"SECOND_PICK={pick}", str(pick)], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    print(result.stdout, result.stderr)
+    other = fake(tmp_path / "fake", "python3.40", "3.40\n")
+    result, pick_file = make_pick(tmp_path, search(tmp_path / "fake", os.environ["PATH"]))
     assert result.returncode == 0
-    assert f"second: {other}, release 3.1, the first python3.N on PATH or in /usr/bin" in result.stdout
-    assert pick.read_text() == other + "\n"
+    assert f"second: {other}, release 3.40, the first python3.N on PATH or in {tmp_path / 'system'}" in result.stdout
+    assert pick_file.read_text() == other + "\n"
+
+
+def test_make_fails_when_there_is_none(tmp_path):
+    # PATH holds only the fake folder, with python3 for the Makefile's own use
+    same = fake(tmp_path / "fake", "python3.11", BUILD + "\n")
+    (tmp_path / "fake" / "python3").symlink_to(sys.executable)
+    result, pick_file = make_pick(tmp_path, search(tmp_path / "fake"))
+    assert result.returncode != 0
+    lines = [line for line in result.stdout.splitlines() if line.startswith("second:")]
+    assert lines == [f"second: FAIL: no python3.N of a release other than {BUILD} on PATH or in "
+                     f"{tmp_path / 'system'}; tried {same} ({BUILD}, the build's own release); set SECOND_PYTHON"]
+    assert not pick_file.exists()

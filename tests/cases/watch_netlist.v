@@ -1,8 +1,9 @@
-// Netlist in the form that the flow writes, a test input of the nets that
-// the block testbench's watchdog reads: a port list without directions, a
-// range, escaped names, one declaration of two nets, a constant, an
-// unconnected pin and a net that is used without a declaration.
+// Netlist in the flow's form for the watchdog's net reader
 
+// It holds a port list without directions, vectors, escaped names of a net,
+// a flattened net and a vector, two nets in one declaration, a constant, an
+// unconnected pin, nets that are used without a declaration and an
+// assignment.
 module spk_other (a, y);
   input a;
   output y;
@@ -17,6 +18,9 @@ module spk_pipeline_stage (ki,
  input [1:0] d_t;
 
  wire \done[0] ;
+ wire \u_a.n1 ;
+ wire [1:0] \spin-bus ;
+ wire [0:0] one;
  wire near, far; /* two nets
                     in one declaration */
  // wire commented;
@@ -29,4 +33,5 @@ module spk_pipeline_stage (ki,
  sg13g2_buf_1 spare (.A(1'b0), .X(near));
  sg13g2_buf_1 loose (.A(ki), .X());
  sg13g2_buf_1 implied (.A(far), .X(undeclared));
+ assign far = ki, assigned = d_t[1];
 endmodule

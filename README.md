@@ -221,7 +221,7 @@ A late case measures the handshake over the first four tokens and from then on d
 
 A stage that leaves one bit out of the completion tree passes every case in which that bit is not late, because the consumer waits for every output bit and so completes it itself.
 
-The kit's cell models have no delay, so a loop through kit cells holds vvp at one time step, where the testbench's limit of simulated time never comes. Every run therefore carries a watchdog, a VPI module that `make` builds from `block/spk_watchdog.c` with the compiler flags of the Icarus installation on `PATH`. The runner reads every net of the netlist it is given (ports, declared nets, each bit of a vector on its own and nets used without a declaration), so the routed netlist gets the same watchdog as `block/pipeline_stage.v`. The watchdog counts each net's value changes within one time step. When one count passes 1,000 it forces that net to x, which breaks the loop, prints the net and the count and ends the run, and the runner fails the case. The limit is a count and is given once, with its reason, in `spoke_gates/blocktb.py`. No net of either netlist changes more than once in one time step in the six cases (each passes with a limit of 1, a test in `tests/test_block.py`). On `block_zero_delay_loop.patch` the `tokens` case ends with `tb: FAIL: watchdog: net spin changed 1001 times at 20.500 ns, past the limit of 1000 changes of one net in one time step`. A net of `tests/cases/block_burst.v` that changes 1,000 times within one time step passes, and one that changes 1,001 times fails, as a scalar net and as a bit of a vector. The runner also fails a run whose first line is not the watchdog's, and the watchdog fails a run whose net list or limit it cannot read. The watchdog added 8% to the wall time of the testbench on both netlists (352 ms against 327 ms, the mean of 30 runs of `python -m spoke_gates.blocktb` on both netlists before and after the change, on this machine).
+The kit's cell models have no delay, so a loop through kit cells holds vvp at one time step, where the testbench's limit of simulated time never comes. Every run therefore carries a watchdog, a VPI module that `make` builds from `block/spk_watchdog.c` with the compiler flags of the Icarus installation on `PATH`. The runner reads every net of the netlist it is given (ports, declared nets, each bit of a vector on its own, escaped names, and nets that an instance or an assignment uses without a declaration), so the routed netlist gets the same watchdog as `block/pipeline_stage.v`. The watchdog counts each net's changes of logic value within one time step. When one count passes 1,000 it prints the net and the count, forces that net to x and, from then on, every watched net that changes again, so that every loop is cut, and ends the run. The runner then fails the case. The limit is a count and is given once, with its reason, in `spoke_gates/blocktb.py`. No net of either netlist changes more than once in one time step in the six cases, and each case passes with a limit of 1. On `block_zero_delay_loop.patch` the `tokens` case ends with `tb: FAIL: watchdog: net spin changed 1001 times at 20.500 ns, past the limit of 1000 changes of one net in one time step`. Two more planted loops are ended as well: a loop with an XOR tap whose output passes the limit first (`block_loop_glitch_tap.patch`) and two loops at once (`block_two_loops.patch`). A net of `tests/cases/block_burst.v` that changes 1,000 times within one time step passes, one that changes 1,001 times fails, and one that changes only its strength 1,001 times passes, each as a net and as a bit of a vector. The runner also fails a run whose first line is not the watchdog's, and the watchdog fails a run whose net list or limit it cannot read. The watchdog adds 7% to the testbench's wall time: 40 alternating runs of `python -m spoke_gates.blocktb` on both netlists on this machine took 309 ms on average with it and 288 ms with the runner of commit ac6032a, which has none.
 
 ## Critical charge
 
@@ -261,7 +261,7 @@ On a clean clone of commit 26cbd85, `make study` took 869 s of wall time on this
 
 You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv, GNU make, Icarus Verilog with `iverilog-vpi`, a C compiler, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
-The second Python release is the one that `SECOND_PYTHON` names. When it is not set, the build takes the first interpreter named `python3.N` in the folders of `PATH` and then in `/usr/bin` (within a folder by N) whose release differs from that of `python3`, which made `.venv`, and prints which one it took. When there is none, `make test` and `make second` stop with one line that names every interpreter tried and says to set `SECOND_PYTHON`. The pick is written to `build/second/python`, and `build/second/venv` is made again when it changes. On this machine, with its usual `PATH`, the build takes pyenv's `python3.13`, which runs Debian's 3.13.5; with `/usr/bin` first on `PATH`, `python3` is Debian's 3.13 and the build takes `/usr/bin/python3.11`.
+The second Python release is the one that `SECOND_PYTHON` names. When it is not set, the build takes the first interpreter named `python3.N` in the folders of `PATH` and then in `/usr/bin` (within a folder by N) whose release differs from that of `python3`, which made `.venv`, and prints which one it took. When there is none, `make test` and `make second` stop with one line that names every interpreter tried and says to set `SECOND_PYTHON`. An interpreter is passed over when its release is older than the `requires-python` of `pyproject.toml` or when it cannot make a venv with pip, and `SECOND_PYTHON` is refused for the same reasons and when it is of the build's own release. The folder searched after `PATH` is the make variable `SECOND_SYSTEM`. The pick is written to `build/second/python`, and `build/second/venv` is made again when it changes. On this machine, with its usual `PATH`, the build takes pyenv's `python3.13`, which runs Debian's 3.13.5. With `/usr/bin` first on `PATH`, `python3` is Debian's 3.13 and the build takes `/usr/bin/python3.11`.
 
 | Command | What it does |
 |---|---|
