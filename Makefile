@@ -16,10 +16,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 
 # A second Python release draws the catalogue again, because float sums once
-# moved shapes between releases. SECOND_PYTHON names it; when it is not set,
-# the build takes the first python3.N on PATH or in /usr/bin whose release
-# differs from its own, says which, and fails with the list it tried when
-# there is none. build/second/python names the pick.
+# moved shapes between releases. Unless SECOND_PYTHON names it, the build
+# takes the first python3.N on PATH or in SECOND_SYSTEM whose release differs
+# from its own, and fails with the list it tried when there is none.
 export SECOND_PYTHON
 SECOND_PICK := build/second/python
 SECOND_SYSTEM := /usr/bin

@@ -227,10 +227,10 @@ def _instance(tokens, path):
 def stage_nets(netlist, module=STAGE):
     """Every one-bit net of the module in netlist, as (name, Verilog name of its net, bit or None) in file order.
 
-    Raise BenchError on a missing file, a missing module or a statement that
-    is not understood.
     The nets are the module's ports and declared nets, each bit of a range on
-    its own, and the nets that an instance connects without a declaration.
+    its own, and the nets that an instance or an assignment uses without a
+    declaration. Raise BenchError on a missing file or module and on any
+    statement that is not understood.
     """
     if not os.path.isfile(netlist):
         raise BenchError(f"{netlist}: missing")

@@ -72,12 +72,13 @@ def usable(found, build, least):
     return None
 
 
-def pick(build, path, system=SYSTEM, least=(3, 11)):
+def pick(build, path, system=SYSTEM, least=None):
     """The first candidate of a release other than build and not below least, as (python, release, tried).
 
     tried lists each candidate looked at before it and why it was passed
     over. Raise PickError, naming every candidate tried, when there is none.
     """
+    least = least or least_release()
     tried = []
     for python in candidates(path, system):
         found = release(python)
