@@ -787,8 +787,10 @@ each enters the table with the work that repairs it.
        or print a garbled release, none at all, ``SECOND_PYTHON`` set to a
        good and a faulty interpreter, and the build's own rule with a fake
        first on ``PATH``. The clean-clone ``.ci/run`` of the commit that
-       lands the repair, run once with the machine's ``PATH`` and once
-       with ``/usr/bin`` first.
+       lands the repair, run once with the machine's ``PATH`` (second
+       release pyenv's ``python3.13``) and once with a folder that holds
+       only a ``python3`` link to ``/usr/bin/python3`` first on ``PATH``
+       (build 3.13, second release pyenv's ``python3.11``).
    * - 58
      - ``make`` wrote ``build/seu/spacing.csv``, and the ``[[rebuilt]]``
        entry of ``doc/seu/*.csv`` found 8 files committed and 9 built, so a

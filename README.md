@@ -261,7 +261,7 @@ On a clean clone of commit 26cbd85, `make study` took 869 s of wall time on this
 
 You need the SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, Python 3.11 or later with venv, a second Python release with venv, GNU make, Icarus Verilog with `iverilog-vpi`, a C compiler, ngspice 45, and the `signoff` command, which is installed on the machine and is the project's sign-off tool. The build sets `PDK=ihp-sg13g2` itself, because the machine's default PDK variable names another kit.
 
-The second Python release is the one that `SECOND_PYTHON` names. When it is not set, the build takes the first interpreter named `python3.N` in the folders of `PATH` and then in `/usr/bin` (within a folder by N) whose release differs from that of `python3`, which made `.venv`, and prints which one it took. When there is none, `make test` and `make second` stop with one line that names every interpreter tried and says to set `SECOND_PYTHON`. An interpreter is passed over when its release is older than the `requires-python` of `pyproject.toml` or when it cannot make a venv with pip, and `SECOND_PYTHON` is refused for the same reasons and when it is of the build's own release. The folder searched after `PATH` is the make variable `SECOND_SYSTEM`. The pick is written to `build/second/python`, and `build/second/venv` is made again when it changes. On this machine, with its usual `PATH`, the build takes pyenv's `python3.13`, which runs Debian's 3.13.5. With `/usr/bin` first on `PATH`, `python3` is Debian's 3.13 and the build takes `/usr/bin/python3.11`.
+The second Python release is the one that `SECOND_PYTHON` names. When it is not set, the build takes the first interpreter named `python3.N` in the folders of `PATH` and then in `/usr/bin` (within a folder by N) whose release differs from that of `python3`, which made `.venv`, and prints which one it took. When there is none, `make test` and `make second` stop with one line that names every interpreter tried and says to set `SECOND_PYTHON`. An interpreter is passed over when its release is older than the `requires-python` of `pyproject.toml` or when it cannot make a venv with pip, and `SECOND_PYTHON` is refused for the same reasons and when it is of the build's own release. The folder searched after `PATH` is the make variable `SECOND_SYSTEM`. The pick is written to `build/second/python`, and `build/second/venv` is made again when it changes. On this machine, with its usual `PATH`, the build takes pyenv's `python3.13`, which runs Debian's 3.13.5. With `/usr/bin` first on `PATH`, `python3` is Debian's 3.13 and the build takes `/usr/bin/python3.11`, and with only a `python3` link to `/usr/bin/python3` ahead of the usual `PATH` it takes pyenv's `python3.11`.
 
 | Command | What it does |
 |---|---|
