@@ -75,6 +75,13 @@ def test_planted_bug_caught(name, tmp_path):
         assert message in failures[case]
 
 
+def run_tokens(netlist, work):
+    """Compile the testbench with netlist and run the tokens case."""
+    image = blocktb.compile_bench(str(netlist), str(MODELS), str(work))
+    status, lines = blocktb.run_case(image, "tokens", str(work))
+    return status, lines
+
+
 # the watchdog: loops of zero delay, and the net that each names
 LOOPS = {
     "block_zero_delay_loop": "spin",
@@ -85,9 +92,7 @@ LOOPS = {
 
 @pytest.mark.parametrize("name", list(LOOPS))
 def test_zero_delay_loop_fails(tmp_path, name):
-    netlist = planted(name, tmp_path)
-    image = blocktb.compile_bench(str(netlist), str(MODELS), str(tmp_path / "run"))
-    status, lines = blocktb.run_case(image, "tokens", str(tmp_path / "run"))
+    status, lines = run_tokens(planted(name, tmp_path), tmp_path / "run")
     print("\n".join(lines))
     # vvp returned, and the watchdog's line is the last
     assert lines[-1].startswith("tb: FAIL: watchdog:")
@@ -111,12 +116,6 @@ def with_bursts(tmp_path, bursts):
     netlist = tmp_path / "burst_stage.v"
     netlist.write_text(head + "endmodule" + tail + (CASES / "block_burst.v").read_text())
     return netlist
-
-
-def run_tokens(netlist, work):
-    image = blocktb.compile_bench(str(netlist), str(MODELS), str(work))
-    status, lines = blocktb.run_case(image, "tokens", str(work))
-    return status, lines
 
 
 @pytest.mark.parametrize("net", ["burst", "bus[1]"])
