@@ -33,7 +33,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
-KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and3_1 sg13g2_or3_1 sg13g2_a21o_1 sg13g2_nand3b_1
 
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/spk_pipeline_stage/base
 BLOCK_SOURCES := block/config.mk block/constraint.sdc block/pipeline_stage.v

@@ -17,6 +17,8 @@ module tb_pipeline_stage;
   wire [3:0] q_f;
   wire       m_t;
   wire       m_f;
+  wire       g_t;
+  wire       g_f;
   wire       ko;
 
   integer tokens = 20;
@@ -27,6 +29,7 @@ module tb_pipeline_stage;
   integer errors = 0;
   integer received = 0;
   integer sent = 0;
+  integer g_needed = 0;
   reg     cleared = 1'b0;
   real    handshake_ns = 0.0;
   real    first_data_ns = 0.0;
@@ -34,18 +37,40 @@ module tb_pipeline_stage;
 
   spk_pipeline_stage dut (
     .d_t(d_t), .d_f(d_f), .ki(ki),
-    .q_t(q_t), .q_f(q_f), .m_t(m_t), .m_f(m_f), .ko(ko)
+    .q_t(q_t), .q_f(q_f), .m_t(m_t), .m_f(m_f), .g_t(g_t), .g_f(g_f), .ko(ko)
   );
 
   function majority(input [2:0] bits);
     majority = (bits[0] & bits[1]) | (bits[0] & bits[2]) | (bits[1] & bits[2]);
   endfunction
 
+  // g = a OR (b AND c) with a = bit 3, b = bit 1 and c = bit 2
+  function g_of(input [3:0] bits);
+    g_of = bits[3] | (bits[1] & bits[2]);
+  endfunction
+
+  function g_f_of(input [3:0] rails_f);
+    g_f_of = rails_f[3] & (rails_f[1] | rails_f[2]);
+  endfunction
+
+  // whether the rail of g that a word raises needs the late bit's rail
+  function g_needs(input [3:0] word, input integer late);
+    reg [3:0] rails_t;
+    reg [3:0] rails_f;
+    begin
+      rails_t = word;
+      rails_f = ~word;
+      rails_t[late] = 1'b0;
+      rails_f[late] = 1'b0;
+      g_needs = g_of(word) ? !g_of(rails_t) : !g_f_of(rails_f);
+    end
+  endfunction
+
   task error(input [8*64-1:0] what);
     begin
       errors = errors + 1;
-      $display("tb: ERROR at %0.3f ns: %0s (q_t %b q_f %b m_t %b m_f %b ko %b ki %b)",
-               $realtime, what, q_t, q_f, m_t, m_f, ko, ki);
+      $display("tb: ERROR at %0.3f ns: %0s (q_t %b q_f %b m_t %b m_f %b g_t %b g_f %b ko %b ki %b)",
+               $realtime, what, q_t, q_f, m_t, m_f, g_t, g_f, ko, ki);
     end
   endtask
 
@@ -85,7 +110,8 @@ module tb_pipeline_stage;
   // clear the stage with every rail and ki low
   initial begin
     #20;
-    if (q_t !== 4'b0 || q_f !== 4'b0 || m_t !== 1'b0 || m_f !== 1'b0 || ko !== 1'b1)
+    if (q_t !== 4'b0 || q_f !== 4'b0 || m_t !== 1'b0 || m_f !== 1'b0 || g_t !== 1'b0 || g_f !== 1'b0
+        || ko !== 1'b1)
       error("stage not cleared");
     $display("tb: cleared at %0.3f ns", $realtime);
     cleared = 1'b1;
@@ -109,6 +135,8 @@ module tb_pipeline_stage;
       end
       draw = $random(seed);
       expected[k] = draw[3:0];
+      if (late_bit >= 1 && k >= MEASURED && g_needs(draw[3:0], late_bit))
+        g_needed = g_needed + 1;
       sent = k + 1;
       early_t = draw[3:0];
       early_f = ~draw[3:0];
@@ -126,20 +154,30 @@ module tb_pipeline_stage;
     #(consumer_ps / 1000.0);
     ki = 1'b1;
     for (n = 0; n < tokens; n = n + 1) begin
-      wait (((q_t ^ q_f) === 4'b1111) && ((m_t ^ m_f) === 1'b1));
+      wait (((q_t ^ q_f) === 4'b1111) && ((m_t ^ m_f) === 1'b1) && ((g_t ^ g_f) === 1'b1));
       if (q_t !== expected[n] || q_f !== ~expected[n])
         error("wrong word");
       if (m_t !== majority(expected[n][2:0]) || m_f !== ~majority(expected[n][2:0]))
         error("wrong majority");
-      $display("tb: token %0d word %b majority %b at %0.3f ns", n, q_t, m_t, $realtime);
+      if (g_t !== g_of(expected[n]) || g_f !== ~g_of(expected[n]))
+        error("wrong g");
+      $display("tb: token %0d word %b majority %b g %b at %0.3f ns", n, q_t, m_t, g_t, $realtime);
       #(consumer_ps / 1000.0);
       ki = 1'b0;
-      wait (q_t === 4'b0 && q_f === 4'b0 && m_t === 1'b0 && m_f === 1'b0);
+      wait (q_t === 4'b0 && q_f === 4'b0 && m_t === 1'b0 && m_f === 1'b0 && g_t === 1'b0 && g_f === 1'b0);
       #(consumer_ps / 1000.0);
       ki = 1'b1;
       received = n + 1;
     end
     #(consumer_ps / 1000.0);
+
+    // Fail a late case in which g never waits for the late bit, because the
+    // checks of g would then never see that bit arrive last.
+    if (late_bit >= 1) begin
+      $display("tb: g needed late bit %0d in %0d of %0d tokens", late_bit, g_needed, tokens - MEASURED);
+      if (g_needed == 0)
+        error("g never needed the late bit");
+    end
     if (errors == 0)
       $display("tb: PASS: %0d tokens, %0d errors", received, errors);
     else
@@ -148,8 +186,8 @@ module tb_pipeline_stage;
   end
 
   // no output with both rails high
-  always @(q_t or q_f or m_t or m_f)
-    if (cleared && (((q_t & q_f) !== 4'b0) || ((m_t & m_f) !== 1'b0)))
+  always @(q_t or q_f or m_t or m_f or g_t or g_f)
+    if (cleared && (((q_t & q_f) !== 4'b0) || ((m_t & m_f) !== 1'b0) || ((g_t & g_f) !== 1'b0)))
       error("both rails high");
 
   // registers move only as ki asks
@@ -178,6 +216,20 @@ module tb_pipeline_stage;
     if (cleared && q_f[2:0] !== 3'b0)
       error("m_f fell before its rails were null");
 
+  // g rises on the rails that give it and holds until all three are null
+  always @(posedge g_t)
+    if (cleared && g_of(q_t) !== 1'b1)
+      error("g_t rose without a_t or both of b_t and c_t");
+  always @(posedge g_f)
+    if (cleared && g_f_of(q_f) !== 1'b1)
+      error("g_f rose without a_f and one of b_f and c_f");
+  always @(negedge g_t)
+    if (cleared && q_t[3:1] !== 3'b0)
+      error("g_t fell before its rails were null");
+  always @(negedge g_f)
+    if (cleared && q_f[3:1] !== 3'b0)
+      error("g_f fell before its rails were null");
+
   // ko falls on a whole word and rises on a whole null
   always @(negedge ko)
     if (cleared && (q_t ^ q_f) !== 4'b1111)
@@ -191,7 +243,8 @@ module tb_pipeline_stage;
     #1;
     #(limit_ns - 1);
     $display("tb: FAIL: time limit of %0d ns reached after %0d of %0d tokens, %0d errors",
-             limit_ns, received, tokens, errors);
+             limit_ns, received, tokens, errors,
+             " (q_t %b q_f %b m_t %b m_f %b g_t %b g_f %b ko %b ki %b)", q_t, q_f, m_t, m_f, g_t, g_f, ko, ki);
     $finish;
   end
 

@@ -36,8 +36,9 @@ FINISH = re.compile(r"^(?P<path>\S+):\d+: \$finish called at (?P<ps>\d+) \(1ps\)
 PASS = re.compile(r"^tb: PASS: (?P<tokens>\d+) tokens, 0 errors$")
 PROGRESS = (
     re.compile(r"^tb: cleared at \d+\.\d{3} ns$"),
-    re.compile(r"^tb: token \d+ word [01]{4} majority [01] at \d+\.\d{3} ns$"),
+    re.compile(r"^tb: token \d+ word [01]{4} majority [01] g [01] at \d+\.\d{3} ns$"),
     re.compile(r"^tb: handshake \d+\.\d{3} ns over \d+ tokens, bit [0-3] late by that much from now$"),
+    re.compile(r"^tb: g needed late bit [1-3] in \d+ of \d+ tokens$"),
 )
 
 

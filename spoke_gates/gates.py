@@ -362,6 +362,13 @@ def _outer_contact(region):
     return min(region.contacts) if region.row == "nmos" else max(region.contacts)
 
 
+def access_point(arrangement, pin):
+    """A pin's access point in nm: the grid column nearest its anchor, moved by its step."""
+    pitch = nm(tech.PIN_GRID_X)
+    x = tech.nearest(_terminal_x(arrangement, pin.anchor), pitch) + pin.step * pitch
+    return x, pin.row * nm(tech.PIN_GRID_Y)
+
+
 def render(cell, plan):
     """Draw a checked plan into cell from the library's primitives."""
     arrangement = arrange(plan)
@@ -528,8 +535,7 @@ def render(cell, plan):
     # pin access pads on the routing grid
     labels = {}
     for net, pin in plan.pins.items():
-        x = tech.nearest(_terminal_x(arrangement, pin.anchor), nm(tech.PIN_GRID_X))
-        y = pin.row * nm(tech.PIN_GRID_Y)
+        x, y = access_point(arrangement, pin)
         half_x, half_y = (nm(half) for half in tech.VIA1_FOOTPRINTS[pin.via])
         wire(net, x - half_x, y - half_y, x + half_x, y + half_y)
         labels[net] = (x, y)

@@ -69,10 +69,12 @@ class Crossing:
 
 @dataclass(frozen=True)
 class Pin:
-    """Access point at the grid column nearest the anchor terminal, on grid row `row`."""
+    """Access point on grid row `row`, at the grid column nearest the anchor terminal moved by `step`
+    grid columns (negative to the left)."""
     anchor: str
     row: int
     via: str = "Via1_XX"
+    step: int = 0
 
 
 @dataclass(frozen=True)
@@ -248,6 +250,116 @@ TH23_SU = Plan(
     pins={"A": Pin("c1", 6), "B": Pin("c7", 5), "C": Pin("c1", 4), "Q": Pin("c7", 3)},
 )
 
+# Sutherland TH33
+#
+# The left part is that of the TH23: the HOLD1 devices (A, C and B in
+# parallel) share their supply regions under the reset stack (A, C and B in
+# series), and the keeper follows. The set stack (A, C and B in series) then
+# continues the NMOS strip from the keeper's QB drain, and the HOLD0 devices
+# (A, C and B in parallel) the PMOS strip from keep_p, so neither row breaks,
+# and both end on the supply region that the output stage takes. QB reaches
+# the output stage's gate (column 7) in Metal2 at 2.60 um from its NMOS and
+# PMOS drains. The input tracks rise from C to A, and A's first gate climbs to
+# its track past the others, as in the TH23. The set stack is 0.74 um wide
+# and the reset stack 1.00 um, as in the TH23. B and C take their pins one
+# grid column off the one nearest their gate, because that one meets QB's
+# landing at the output gate (B) or the stub of the first A gate (C).
+TH33_SU = Plan(
+    name="Sutherland TH33",
+    columns=("A", "C", "B", "Q", "A", "C", "B"),
+    nmos=(
+        Device("VSS", "A", "keep_n", "keeper"),
+        Device("keep_n", "C", "VSS", "keeper"),
+        Device("VSS", "B", "keep_n", "keeper"),
+        Device("keep_n", "Q", "QB", "keeper"),
+        Device("QB", "A", "set1", "stack"),
+        Device("set1", "C", "set2", "stack"),
+        Device("set2", "B", "VSS", "stack"),
+    ),
+    pmos=(
+        Device("VDD", "A", "reset1", "stack3"),
+        Device("reset1", "C", "reset2", "stack3"),
+        Device("reset2", "B", "QB", "stack3"),
+        Device("QB", "Q", "keep_p", "keeper"),
+        Device("keep_p", "A", "VDD", "keeper"),
+        Device("VDD", "C", "keep_p", "keeper"),
+        Device("keep_p", "B", "VDD", "keeper"),
+    ),
+    tracks={
+        "keep_n": Track(1.02),
+        "Q": Track(1.36),
+        "C": Track(1.70),
+        "B": Track(2.05),
+        "A": Track(2.39),
+        "keep_p": Track(2.76),
+    },
+    pads={0: Pad(1.70), 3: Pad(1.36, shift=-0.05)},
+    contacts={"p0": 2},
+    crossings=(
+        Crossing("QB", "n4", "c7", height=2.60),
+        Crossing("QB", "p3", "c7", height=2.60),
+    ),
+    pins={"A": Pin("c1", 6), "B": Pin("c6", 5, step=-1), "C": Pin("c1", 4, step=1)},
+)
+
+# Sutherland TH23 with A of weight 2 (TH23w2)
+#
+# The set network is A in parallel with B over C, the reset network A, B and C
+# in series, HOLD1 A, B and C in parallel, and HOLD0 A in series with B and C
+# in parallel. The NMOS strip runs QB, B, set1, C, VSS (set network), A to
+# keep_n (HOLD1), the keeper to QB, A to VSS (set network) and B and C of
+# HOLD1, and the PMOS strip hold0, B, VDD, C, hold0, A to keep_p (HOLD0), the
+# keeper to QB and the reset stack from QB to VDD. This is the only order in
+# which neither row breaks and both end on the supply region that the output
+# stage takes, and it sets QB's second NMOS drain straight under its PMOS
+# drain. QB joins its first NMOS drain along the row in Metal2, rises straight
+# to the PMOS drain and reaches the output stage's gate (column 7) in Metal2 at
+# 2.60 um. hold0 joins its two regions along the PMOS row in Metal2, which
+# keeps the top of the cell's left part free for C's pin. The input tracks
+# rise from A to C, and C's second gate climbs to its track from a pad just
+# above A's, right of the other input gates, so its stub crosses no track and
+# keeps M1.b from the Q track below. The
+# VDD region beside it takes one contact, which keeps its strap above the stub
+# and clear of QB's landing at the output gate.
+TH23W2_SU = Plan(
+    name="Sutherland TH23w2",
+    columns=("B", "C", "A", "Q", "A", "B", "C"),
+    nmos=(
+        Device("QB", "B", "set1", "stack"),
+        Device("set1", "C", "VSS", "stack"),
+        Device("VSS", "A", "keep_n", "keeper"),
+        Device("keep_n", "Q", "QB", "keeper"),
+        Device("QB", "A", "VSS", "stack"),
+        Device("VSS", "B", "keep_n", "keeper"),
+        Device("keep_n", "C", "VSS", "keeper"),
+    ),
+    pmos=(
+        Device("hold0", "B", "VDD", "keeper"),
+        Device("VDD", "C", "hold0", "keeper"),
+        Device("hold0", "A", "keep_p", "keeper"),
+        Device("keep_p", "Q", "QB", "keeper"),
+        Device("QB", "A", "reset1", "stack3"),
+        Device("reset1", "B", "reset2", "stack3"),
+        Device("reset2", "C", "VDD", "stack3"),
+    ),
+    tracks={
+        "keep_n": Track(1.02),
+        "Q": Track(1.36),
+        "A": Track(1.70),
+        "B": Track(2.05),
+        "C": Track(2.39),
+    },
+    pads={3: Pad(1.36, shift=-0.05), 6: Pad(1.75)},
+    contacts={"p7": 1},
+    crossings=(
+        Crossing("QB", "n0", "n4"),
+        Crossing("QB", "n4", "p4"),
+        Crossing("QB", "p4", "c7", height=2.60),
+        Crossing("hold0", "p0", "p2"),
+    ),
+    pins={"A": Pin("c2", 4), "B": Pin("c0", 5, "Via1_YY"), "C": Pin("c1", 6)},
+)
+
 # Output stages, placed after the gate's columns
 
 INVERTER = Plan(
@@ -298,6 +410,8 @@ GATE_PLANS = {
     (2, (1, 1), "su"): TH22_SU,
     (2, (1, 1), "vb"): TH22_VB,
     (2, (1, 1, 1), "su"): TH23_SU,
+    (3, (1, 1, 1), "su"): TH33_SU,
+    (2, (2, 1, 1), "su"): TH23W2_SU,
 }
 
 OUTPUT_PLANS = {
@@ -496,6 +610,8 @@ def check_plan(plan):
             fail(f"pin {net} is anchored at {pin.anchor}, which the plan does not have")
         if pin.via not in tech.VIA1_FOOTPRINTS:
             fail(f"pin {net} names via {pin.via!r}, expected one of {', '.join(tech.VIA1_FOOTPRINTS)}")
+        if not isinstance(pin.step, int) or isinstance(pin.step, bool):
+            fail(f"pin {net} moves by step {pin.step!r}, which is no whole number of grid columns")
     return plan
 
 

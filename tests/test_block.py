@@ -60,6 +60,9 @@ PLANTED = {
     "block_crossed_rail": (ALL_CASES, "both rails high"),
     "block_no_registers": ({"slow_consumer"}, "register output rose while ki low"),
     "block_plain_majority": (ALL_CASES, "m_t fell before its rails were null"),
+    "block_th23w2_swapped": (ALL_CASES, "time limit of 2000 ns reached after 1 of 20 tokens, 0 errors "
+                             "(q_t 1000 q_f 0111 m_t 0 m_f 1 g_t 0 g_f 0 ko 0 ki 1)"),
+    "block_slow_orphan": (ALL_CASES - {"slow_consumer"}, "g_f rose without a_f and one of b_f and c_f"),
 }
 
 
@@ -73,6 +76,15 @@ def test_planted_bug_caught(name, tmp_path):
     assert {case for case, failure in failures.items() if failure} == cases
     for case in cases:
         assert message in failures[case]
+
+
+# The swapped TH23w2 never fires on a alone, which stalls seed 1 at its second
+# word. Seed 3 draws b alone first, on which g_t must not rise.
+def test_swapped_th23w2_rises_on_b_alone(tmp_path):
+    image = blocktb.compile_bench(str(planted("block_th23w2_swapped", tmp_path)), str(MODELS), str(tmp_path / "run"))
+    status, lines = blocktb.run_case(image, "tokens", str(tmp_path / "run"), seed=3)
+    with pytest.raises(blocktb.BenchError, match=re.escape("g_t rose without a_t or both of b_t and c_t (q_t 0010")):
+        blocktb.judge(status, lines, "tokens", seed=3)
 
 
 def run_tokens(netlist, work):
@@ -196,8 +208,9 @@ def test_watchdog_names_the_net_with_most_changes(tmp_path, first):
 # the nets that the watchdog reads
 def test_nets_of_both_netlists():
     structural = blocktb.stage_nets(str(STRUCTURAL))
-    assert len(structural) == 27
+    assert len(structural) == 29
     assert ("bit_done[3]", "bit_done", 3) in structural and ("ko", "ko", None) in structural
+    assert ("g_t", "g_t", None) in structural and ("either_f", "either_f", None) in structural
     assert ROUTED.is_file(), f"{ROUTED} missing: run make block"
     routed = {name: (reference, bit) for name, reference, bit in blocktb.stage_nets(str(ROUTED))}
     assert routed["bit_done[0]"] == ("\\bit_done[0] ", None)
@@ -339,11 +352,11 @@ def test_notice_outside_kit_refused(tmp_path):
 
 
 # the judge of a run's output
-WATCHING = "tb: watchdog: 27 nets, limit 1000 changes of one net in one time step"
+WATCHING = "tb: watchdog: 29 nets, limit 1000 changes of one net in one time step"
 GOOD = [
     "tb: case tokens 20 seed 1 late bit -1 consumer 500 ps limit 2000 ns",
     "tb: cleared at 20.000 ns",
-    "tb: token 0 word 0000 majority 0 at 21.220 ns",
+    "tb: token 0 word 0000 majority 0 g 0 at 21.480 ns",
     "tb: PASS: 20 tokens, 0 errors",
     "/work/block/tb_pipeline_stage.v:146: $finish called at 102136 (1ps)",
 ]
@@ -351,6 +364,13 @@ GOOD = [
 
 def test_judge_passes_a_clean_run():
     assert blocktb.judge(0, [WATCHING] + GOOD, "tokens") == 20
+
+
+def test_judge_passes_a_late_case():
+    lines = [blocktb.case_line("late_bit3"), GOOD[1], GOOD[2],
+             "tb: handshake 4.178 ns over 4 tokens, bit 3 late by that much from now",
+             "tb: g needed late bit 3 in 8 of 16 tokens", GOOD[3], GOOD[4]]
+    assert blocktb.judge(0, [WATCHING] + lines, "late_bit3") == 20
 
 
 @pytest.mark.parametrize("lines, message", [

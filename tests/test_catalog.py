@@ -130,7 +130,7 @@ def test_catalogue_cell_finds_each_entry():
         assert found == name
 
 
-@pytest.mark.parametrize("change", [{"drive": 2}, {"threshold": 3}, {"weights": (1, 2)}, {"output": "schmitt"},
+@pytest.mark.parametrize("change", [{"drive": 2}, {"threshold": 1}, {"weights": (1, 2)}, {"output": "schmitt"},
                                     {"topology": "vb", "weights": (1, 1, 1)}])
 def test_catalogue_cell_misses_other_sets(change):
     params = dict(threshold=2, weights=(1, 1, 1), topology="su", output="inverter", drive=1)

@@ -1,5 +1,6 @@
 # Characteriser tests against ngspice
 
+import itertools
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -198,7 +199,16 @@ def test_max_capacitance_is_the_slow_corner_figure_at_both_corners(cell):
 
 def test_readme_comparison_table_is_the_one_just_made():
     made = needs(ROOT / "build" / "compare" / "table.md").read_text().splitlines()
-    rows = [line.replace("kit_c_element", "kit C-element") for line in made[2:]]
+    titles = {construction.name: construction.title for construction in compare.CONSTRUCTIONS}
+    rows = [re.sub(r"^\| (\w+) \|", lambda match: f"| {titles.get(match.group(1), match.group(1))} |", line)
+            for line in made[2:]]
     readme = (ROOT / "README.md").read_text().splitlines()
     for row in rows:
         assert row in readme, f"README lacks: {row}"
+
+    # the README's table holds those rows only, in the same order
+    assert made[0] in readme, "README lacks the comparison table's header"
+    start = readme.index(made[0]) + 2
+    table = list(itertools.takewhile(lambda line: line.startswith("|"), readme[start:]))
+    print(f"{len(rows)} rows made, {len(table)} rows in the README")
+    assert table == rows

@@ -17,17 +17,20 @@ REFUSED = {
 
 # Valid gates that no plan draws yet
 UNDRAWN = {
-    "TH33": (3, (1, 1, 1), "su", "inverter", 1),
-    "TH23w2": (2, (2, 1, 1), "su", "inverter", 1),
     "van Berkel TH23": (2, (1, 1, 1), "vb", "inverter", 1),
+    "van Berkel TH33": (3, (1, 1, 1), "vb", "inverter", 1),
+    "TH34": (3, (1, 1, 1, 1), "su", "inverter", 1),
+    "TH23w2 with B weighted": (2, (1, 2, 1), "su", "inverter", 1),
 }
 
 # Composed sets at their catalogue drive: columns, and devices in each row
 PLANNED = {
-    ("su", "inverter", (1, 1)): (("A", "B", "Q", "A", "B", "QB"), 6),
-    ("vb", "inverter", (1, 1)): (("B", "A", "Q", "B", "A", "QB"), 6),
-    ("su", "schmitt", (1, 1)): (("A", "B", "Q", "A", "B", "QB", "QB", "Q", "Q"), 8),
-    ("su", "inverter", (1, 1, 1)): (("A", "C", "B", "Q", "B", "C", "A", "B", "C", "QB"), 10),
+    (2, "su", "inverter", (1, 1)): (("A", "B", "Q", "A", "B", "QB"), 6),
+    (2, "vb", "inverter", (1, 1)): (("B", "A", "Q", "B", "A", "QB"), 6),
+    (2, "su", "schmitt", (1, 1)): (("A", "B", "Q", "A", "B", "QB", "QB", "Q", "Q"), 8),
+    (2, "su", "inverter", (1, 1, 1)): (("A", "C", "B", "Q", "B", "C", "A", "B", "C", "QB"), 10),
+    (3, "su", "inverter", (1, 1, 1)): (("A", "C", "B", "Q", "A", "C", "B", "QB"), 8),
+    (2, "su", "inverter", (2, 1, 1)): (("B", "C", "A", "Q", "A", "B", "C", "QB"), 8),
 }
 
 
@@ -77,12 +80,13 @@ def test_unknown_choices(topology, output, drive, message):
     print(f"  refused: {caught.value}")
 
 
-@pytest.mark.parametrize("topology, output, weights", list(PLANNED))
-def test_new_sets_accepted(topology, output, weights):
-    columns, per_row = PLANNED[(topology, output, weights)]
-    plan = gates.check_gate(2, weights, topology, output, 1)
+@pytest.mark.parametrize("threshold, topology, output, weights", list(PLANNED))
+def test_new_sets_accepted(threshold, topology, output, weights):
+    columns, per_row = PLANNED[(threshold, topology, output, weights)]
+    plan = gates.check_gate(threshold, weights, topology, output, 1)
     counts = [sum(device is not None for device in plans.devices(plan, row)[0]) for row in plans.ROWS]
-    print(f"{topology} {output} {weights}: {plan.name}, columns {' '.join(plan.columns)}, devices {counts}")
+    print(f"TH{threshold} {topology} {output} {weights}: {plan.name}, columns {' '.join(plan.columns)}, "
+          f"devices {counts}")
     assert plan.columns == columns
     assert counts == [per_row, per_row]
 
@@ -107,6 +111,8 @@ UNCHECKED = {
     "van Berkel TH22 with Schmitt output": (2, (1, 1), "vb", "schmitt", 1),
     "TH23 with Schmitt output": (2, (1, 1, 1), "su", "schmitt", 1),
     "TH23 X2": (2, (1, 1, 1), "su", "inverter", 2),
+    "TH33 with Schmitt output": (3, (1, 1, 1), "su", "schmitt", 1),
+    "TH23w2 X2": (2, (2, 1, 1), "su", "inverter", 2),
 }
 
 

@@ -67,6 +67,9 @@ FAULTS = {
     "unknown via": (
         lambda: replace(TH22, pins=dict(TH22.pins, A=Pin("c1", 4, "Via9"))),
         r"pin A names via 'Via9'"),
+    "pin step that is no whole number": (
+        lambda: replace(TH22, pins=dict(TH22.pins, A=Pin("c1", 4, step=0.5))),
+        r"pin A moves by step 0.5, which is no whole number of grid columns"),
     "contacts on a missing region": (
         lambda: replace(TH22, contacts={"p12": 1}),
         r"contact count for p12, which is no diffusion region of the plan"),
@@ -184,17 +187,25 @@ def test_plan_length_only_widens():
 #     0.265 + 0.645, and the two ends of the last strips 0.34; nine gates
 #   spk_th23_su_1: contacted gaps 0.38, the break 0.89, gap 8 between the B
 #     and C pads 0.35, the output pad's gap 0.465; ten gates
+#   spk_th33_su_1: no break, every gap between gates has a contacted region in
+#     one row or both, so 0.38, and the output pad's gap 0.465; eight gates,
+#     4.675 um
+#   spk_th23w2_su_1: as spk_th33_su_1, but gap 3 lies between the A pad and
+#     the Q pad moved 0.05 um left at 0.34 um below it, 0.35 + 0.05; 4.695 um
 WIDTHS = {
-    ("vb", "inverter", (1, 1)): ([0.34, 0.38, 0.89, 0.89, 0.38, 0.465, 0.34], 6, 10),
-    ("su", "schmitt", (1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.35, 0.465, 0.38, 0.91, 0.34, 0.34], 9, 12),
-    ("su", "inverter", (1, 1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.89, 0.38, 0.38, 0.38, 0.35, 0.465, 0.34], 10, 13),
+    (2, "vb", "inverter", (1, 1)): ([0.34, 0.38, 0.89, 0.89, 0.38, 0.465, 0.34], 6, 10),
+    (2, "su", "schmitt", (1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.35, 0.465, 0.38, 0.91, 0.34, 0.34], 9, 12),
+    (2, "su", "inverter", (1, 1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.89, 0.38, 0.38, 0.38, 0.35, 0.465, 0.34], 10,
+                                       13),
+    (3, "su", "inverter", (1, 1, 1)): ([0.34, 0.38, 0.38, 0.38, 0.38, 0.38, 0.38, 0.465, 0.34], 8, 10),
+    (2, "su", "inverter", (2, 1, 1)): ([0.34, 0.38, 0.38, 0.40, 0.38, 0.38, 0.38, 0.465, 0.34], 8, 10),
 }
 
 
-@pytest.mark.parametrize("topology, output, weights", list(WIDTHS))
-def test_new_cell_width_rule(topology, output, weights):
-    expected, gate_count, sites = WIDTHS[(topology, output, weights)]
-    arrangement = gates.arrange(gates.check_gate(2, weights, topology, output, 1))
+@pytest.mark.parametrize("threshold, topology, output, weights", list(WIDTHS))
+def test_new_cell_width_rule(threshold, topology, output, weights):
+    expected, gate_count, sites = WIDTHS[(threshold, topology, output, weights)]
+    arrangement = gates.arrange(gates.check_gate(threshold, weights, topology, output, 1))
     expected = [tech.nm(gap) for gap in expected]
     rule = sum(expected) + gate_count * 130 + 210
     print(f"{topology} {output} {weights}: gaps {arrangement.gaps}, rule width {arrangement.rule_width} nm, "
@@ -231,3 +242,16 @@ def test_crossing_fault(case):
     with pytest.raises(ParameterError, match=message) as caught:
         composed(plan)
     print(f"{case}: {caught.value}")
+
+
+# B and C of spk_th33_su_1 move one grid column off the one nearest their gate
+@pytest.mark.parametrize("net, step, expected", [
+    ("B", -1, (3360, 2100)), ("B", 0, (3840, 2100)), ("B", 1, (4320, 2100)),
+    ("C", 1, (1440, 1680)), ("C", 0, (960, 1680)), ("C", -1, (480, 1680)),
+])
+def test_pin_step(net, step, expected):
+    pin = replace(plans.TH33_SU.pins[net], step=step)
+    arrangement = gates.arrange(composed(replace(plans.TH33_SU, pins=dict(plans.TH33_SU.pins, **{net: pin}))))
+    point = gates.access_point(arrangement, arrangement.plan.pins[net])
+    print(f"pin {net} of {arrangement.plan.name} at step {step}: {point}")
+    assert point == expected

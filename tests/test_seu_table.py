@@ -79,7 +79,8 @@ def test_study_table_is_the_committed_one():
     corners = {"typical": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
     rows = re.findall(r"^\| (spk_\w+) \| (typical|slow) \| (\d+) \| (\d+) \| (\d+) \| ([0-9.]+) fC, (\w+) (up|down) in "
                       r"([^|]+?) \|$", study, re.MULTILINE)
-    assert len(rows) == 8
+    tables = [path for path in (ROOT / "doc" / "seu").glob("spk_*.csv")]
+    assert len(rows) == len(tables) == 10
     for cell, corner, strikes, runs, ceiling, charge, node, sense, state in rows:
         path = ROOT / "doc" / "seu" / f"{cell}.{corners[corner]}.csv"
         data = committed(path)

@@ -1,17 +1,16 @@
-# FO4 comparison with the kit-built C-element
+# FO4 comparison with kit-built constructions
 
 import argparse
 import json
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from spoke_gates import catalog, library
 from spoke_gates.characterise import corners, deck, flow, liberty, logic, measure, run
 
-KIT_C_ELEMENT = "kit_c_element"
-KIT_PARTS = ("sg13g2_nand2_1", "sg13g2_o21ai_1")
 LOAD_CELL = "sg13g2_inv_1"
 FANOUT = 4
 TRANSITION = 0.0966
@@ -20,24 +19,84 @@ LOAD_ESTIMATE = FANOUT * 0.0029
 LOAD_SUPPLY = "VLOAD"
 
 
+@dataclass(frozen=True)
+class Construction:
+    """Kit gates with Q fed back that give one threshold function. Each gate is an instance name,
+    a kit cell and the nets of its ports other than the supplies."""
+    name: str
+    title: str
+    threshold: int
+    weights: tuple
+    gates: tuple
+
+    @property
+    def function(self):
+        return logic.Function(self.threshold, self.weights)
+
+    @property
+    def cells(self):
+        return tuple(cell for _, cell, _ in self.gates)
+
+    @property
+    def parts(self):
+        return tuple(dict.fromkeys(self.cells))
+
+    def describe(self):
+        cells = self.cells
+        return f"{', '.join(cells[:-1])} and {cells[-1]} with Q fed back"
+
+    def write(self, extracted, folder):
+        """Netlist of the construction on the kit cells' extracted netlists."""
+        ports = {part: deck.subckt_ports(Path(extracted) / f"{part}.spice", part) for part in self.parts}
+        inputs = " ".join(self.function.inputs)
+        lines = [f"* {self.name}: {self.describe()}"]
+        lines += [f".include {(Path(extracted) / f'{part}.spice').resolve()}" for part in self.parts]
+        lines.append(f".subckt {self.name} {inputs} Q VDD VSS")
+
+        # refuse a net on a port that the kit cell lacks, which deck.instance would drop
+        for instance, cell, nets in self.gates:
+            unknown = sorted(set(nets) - {port.upper() for port in ports[cell]})
+            if unknown:
+                raise ValueError(f"{self.name}: {cell} has no port {' '.join(unknown)}")
+            lines.append(deck.instance(instance, cell, ports[cell], {**nets, "VDD": "VDD", "VSS": "VSS"}))
+        lines += [".ends", ""]
+
+        path = Path(folder) / f"{self.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines))
+        return path
+
+    def dut(self, extracted, folder):
+        return flow.Dut(self.name, str(self.write(extracted, folder)), self.threshold, self.weights)
+
+
+# Q = !(!(AB) & !((A+B)Q))
+KIT_C_ELEMENT = "kit_c_element"
+C_ELEMENT = Construction(KIT_C_ELEMENT, "kit C-element", 2, (1, 1), (
+    ("xset", "sg13g2_nand2_1", {"Y": "set_n", "A": "A", "B": "B"}),
+    ("xhold", "sg13g2_o21ai_1", {"Y": "hold_n", "A1": "A", "A2": "B", "B1": "Q"}),
+    ("xout", "sg13g2_nand2_1", {"Y": "Q", "A": "set_n", "B": "hold_n"})))
+
+# Q = ABC + (A+B+C)Q
+TH33 = Construction("kit_th33", "kit TH33", 3, (1, 1, 1), (
+    ("xset", "sg13g2_and3_1", {"X": "set", "A": "A", "B": "B", "C": "C"}),
+    ("xany", "sg13g2_or3_1", {"X": "any", "A": "A", "B": "B", "C": "C"}),
+    ("xout", "sg13g2_a21o_1", {"X": "Q", "A1": "any", "A2": "Q", "B1": "set"})))
+
+# Q = A + BC + (B+C)Q, the kit C-element on B and C with A taken in by the inverted input of
+# the output NAND
+TH23W2 = Construction("kit_th23w2", "kit TH23w2", 2, (2, 1, 1), (
+    ("xset", "sg13g2_nand2_1", {"Y": "set_n", "A": "B", "B": "C"}),
+    ("xhold", "sg13g2_o21ai_1", {"Y": "hold_n", "A1": "B", "A2": "C", "B1": "Q"}),
+    ("xout", "sg13g2_nand3b_1", {"Y": "Q", "A_N": "A", "B": "set_n", "C": "hold_n"})))
+
+CONSTRUCTIONS = (C_ELEMENT, TH33, TH23W2)
+KIT_PARTS = C_ELEMENT.parts
+
+
 def kit_c_element(extracted, folder):
-    """Netlist of the C-element that kit gates with Q fed back make: Q = !(!(AB) & !((A+B)Q))."""
-    nand = deck.subckt_ports(Path(extracted) / "sg13g2_nand2_1.spice", "sg13g2_nand2_1")
-    oai = deck.subckt_ports(Path(extracted) / "sg13g2_o21ai_1.spice", "sg13g2_o21ai_1")
-    lines = [f"* {KIT_C_ELEMENT}: sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with Q fed back"]
-    lines += [f".include {(Path(extracted) / f'{part}.spice').resolve()}" for part in KIT_PARTS]
-    lines += [f".subckt {KIT_C_ELEMENT} A B Q VDD VSS",
-              deck.instance("xset", "sg13g2_nand2_1", nand,
-                            {"Y": "set_n", "A": "A", "B": "B", "VDD": "VDD", "VSS": "VSS"}),
-              deck.instance("xhold", "sg13g2_o21ai_1", oai,
-                            {"Y": "hold_n", "A1": "A", "A2": "B", "B1": "Q", "VDD": "VDD", "VSS": "VSS"}),
-              deck.instance("xout", "sg13g2_nand2_1", nand,
-                            {"Y": "Q", "A": "set_n", "B": "hold_n", "VDD": "VDD", "VSS": "VSS"}),
-              ".ends", ""]
-    path = Path(folder) / f"{KIT_C_ELEMENT}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    """Netlist of the C-element that kit gates with Q fed back make."""
+    return C_ELEMENT.write(extracted, folder)
 
 
 def fanout_load(extracted, vdd):
@@ -105,7 +164,7 @@ def table(rows, areas):
     return "\n".join(lines) + "\n"
 
 
-def kit_area(corner_name, parts=("sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1")):
+def kit_area(corner_name, parts=C_ELEMENT.cells):
     """Area of the kit gates (um2) from the kit's Liberty at a corner."""
     path = (Path(library.kit_root()) / "libs.ref" / "sg13g2_stdcell" / "lib" /
             f"sg13g2_stdcell_{corner_name}.lib")
@@ -119,6 +178,17 @@ def kit_area(corner_name, parts=("sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nan
     return total
 
 
+def order(cells, constructions=CONSTRUCTIONS):
+    """Row names: the cells in their order, and each construction after the last cell of its
+    function or, where no cell has it, at the end."""
+    rows = list(cells)
+    for construction in constructions:
+        matches = [index for index, name in enumerate(rows) if name in catalog.CELLS
+                   and logic.Function.of_cell(name).table == construction.function.table]
+        rows.insert(matches[-1] + 1 if matches else len(rows), construction.name)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spoke_gates.characterise.compare")
     parser.add_argument("cells", nargs="*", help="catalogue cells (default: all)")
@@ -130,14 +200,21 @@ def main(argv=None):
     corner = next(corner for corner in corners.load() if corner.process == "tt")
     cells = options.cells or list(catalog.CELLS)
     out = Path(options.out)
-    jobs = [(flow.dut_of(cell, options.extracted), corner, options.extracted, str(out / cell)) for cell in cells]
-    kit = flow.Dut(KIT_C_ELEMENT, str(kit_c_element(options.extracted, out)), 2, (1, 1))
-    jobs.append((kit, corner, options.extracted, str(out / KIT_C_ELEMENT)))
 
+    # write the kit constructions before any run, so that a missing kit netlist stops at once
+    duts = {cell: flow.dut_of(cell, options.extracted) for cell in cells}
+    for construction in CONSTRUCTIONS:
+        duts[construction.name] = construction.dut(options.extracted, out)
+        print(f"compare: {construction.name} is {construction.describe()}", flush=True)
+    names = order(cells)
+    print(f"compare: {len(names)} rows at {corner.name}", flush=True)
+
+    jobs = [(duts[name], corner, options.extracted, str(out / name)) for name in names]
     with ProcessPoolExecutor(max_workers=flow.workers()) as pool:
         rows = list(pool.map(_job, jobs))
     areas = {cell: liberty.lef_area(Path(options.lef) / f"{cell}.lef") for cell in cells}
-    areas[KIT_C_ELEMENT] = kit_area(corner.name)
+    for construction in CONSTRUCTIONS:
+        areas[construction.name] = kit_area(corner.name, construction.cells)
     (out / "table.json").write_text(json.dumps({"corner": corner.name, "transition_ns": TRANSITION,
                                                 "rows": rows, "areas": areas}, indent=1) + "\n")
     (out / "table.md").write_text(table(rows, areas))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from spoke_gates import catalog
 from spoke_gates.characterise import corners
-from spoke_gates.seu import bench, charge, report, search, spacing, stage, study, table
+from spoke_gates.seu import bench, charge, report, scope, search, spacing, stage, study, table
 
 
 def corner_of(name):
@@ -56,11 +56,11 @@ def strike(options):
 
 
 def tables(options):
-    """Every catalogue cell at every corner, on a pool of one worker per core."""
+    """Every catalogue cell at each corner that CI strikes it, on a pool of one worker per core."""
     cells = options.cells or list(catalog.CELLS)
     kit = kit_of(options.extracted)
     benches = [bench.make(cell, corner, Path(options.extracted) / f"{cell}.spice", kit)
-               for corner in corners.load() for cell in cells]
+               for corner in corners.load() for cell in cells if corner.name in scope.ci_corners(cell)]
     workers = options.workers or len(os.sched_getaffinity(0))
     found = bench.strike_many(benches, options.work, workers)
     for setup, outcomes in zip(benches, found):

@@ -31,9 +31,10 @@ WINDOW_TA = 20
 MAX_STEP_PS = 10
 # accepted time points of one run
 POINT_BUDGET = 3000
-# Runs that the searches of a cell and corner may average. At a whole search of 10 runs each,
-# the worst case of CI came to 46 minutes on 2 cores, past its budget of 45.
-CEILING_PER_SEARCH = 8
+# Runs that the searches of a cell and corner may average. Release 1 measured 1.5 to 2.6, and at
+# 8 the worst case of release 2's searches in CI would pass the 60 minutes of the requirement on
+# 2 cores (the plan's section Budgets).
+CEILING_PER_SEARCH = 4
 # inputs, Q and the storage node must lie this close to their levels at the strike time
 HELD_MARGIN = 0.1
 

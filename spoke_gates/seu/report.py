@@ -5,7 +5,7 @@ from pathlib import Path
 
 from spoke_gates import catalog
 from spoke_gates.characterise import corners
-from spoke_gates.seu import search, source, study, table
+from spoke_gates.seu import scope, search, source, study, table
 
 CELLS = (*catalog.CELLS, study.KIT_CELL)
 CLASSES = ("input", "storage", "stack", "keeper", "Schmitt", "gate output", "Q")
@@ -28,7 +28,7 @@ def node_class(cell, node):
         return "gate output"
     if "." in node or re.fullmatch(r"(set|reset)(\d+|_[a-z])", node):
         return "stack"
-    if node.startswith(("keep_", "hold0_", "hold1_")):
+    if re.fullmatch(r"keep_[np]|hold[01](_\d+)?", node):
         return "keeper"
     if node.startswith("schmitt_"):
         return "Schmitt"
@@ -50,7 +50,8 @@ def least(rows, keep, field="high"):
 
 
 def classes_table(folder, ci_folder):
-    """Least critical charge of each node class, in the 30 fC search and continued to 200 fC."""
+    """Least critical charge of each node class, in the 30 fC search and continued to 200 fC. The 30 fC
+    figure is CI's table where CI strikes the cell at that corner, else the study's runs up to 30 fC."""
     names = [corner.name for corner in corners.load()]
     heads = [f"{kind} {name.split('_')[0]}" for name in names for kind in ("30 fC", "200 fC")]
     lines = ["| Cell | Node class | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
@@ -63,7 +64,7 @@ def classes_table(folder, ci_folder):
             cells = []
             for name in names:
                 rows = tables[name]
-                if cell != study.KIT_CELL:
+                if cell != study.KIT_CELL and name in scope.ci_corners(cell):
                     ci = table.read(Path(ci_folder) / f"{cell}.{name}.csv")
                     if set(ci) != set(rows):
                         raise ReportError(f"{cell} at {name}: the study strikes other rows than CI")

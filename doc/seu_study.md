@@ -20,7 +20,7 @@ which collects exactly Q. The constant tb sets the rise of the pulse (the time t
 These constants were chosen for SG13G2 as follows.
 
 - SG13G2 is a bulk process with 1.2 V core devices, with no buried oxide or epitaxial layer that would cut charge collection short. In bulk junctions the prompt drift collection is over within tens of picoseconds and the diffusion collection that follows lasts hundreds of picoseconds, so the pulse is given a rise in the tens and a decay in the hundreds of picoseconds.
-- With ta = 200 ps the pulse lasts longer than the FO4 delay of every cell of the library (122 ps to 237 ps at the typical corner, in the section "Comparison with the kit-built C-element" of the README), so the keeper and the output stage act while charge is still being collected. That is the regime in which the Sutherland keeper and the Schmitt stage differ.
+- With ta = 200 ps the pulse lasts longer than the FO4 delay of every cell of the library (122 ps to 237 ps at the typical corner, in the section "Comparison with kit-built constructions" of the README), so the keeper and the output stage act while charge is still being collected. That is the regime in which the Sutherland keeper and the Schmitt stage differ.
 - ta is 4 tb, the least ratio at which every setting of the study's sweep (ta halved or doubled, tb halved or doubled) keeps ta at least 2 tb. With ta halved to 100 ps, or tb doubled to 100 ps, the ratio is exactly 2.
 - tb = 50 ps puts the PWL points 10 ps apart over the rise, the same as the maximum step. A strike run at tb = 5 ps needed a 1 ps step and took 1.94 s against 0.40 s (Design review, the finding on strike run time).
 
@@ -43,38 +43,40 @@ The generator refuses a tb longer than ta, and the testbench refuses ta below 2 
 | Upset | Q on the wrong side of VDD/2 at the end of a window of 20 ta after the strike, with the storage node `qb` agreeing |
 | Search | one run at 30 fC, then bisection from 0 fC to 30 fC down to a bracket of 0.1 fC or less, 10 runs in all |
 
-Each search of one node in one state runs in one ngspice process in pipe mode, and each run changes the charge with `alterparam` and `reset`. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 8 runs per search on average, so that `.ci/run` stays within 45 minutes on 2 cores even in its worst case (README, section "Critical charge").
+Each search of one node in one state runs in one ngspice process in pipe mode, and each run changes the charge with `alterparam` and `reset`. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 4 runs per search on average, so that `.ci/run` stays within the 60 minutes of the requirement on 2 cores even in its worst case (README, section "Critical charge"). Release 1 measured 1.5 to 2.6 runs per search.
 
 `tests/test_seu_sim.py` checks the sense of a strike on a floating node of 2 fF with only an n diffusion, which 1 fC must pull down by 0.5 V, and with only a p diffusion, which it must push up by 0.5 V. The kit's device models add a little junction capacitance, so the steps measured are -0.46 V and +0.47 V. The same file checks one bisection against a linear sweep at 0.1 fC steps from 1 fC below to 1 fC above its result.
 
 ## Tables from CI
 
-`make seu` strikes every cell at both corners into `build/seu/CELL.CORNER.csv`, and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket to 0.01 fC, or "above 30"), the exact ends of the bracket and the runs that the search took. A search is one node struck one way in one held state. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
+`make seu` strikes every cell into `build/seu/CELL.CORNER.csv` at the corners that CI strikes it (both corners for the release 1 cells, the typical corner for `spk_th33_su_1` and `spk_th23w2_su_1`), and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket to 0.01 fC, or "above 30"), the exact ends of the bracket and the runs that the search took. A search is one node struck one way in one held state. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
 
-In `signoff run`, one bench per cell strikes the cell again at both corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
+In `signoff run`, one bench per cell strikes the cell again at the same corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
-In the clean-clone CI run of commit ac70fc2, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at both corners, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, and the same in the run of commit fe508ab, which printed the run ceilings given here.
+In the clean-clone CI run of commit @CI8@, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at every corner struck, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, with the run ceilings that it printed.
 
 | Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
 |---|---|---|---|---|---|
-| spk_th22_su_1 | typical | 48 | 79 | 388 | 17.17 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th22_vb_1 | typical | 48 | 124 | 388 | 15.59 fC, set_b down in A=0 B=1 Q=0 |
-| spk_th22_su_st_1 | typical | 56 | 87 | 452 | 24.96 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th23_su_1 | typical | 108 | 159 | 870 | 14.59 fC, set2 down in A=0 B=1 C=0 Q=0 |
-| spk_th22_su_1 | slow | 48 | 106 | 388 | 12.07 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th22_vb_1 | slow | 48 | 124 | 388 | 11.19 fC, qb down in A=0 B=1 Q=0 |
-| spk_th22_su_st_1 | slow | 56 | 114 | 452 | 17.99 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th23_su_1 | slow | 108 | 222 | 870 | 10.78 fC, set2 down in A=0 B=1 C=0 Q=0 |
+| spk_th22_su_1 | typical | 48 | 79 | 196 | 17.17 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th22_vb_1 | typical | 48 | 124 | 196 | 15.59 fC, set_b down in A=0 B=1 Q=0 |
+| spk_th22_su_st_1 | typical | 56 | 87 | 228 | 24.96 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th23_su_1 | typical | 108 | 159 | 438 | 14.59 fC, set2 down in A=0 B=1 C=0 Q=0 |
+| spk_th33_su_1 | typical | 192 | 303 | 780 | 16.88 fC, qb down in A=0 B=1 C=1 Q=0 |
+| spk_th23w2_su_1 | typical | 64 | 95 | 260 | 15.41 fC, set1 down in A=0 B=1 C=0 Q=0 |
+| spk_th22_su_1 | slow | 48 | 106 | 196 | 12.07 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th22_vb_1 | slow | 48 | 124 | 196 | 11.19 fC, qb down in A=0 B=1 Q=0 |
+| spk_th22_su_st_1 | slow | 56 | 114 | 228 | 17.99 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th23_su_1 | slow | 108 | 222 | 438 | 10.78 fC, set2 down in A=0 B=1 C=0 Q=0 |
 
 ## The study
 
-`make study` runs outside CI. It strikes every release 1 cell and the kit-built C-element at both corners with every search carried past 30 fC, sweeps the source constants on the plain and the Schmitt TH22, and measures the drive and hysteresis of each output stage. `make study-views` copies its tables into `doc/seu/study/`.
+`make study` runs outside CI. It strikes every cell of the library and the kit-built C-element at both corners with every search carried past 30 fC, which gives the slow-corner strikes of `spk_th33_su_1` and `spk_th23w2_su_1` that CI leaves out, sweeps the source constants on the plain and the Schmitt TH22, and measures the drive and hysteresis of each output stage. `make study-views` copies its tables into `doc/seu/study/`.
 
 | Part | Cells | Corners | Searches |
 |---|---|---|---|
-| Critical and transient charge up to 200 fC | the four release 1 cells and the kit-built C-element | typical and slow | 632 |
+| Critical and transient charge up to 200 fC | the six cells and the kit-built C-element | typical and slow | 1,144 |
 | Sweep of ta and tb, four settings besides the nominal one | spk_th22_su_1 and spk_th22_su_st_1 | typical | 416 |
-| Output-stage drive and hysteresis, one DC and one transient run each | the four release 1 cells | typical and slow | none |
+| Output-stage drive and hysteresis, one DC and one transient run each | the six cells | typical and slow | none |
 
 A study search starts as the CI search does, at 30 fC, and bisects down to 0.1 fC when that run upsets, so its bracket below 30 fC is exactly the one in the CI table (`tests/test_seu_study.py::test_study_agrees_with_ci_below_30` compares the committed tables row by row). A search that holds at 30 fC goes on with a run at 200 fC and, where that upsets, bisects from 30 fC to 200 fC down to 0.1 fC, which is 12 runs with the one at 200 fC. A node that holds at 200 fC is given as above 200.
 
@@ -82,11 +84,11 @@ Every run also records the extremes of Q after the strike. The transient charge 
 
 The kit-built C-element is the circuit that the customer builds today: `set_n` is the NAND of A and B (`sg13g2_nand2_1`), `hold_n` is the OAI21 of A, B and Q (`sg13g2_o21ai_1`), and Q is the NAND of `set_n` and `hold_n` (`sg13g2_nand2_1`). Each gate is its kit cell as `signoff extract` writes it. The bench gives it the drivers, the load of four `sg13g2_inv_1` and the held states of `spk_th22_su_1`, and takes `hold_n`, the inverse of Q in every held state, as its storage node. The nodes inside the kit cells are struck too, under their instance path (`xset.net1` is the stack node of the first NAND). The three gates are not placed and routed here, so `set_n`, `hold_n` and Q carry the capacitance of the kit cells but no wiring between them, which puts the critical charge of those nodes a little low against a placed version.
 
-The tables of this study were made by `make study` on a clean clone of commit 26cbd85, which took 869 s of wall time on this machine's 8 cores, 840 s of it in 6,161 strike runs. Each table names that commit in its third line. The Markdown tables below are printed by `python -m spoke_gates.seu report` from the committed tables, and `tests/test_seu_report.py` checks that this page holds each of them as printed.
+The tables of this study were made by `make study` on a clean clone of commit @STUDY@, which took @STUDYS@ s of wall time on this machine's 8 cores, @STUDYRUNS@ s of it in @RUNS@ strike runs. Each table names that commit in its third line. The Markdown tables below are printed by `python -m spoke_gates.seu report` from the committed tables, and `tests/test_seu_report.py` checks that this page holds each of them as printed.
 
 ## Critical charge by node class
 
-Each entry is the least critical charge of a class of nodes over every node, strike sense and held state of the cell. The 30 fC columns answer the requirement as it is written, with the search ending at 30 fC, and come from the CI tables (for the kit-built C-element, from the first part of the study's own searches). The 200 fC columns give the same classes with every search carried on to 200 fC. The storage node is `qb` in the library cells and `hold_n` in the kit-built C-element, the stack nodes lie between series devices, the keeper nodes are those of the keeper and its hold networks, and a gate output is `set_n` of the kit-built C-element.
+Each entry is the least critical charge of a class of nodes over every node, strike sense and held state of the cell. The 30 fC columns answer the requirement as it is written, with the search ending at 30 fC, and come from the CI tables. For the kit-built C-element, and for `spk_th33_su_1` and `spk_th23w2_su_1` at the slow corner, where CI does not strike them, they come from the first part of the study's own searches. The 200 fC columns give the same classes with every search carried on to 200 fC. The storage node is `qb` in the library cells and `hold_n` in the kit-built C-element, the stack nodes lie between series devices, the keeper nodes are those of the keeper and its hold networks, and a gate output is `set_n` of the kit-built C-element.
 
 | Cell | Node class | 30 fC typ | 200 fC typ | 30 fC slow | 200 fC slow |
 |---|---|---|---|---|---|
@@ -110,13 +112,23 @@ Each entry is the least critical charge of a class of nodes over every node, str
 | spk_th23_su_1 | stack | 14.59 | 14.59 | 10.78 | 10.78 |
 | spk_th23_su_1 | keeper | above 30 | 174.27 | above 30 | 127.37 |
 | spk_th23_su_1 | Q | above 30 | 91.59 | above 30 | 67.10 |
+| spk_th33_su_1 | input | above 30 | 82.05 | above 30 | 53.74 |
+| spk_th33_su_1 | storage | 16.88 | 16.88 | 11.78 | 11.78 |
+| spk_th33_su_1 | stack | 17.23 | 17.23 | 12.13 | 12.13 |
+| spk_th33_su_1 | keeper | above 30 | 194.44 | above 30 | 144.72 |
+| spk_th33_su_1 | Q | above 30 | 83.79 | above 30 | 59.80 |
+| spk_th23w2_su_1 | input | above 30 | 82.54 | above 30 | 55.23 |
+| spk_th23w2_su_1 | storage | 15.53 | 15.53 | 11.54 | 11.54 |
+| spk_th23w2_su_1 | stack | 15.41 | 15.41 | 11.48 | 11.48 |
+| spk_th23w2_su_1 | keeper | above 30 | 142.14 | above 30 | 131.85 |
+| spk_th23w2_su_1 | Q | above 30 | 90.93 | above 30 | 66.69 |
 | kit_c_element | input | above 30 | 81.96 | above 30 | 53.82 |
 | kit_c_element | storage | above 30 | 52.99 | above 30 | 32.57 |
 | kit_c_element | stack | above 30 | 53.49 | above 30 | 33.15 |
 | kit_c_element | gate output | above 30 | 81.55 | above 30 | 52.16 |
 | kit_c_element | Q | above 30 | 60.71 | above 30 | 39.63 |
 
-In every library cell only the storage node and the stack nodes upset below 30 fC, and the least critical charge of the cell lies between 14.59 fC (`spk_th23_su_1`) and 24.96 fC (`spk_th22_su_st_1`) at the typical corner, and between 10.78 fC and 17.99 fC at the slow corner. The inputs need 77 fC to 85 fC at the typical corner and Q needs 54 fC to 94 fC. The kit-built C-element has no node below 30 fC at either corner.
+In every library cell only the storage node and the stack nodes upset below 30 fC, and the least critical charge of the cell lies between 14.59 fC (`spk_th23_su_1`) and 24.96 fC (`spk_th22_su_st_1`) at the typical corner, and between 10.78 fC and 17.99 fC at the slow corner. The inputs need 77 fC to 85 fC at the typical corner and Q needs 54 fC to 94 fC. The kit-built C-element has no node below 30 fC at either corner. The TH33 and the TH23w2 fall within those ranges. The weakest node of `spk_th33_su_1` is `qb` struck down in A=0 B=1 C=1 Q=0 (16.88 fC at the typical corner), and that of `spk_th23w2_su_1` is its set-stack node `set1` struck down in A=0 B=1 C=0 Q=0 (15.41 fC).
 
 ## The output node
 
@@ -142,6 +154,22 @@ The table gives Q's critical charge and its transient charge in every held state
 | spk_th23_su_1 | A=0 B=1 C=0 Q=1 | down | 94.33 | 78.31 to 78.48 | 69.10 | 50.59 to 50.75 |
 | spk_th23_su_1 | A=1 B=0 C=0 Q=0 | up | 110.93 | 103.46 | 72.17 | 62.12 |
 | spk_th23_su_1 | A=1 B=0 C=0 Q=1 | down | 96.32 | 78.48 to 78.64 | 70.59 | 50.59 to 50.75 |
+| spk_th33_su_1 | A=0 B=0 C=1 Q=0 | up | 104.87 | 100.81 | 69.10 | 61.46 |
+| spk_th33_su_1 | A=0 B=0 C=1 Q=1 | down | 83.87 | 77.07 | 59.88 | 50.09 to 50.25 |
+| spk_th33_su_1 | A=0 B=1 C=0 Q=0 | up | 102.47 | 100.47 | 67.69 | 62.04 |
+| spk_th33_su_1 | A=0 B=1 C=0 Q=1 | down | 83.79 | 77.07 | 59.80 | 50.09 to 50.25 |
+| spk_th33_su_1 | A=0 B=1 C=1 Q=0 | up | 102.80 | 101.55 | 67.60 | 62.79 |
+| spk_th33_su_1 | A=0 B=1 C=1 Q=1 | down | 84.79 | 76.65 | 60.71 | 49.76 to 49.92 |
+| spk_th33_su_1 | A=1 B=0 C=0 Q=0 | up | 106.53 | 100.64 | 69.68 | 60.80 |
+| spk_th33_su_1 | A=1 B=0 C=0 Q=1 | down | 86.36 | 77.40 | 61.71 | 49.92 to 50.09 |
+| spk_th33_su_1 | A=1 B=0 C=1 Q=0 | up | 104.79 | 101.72 | 68.68 | 62.04 |
+| spk_th33_su_1 | A=1 B=0 C=1 Q=1 | down | 89.60 | 77.15 | 64.20 | 49.42 to 49.59 |
+| spk_th33_su_1 | A=1 B=1 C=0 Q=0 | up | 102.80 | 101.47 | 67.60 | 62.79 |
+| spk_th33_su_1 | A=1 B=1 C=0 Q=1 | down | 87.44 | 76.98 | 62.87 | 49.59 to 49.76 |
+| spk_th23w2_su_1 | A=0 B=0 C=1 Q=0 | up | 109.77 | 102.80 | 71.34 | 61.71 |
+| spk_th23w2_su_1 | A=0 B=0 C=1 Q=1 | down | 90.93 | 77.98 | 66.69 | 50.42 to 50.59 |
+| spk_th23w2_su_1 | A=0 B=1 C=0 Q=0 | up | 108.86 | 103.46 | 71.09 | 62.46 |
+| spk_th23w2_su_1 | A=0 B=1 C=0 Q=1 | down | 93.83 | 77.98 to 78.14 | 68.68 | 50.25 to 50.42 |
 | kit_c_element | A=0 B=1 Q=0 | up | 60.71 | 59.88 | 39.63 | 37.64 |
 | kit_c_element | A=0 B=1 Q=1 | down | 75.32 | 74.58 | 50.25 | 48.59 |
 | kit_c_element | A=1 B=0 Q=0 | up | 62.29 | 60.13 | 41.04 | 37.72 |
@@ -155,10 +183,14 @@ The output stage of each cell drives Q as the next table gives. Q is held at VDD
 | spk_th22_vb_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.6 |
 | spk_th22_su_st_1 | typ_1p20V_25C | 139.5 | 96.6 | 0.7451 | 0.4931 | 252.1 |
 | spk_th23_su_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.7 |
+| spk_th33_su_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.6 |
+| spk_th23w2_su_1 | typ_1p20V_25C | 253.3 | 193.6 | 0.6062 | 0.6056 | 0.6 |
 | spk_th22_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
 | spk_th22_vb_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
 | spk_th22_su_st_1 | slow_1p08V_125C | 75.7 | 55.6 | 0.6719 | 0.4451 | 226.8 |
 | spk_th23_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5459 | 0.5448 | 1.1 |
+| spk_th33_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
+| spk_th23w2_su_1 | slow_1p08V_125C | 136.7 | 112.0 | 0.5458 | 0.5449 | 0.9 |
 
 ## The answer on the Schmitt output stage
 
@@ -214,6 +246,10 @@ Every figure moves with the constants, ta most of all. Q's critical charge in `s
 | spk_th23_su_1 | reset2 | set1 | 1.607 | 31.49 / 20.33 | 17.05 / 12.89 |
 | spk_th23_su_1 | reset2 | set2 | 3.368 | 31.49 / 20.33 | 14.59 / 10.78 |
 | spk_th23_su_1 | set1 | set2 | 0.640 | 17.05 / 12.89 | 14.59 / 10.78 |
+| spk_th33_su_1 | qb | set1 | 0.130 | 16.88 / 11.78 | 17.23 / 12.13 |
+| spk_th33_su_1 | qb | set2 | 0.640 | 16.88 / 11.78 | 18.81 / 13.54 |
+| spk_th33_su_1 | set1 | set2 | 0.130 | 17.23 / 12.13 | 18.81 / 13.54 |
+| spk_th23w2_su_1 | qb | set1 | 0.130 | 15.53 / 11.54 | 15.41 / 11.48 |
 
 Most sensitive pairs are neighbouring diffusions across one gate, 0.130 um apart (the gate length): `qb` and the set-stack node across the A gate of the set stack, and `qb` and the reset-stack node across the A gate of the reset stack, so a single strike near that gate can charge both nodes at once. Such a strike would push both toward the same flip (the set-stack node down and `qb` down in A=1 B=0 Q=0), so a charge shared between them is at least as harmful as one collected by either node. The set-stack and reset-stack nodes of the Sutherland cells lie 0.960 um apart across the gap between the two rows. `tests/test_seu_spacing.py` checks the `qb` to `set1` distance (one gate length), `reset1` to `set1` (the gap between the stack rows) and `keep_n` to `set1` (the keeper gate, a contacted `qb` region and the A gate) of `spk_th22_su_1` against values worked out from the PCell's rules, and the measurement itself on two rectangles at known distances.
 
@@ -300,6 +336,48 @@ Each entry gives the critical charge at the typical corner and then at the slow 
 | reset2 | up | - / - | 31.5 / 20.3 | - / - | 125.9 / 93.4 | - / - | 34.2 / 22.7 |
 | set1 | down | - / 179.2 | - / - | - / 174.8 | - / - | 17.1 / 12.9 | - / - |
 | set2 | down | - / 166.9 | - / - | 14.6 / 10.8 | - / - | 31.5 / 24.1 | - / - |
+
+### spk_th33_su_1
+
+| Node | Strike | A=0 B=0 C=1 Q=0 | A=0 B=0 C=1 Q=1 | A=0 B=1 C=0 Q=0 | A=0 B=1 C=0 Q=1 | A=0 B=1 C=1 Q=0 | A=0 B=1 C=1 Q=1 | A=1 B=0 C=0 Q=0 | A=1 B=0 C=0 Q=1 | A=1 B=0 C=1 Q=0 | A=1 B=0 C=1 Q=1 | A=1 B=1 C=0 Q=0 | A=1 B=1 C=0 Q=1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | - / - | - / - | - / - | - / - | 82.0 / 54.7 | - / - | - / - | - / - | - / - |
+| A | up | - / - | - / - | - / - | - / - | 98.7 / 59.3 | - / - | - / - | - / - | - / - | - / - | - / - | - / - |
+| B | down | - / - | - / - | - / - | 82.3 / 53.7 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - |
+| B | up | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | 99.4 / 60.2 | - / - | - / - | - / - |
+| C | down | - / - | 82.6 / 54.5 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - |
+| C | up | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | 99.2 / 59.8 | - / - |
+| Q | down | - / - | 83.9 / 59.9 | - / - | 83.8 / 59.8 | - / - | 84.8 / 60.7 | - / - | 86.4 / 61.7 | - / - | 89.6 / 64.2 | - / - | 87.4 / 62.9 |
+| Q | up | 104.9 / 69.1 | - / - | 102.5 / 67.7 | - / - | 102.8 / 67.6 | - / - | 106.5 / 69.7 | - / - | 104.8 / 68.7 | - / - | 102.8 / 67.6 | - / - |
+| keep_n | down | - / 154.8 | - / - | 194.4 / 144.7 | - / - | - / - | - / - | - / 168.0 | - / - | - / - | - / - | - / - | - / - |
+| keep_p | up | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - | - / - |
+| qb | down | 21.9 / 15.2 | - / - | 20.6 / 14.1 | - / - | 16.9 / 11.8 | - / - | 23.6 / 16.6 | - / - | 18.8 / 13.4 | - / - | 17.4 / 12.2 | - / - |
+| qb | up | - / - | 30.4 / 19.2 | - / - | 29.8 / 18.8 | - / - | 37.2 / 22.9 | - / - | 32.0 / 20.5 | - / - | 40.5 / 25.6 | - / - | 38.6 / 24.1 |
+| reset1 | up | - / - | 199.9 / 143.6 | - / - | - / 183.5 | - / - | - / - | - / - | 32.1 / 20.8 | - / - | 80.1 / 60.6 | - / - | 106.0 / 121.7 |
+| reset2 | up | - / - | 30.2 / 19.1 | - / - | 118.2 / 83.7 | - / - | 69.5 / 46.9 | - / - | 32.2 / 20.9 | - / - | 40.3 / 25.5 | - / - | 62.2 / 45.4 |
+| set1 | down | 38.5 / 28.4 | - / - | 38.1 / 26.6 | - / - | 156.8 / 107.7 | - / - | 23.5 / 16.5 | - / - | 18.9 / 13.6 | - / - | 17.2 / 12.1 | - / - |
+| set2 | down | 47.3 / 34.9 | - / - | - / - | - / - | - / 170.6 | - / - | 45.3 / 33.2 | - / - | 18.8 / 13.5 | - / - | - / 165.7 | - / - |
+
+### spk_th23w2_su_1
+
+| Node | Strike | A=0 B=0 C=1 Q=0 | A=0 B=0 C=1 Q=1 | A=0 B=1 C=0 Q=0 | A=0 B=1 C=0 Q=1 |
+|---|---|---|---|---|---|
+| A | down | - / - | - / - | - / - | - / - |
+| A | up | 97.2 / 57.9 | - / - | 97.3 / 57.9 | - / - |
+| B | down | - / - | - / - | - / - | 85.1 / 56.8 |
+| B | up | 100.6 / 60.5 | - / - | - / - | - / - |
+| C | down | - / - | 82.5 / 55.2 | - / - | - / - |
+| C | up | - / - | - / - | 99.0 / 59.6 | - / - |
+| Q | down | - / - | 90.9 / 66.7 | - / - | 93.8 / 68.7 |
+| Q | up | 109.8 / 71.3 | - / - | 108.9 / 71.1 | - / - |
+| hold0 | up | - / - | - / - | - / - | - / - |
+| keep_n | down | 182.3 / 136.4 | - / - | 178.1 / 131.9 | - / - |
+| keep_p | up | - / - | 142.1 / - | - / - | 157.7 / - |
+| qb | down | 16.2 / 12.1 | - / - | 15.5 / 11.5 | - / - |
+| qb | up | - / - | 31.5 / 20.2 | - / - | 32.7 / 21.3 |
+| reset1 | up | - / - | 31.7 / 20.6 | - / - | 32.6 / 21.2 |
+| reset2 | up | - / - | 31.6 / 20.4 | - / - | - / 158.4 |
+| set1 | down | - / 168.8 | - / - | 15.4 / 11.5 | - / - |
 
 ### kit_c_element
 
