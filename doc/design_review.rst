@@ -21,9 +21,12 @@ transient searches, the kit-built C-element's bench, the output-stage runs
 and the node-spacing report) against the same two documents before it
 landed, and findings 67 to 73 from a reviewer who read the block
 testbench's watchdog and the build's pick of its second Python release in
-the same way. Findings 50 to 52 come from the review of the landed release 1
-library, and 53 to 57 from the review of the release 2 part of the plan;
-each enters the table with the work that repairs it.
+the same way. Findings 74 to 79 come from a reviewer who read the TH33 and
+the TH23w2, their strikes in CI and the pipeline stage's output g against
+the same two documents before they landed. Findings 50 to 52 come from the
+review of the landed release 1 library, and 53 to 57 from the review of the
+release 2 part of the plan; each enters the table with the work that
+repairs it.
 
 .. list-table::
    :header-rows: 1
@@ -791,6 +794,24 @@ each enters the table with the work that repairs it.
        release pyenv's ``python3.13``) and once with a folder that holds
        only a ``python3`` link to ``/usr/bin/python3`` first on ``PATH``
        (build 3.13, second release pyenv's ``python3.11``).
+   * - 55
+     - Release 2 has about 1,250 searches in the plan's first scope of CI
+       strikes. At 8 runs per search, ``make seu`` could take about 10,100
+       runs and the strike benches about 2,590, about 71 minutes on 2 cores
+       for the strikes alone.
+     - high
+     - The run ceiling of every cell and corner is a run with no charge per
+       held state and 4 runs per search on average
+       (``CEILING_PER_SEARCH`` in ``spoke_gates/seu/bench.py``). The TH33
+       and the TH23w2 are struck at the typical corner only in CI, as the
+       ``corners`` of their sign-off rows state, and at the slow corner in
+       ``make study``. The whole ``.ci/run`` is measured on 2 cores.
+     - The clean-clone ``.ci/run`` of commit @CI2@ under ``taskset -c 0,1``
+       (@CI2T@), and the worst case at every run ceiling worked from it in
+       the README's section "Critical charge" (@WORST@).
+       ``tests/test_seu_table.py::test_study_table_is_the_committed_one``
+       holds the ceilings that the study document quotes to 4 runs per
+       search.
    * - 58
      - ``make`` wrote ``build/seu/spacing.csv``, and the ``[[rebuilt]]``
        entry of ``doc/seu/*.csv`` found 8 files committed and 9 built, so a
@@ -947,3 +968,65 @@ each enters the table with the work that repairs it.
        ``-o .venv/.installed``.
      - ``tests/test_secondpython.py::test_make_takes_the_first_on_path``
        and ``test_make_fails_when_there_is_none``.
+   * - 74
+     - The study's cells and its report took in the two new catalogue
+       cells, but no study tables had been made for them, so
+       ``python -m spoke_gates.seu report`` stopped on a missing table and
+       no slow-corner critical charge of either cell existed.
+     - high
+     - ``make study`` ran on a clean clone of the commit that lands the
+       cells, its tables are committed in ``doc/seu/study/``, and the study
+       document's tables are printed from them.
+     - ``tests/test_seu_report.py::test_doc_holds_every_table_of_the_report``
+       and ``tests/test_seu_study.py::test_study_agrees_with_ci_below_30``.
+   * - 75
+     - The study document and the README still gave 8 runs per search and
+       its ceilings (``test_study_table_is_the_committed_one`` failed with
+       388 against 4 + 48 x 4), and the document's table of CI runs left
+       out the new cells.
+     - high
+     - Both give the ceiling of 4 runs per search, the table holds a row
+       for every committed CI table, and the README's budget is worked
+       again from a 2-core run.
+     - ``tests/test_seu_table.py::test_study_table_is_the_committed_one``,
+       which now counts every committed CI table.
+   * - 76
+     - The 2-core budget had not been measured again. The TH33's strike
+       bench alone took 1.58 core-seconds per run under a load of about 9,
+       against 0.65 for the release 1 benches.
+     - medium
+     - The clean-clone ``.ci/run`` is measured on 2 cores once, and the
+       README gives the runs and core-seconds of every cell and corner
+       from the 8-core run.
+     - The clean-clone ``.ci/run`` of commit @CI2@ under ``taskset -c 0,1``
+       (@CI2T@).
+   * - 77
+     - The kit OR of the false rails of b and c is an orphan while a is
+       true, since nothing waits for it to return to null. Eight TH22 cells
+       as buffers after it (about 3 ns) made five of the six cases fail
+       with ``g_f`` rising without the rails that give it, because the kit
+       models carry no delay and the testbench cannot see the assumption
+       otherwise.
+     - low
+     - The README states the timing assumption, and the slowed OR is a
+       planted bug that the testbench must catch. The construction is the
+       plan's.
+     - ``tests/test_block.py::test_planted_bug_caught[block_slow_orphan]``.
+   * - 78
+     - A catalogue cell with no strike rows in ``signoff/spoke_gates.toml``
+       stops ``make seu``, so a new cell cannot be built by ``make`` before
+       its rows are written.
+     - low
+     - Kept, because a cell with no rows would otherwise be struck at a
+       default that nobody chose. The message says that a catalogue cell
+       is struck only once its strike rows are there, and a new cell's
+       rows land with its catalogue entry.
+     - ``tests/test_seu_scope.py::test_faulty_scope_fails`` (no table row,
+       no runs row).
+   * - 79
+     - The README's figures of the routed block (38 instances) were those
+       of the stage before the output g.
+     - low
+     - The figures are taken again from the clean-clone run that lands the
+       cells.
+     - The clean-clone ``.ci/run`` of commit @CI8@ on 8 cores.

@@ -350,7 +350,7 @@ In the clean-clone `.ci/run` of commit ac70fc2 on this machine's 8 cores, `make 
 | source constants ta and tb halved and doubled | none | spk_th22_su_1 and spk_th22_su_st_1 at the typical corner |
 | output-stage drive and hysteresis | none | every cell at both corners |
 
-On a clean clone of commit 26cbd85, `make study` took 869 s of wall time on this machine's 8 cores, with an empty HOME and the virtual environment, layouts and extraction built first. Its 6,161 strike runs in 1,048 searches took 840 s of that on a pool of one worker per core. Each search takes at most 20 runs, so the run ceilings that the study prints are counts, like those of CI.
+On a clean clone of commit 53d9775, `make study` took 1,312 s of wall time on this machine's 8 cores, with an empty HOME and the virtual environment, layouts and extraction built first. Its 8,941 strike runs in 1,560 searches took 1,291 s of that on a pool of one worker per core. Each search takes at most 20 runs, so the run ceilings that the study prints are counts, like those of CI.
 
 ## Setting up and running
 
