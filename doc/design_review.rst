@@ -806,9 +806,9 @@ repairs it.
        and the TH23w2 are struck at the typical corner only in CI, as the
        ``corners`` of their sign-off rows state, and at the slow corner in
        ``make study``. The whole ``.ci/run`` is measured on 2 cores.
-     - The clean-clone ``.ci/run`` of commit @CI2@ under ``taskset -c 0,1``
-       (@CI2T@), and the worst case at every run ceiling worked from it in
-       the README's section "Critical charge" (@WORST@).
+     - The clean-clone ``.ci/run`` of commit f4037ae under ``taskset -c 0,1``
+       (2,052 s, which is 34 minutes), and the worst case at every run ceiling worked from it in
+       the README's section "Critical charge" (3,315 s, which is 55 minutes).
        ``tests/test_seu_table.py::test_study_table_is_the_committed_one``
        holds the ceilings that the study document quotes to 4 runs per
        search.
@@ -998,8 +998,8 @@ repairs it.
      - The clean-clone ``.ci/run`` is measured on 2 cores once, and the
        README gives the runs and core-seconds of every cell and corner
        from the 8-core run.
-     - The clean-clone ``.ci/run`` of commit @CI2@ under ``taskset -c 0,1``
-       (@CI2T@).
+     - The clean-clone ``.ci/run`` of commit f4037ae under ``taskset -c 0,1``
+       (2,052 s, which is 34 minutes).
    * - 77
      - The kit OR of the false rails of b and c is an orphan while a is
        true, since nothing waits for it to return to null. Eight TH22 cells
@@ -1029,4 +1029,4 @@ repairs it.
      - low
      - The figures are taken again from the clean-clone run that lands the
        cells.
-     - The clean-clone ``.ci/run`` of commit @CI8@ on 8 cores.
+     - The clean-clone ``.ci/run`` of commit f4037ae on 8 cores.

@@ -210,7 +210,7 @@ For each cell, corner and grid point, one ngspice transient walks the cell throu
 
 Every run has its own folder under `build/characterise/`, with the kit's .spiceinit and `set num_threads=1`, and a pool with one worker per core runs them. ngspice exits 0 after "Timestep too small" and after other errors, so the runner fails on any error line of the log and on a data file that is missing, garbled or cut short. A crossing that a step should hold but does not is a failure, never a zero.
 
-One characterisation is 392 walks and 58 operating points. With `make` on this machine it took 49 s of wall time on 8 cores and about 390 core-seconds, and no walk needed a second run.
+One characterisation is 588 walks and 106 operating points. In the clean-clone `.ci/run` of commit f4037ae on this machine's 8 cores it took 86 s of wall time and about 690 core-seconds, and no walk needed a second run.
 
 ### Comparison with kit-built constructions
 
@@ -224,7 +224,7 @@ The table compares the cells at the typical corner with the circuits that are bu
 
 The kit TH23w2 is the kit C-element on B and C whose output NAND is replaced by `sg13g2_nand3b_1`, so that A alone sets Q through the inverted input. It takes 29.03 um2, against 38.10 um2 for the construction from `sg13g2_a21o_1` (A + BC), `sg13g2_or3_1` and a second `sg13g2_a21o_1`. A TH33 of three inverting gates would need a three-input OAI gate, which the kit does not have, so the kit TH33 is built from non-inverting gates. Each construction's area is the sum of its gates' areas in the kit's typical Liberty.
 
-Each cell drives four extracted `sg13g2_inv_1`, which have a supply of their own, and every input edge is a straight ramp of 96.6 ps. Delays are the slowest rising and falling arcs. Input capacitance is the mean over every input edge of the walk. Energy is the mean over the output transitions of the energy from the cell's supply, less leakage, so it includes the charge of the four inverter gates. Leakage is the mean over the held states. The figures were made by `python -m spoke_gates.characterise.compare --out /tmp/compare` on the working tree of 2026-12-23.
+Each cell drives four extracted `sg13g2_inv_1`, which have a supply of their own, and every input edge is a straight ramp of 96.6 ps. Delays are the slowest rising and falling arcs. Input capacitance is the mean over every input edge of the walk. Energy is the mean over the output transitions of the energy from the cell's supply, less leakage, so it includes the charge of the four inverter gates. Leakage is the mean over the held states. The figures were made by `make compare` (`python -m spoke_gates.characterise.compare`) in the clean-clone `.ci/run` of commit f4037ae.
 
 | Cell | Area (um2) | FO4 rise (ps) | FO4 fall (ps) | Input capacitance (fF) | Energy per output transition (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ Two TH23 cells form the dual-rail majority of bits 0 to 2 (`m_t`, `m_f`). The du
 
 `make block` runs the flow with `block/config.mk` into `build/block/` and then the testbench on both netlists. The library's LEF, GDS and typical and slow Liberty come from `build/` through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. The fast corner is not characterised yet, so ADDITIONAL_FAST_LIBS is empty. The block has no clock, and `block/constraint.sdc` bounds every path from an input to an output to 1.5 ns instead. The platform's power grid pairs its TopMetal1 straps 37.8 um apart from an offset of 13.6 um, so the core must be at least 54 um wide whatever the cell area. The die is therefore 95 um by 95 um.
 
-In the clean-clone `.ci/run` of commit 2051ebb on 2026-12-22 on this machine's 8 cores, the flow placed 38 instances (the 18 above and 20 `sg13g2_buf_1` that the flow put on the ports) in a core of 59.52 um by 56.70 um (124 sites by 15 rows, 3,375 um2) at 12.7% utilisation, and added 260 fill and decap cells, which makes the 298 instances that `signoff run` counts. Detailed routing ended with no violation and the antenna check with none. The flow took 49 s of wall time, as `make block` prints it, and the whole `.ci/run` 166 s. On two cores (`taskset -c 0,1`) the same commit's `.ci/run` took 285 s, of which the flow took 46 s. `signoff run` then found the block clean in the kit's DRC and LVS (760 devices) and every row cell in it as now drawn. It does not check the block's timing, antennas or density.
+In the clean-clone `.ci/run` of commit f4037ae on this machine's 8 cores, the flow placed 42 instances (the 20 above and 22 `sg13g2_buf_1` that the flow put on the ports) in a core of 59.52 um by 56.70 um (124 sites by 15 rows, 3,375 um2) at 14.2% utilisation, and added 263 fill and decap cells, which makes the 305 instances that `signoff run` counts. Detailed routing ended with no violation and the antenna check with none. The flow took 54 s of wall time, as `make block` prints it. On two cores (`taskset -c 0,1`) the flow of commit f4037ae took 63 s. `signoff run` then found the block clean in the kit's DRC and LVS (788 devices) and every row cell in it as now drawn. It does not check the block's timing, antennas or density.
 
 ### Block testbench
 
@@ -323,20 +323,22 @@ The charge-injection testbench strikes every node of a cell in every held state 
 
 CI strikes the four release 1 cells at both corners, and `spk_th33_su_1` and `spk_th23w2_su_1` at the typical corner only, whose slow-corner strikes are part of `make study`. The `corners` of a cell's rows `strike_runs_CELL` and `strike_table_CELL` in `signoff/spoke_gates.toml` name the corners at which CI strikes it, with the reason, and a cell whose rows name none is struck at every corner. `make seu` reads the same rows, searches every node in every held state at those corners on a pool of one worker per core, and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. `make spacing` then measures the distance between the diffusions of every pair of nodes that upset below 30 fC, from a KLayout LVS of each cell against its CDL.
 
-The run ceiling of each cell and corner allows a run with no charge per state and 8 runs per search on average. At the ceilings, `make seu` would take 4,196 runs, the strike benches 1,076 (two per strike) and the fault build of `keeper_width_table` 388 on one core. The clean-clone `.ci/run` of commit ac70fc2 under `taskset -c 0,1` took 913 s, and its `make seu` 341 s for 1,015 runs, which is 0.67 core-seconds per run. The runs beyond those of that CI run (3,181 in `make seu` and 469 in the strike benches, on two cores, and 309 in the fault build, on one) would add 0.67 s × (3,650 / 2 + 309) = 1,434 s, which puts the worst case at 2,347 s (39 minutes), within the 45 minutes of the budget. At a whole search of 10 runs per strike it came to 46 minutes, which is why the ceiling is lower.
+The run ceiling of each cell and corner allows a run with no charge per state and 4 runs per search on average, as the plan's section Budgets sets it. At the ceilings, `make seu` would take 3,156 runs, the strike benches 1,604 (two per strike) and the fault build of `keeper_width_table` 196 on one core. The clean-clone `.ci/run` of commit f4037ae under `taskset -c 0,1` took 2,052 s, and its `make seu` 680 s for 1,413 runs, which is 0.94 core-seconds per run. The runs beyond those of that CI run (1,743 in `make seu` and 711 in the strike benches, on two cores, and 117 in the fault build, on one) would add 0.94 s × (2,454 / 2 + 117) = 1,263 s, which puts the worst case at 3,315 s (55 minutes), within the 60 minutes of the requirement. As measured, the 2-core run took 34 minutes, within the 45 minutes of the budget, so every strike of the plan's CI scope for these cells stays in CI.
 
-In the clean-clone `.ci/run` of commit ac70fc2 on this machine's 8 cores, `make seu` took 100 s of wall time, the spec check of `signoff run` 124 s and the whole `.ci/run` 451 s. The runs and core-seconds of ngspice that `make seu` and the strike benches printed were:
+In the clean-clone `.ci/run` of commit f4037ae on this machine's 8 cores, `make seu` took 206 s of wall time, the spec check of `signoff run` 405 s and the whole `.ci/run` 996 s. The runs and core-seconds of ngspice that `make seu` and the strike benches printed were:
 
 | Cell | Corner | Searches | `make seu` runs | `make seu` core-seconds | Strike bench runs | Strike bench core-seconds |
 |---|---|---|---|---|---|---|
-| spk_th22_su_1 | typical | 48 | 79 | 54 | 55 | 36 |
-| spk_th22_vb_1 | typical | 48 | 124 | 80 | 60 | 38 |
-| spk_th22_su_st_1 | typical | 56 | 87 | 65 | 63 | 46 |
-| spk_th23_su_1 | typical | 108 | 159 | 144 | 119 | 104 |
-| spk_th22_su_1 | slow | 48 | 106 | 64 | 58 | 37 |
-| spk_th22_vb_1 | slow | 48 | 124 | 76 | 60 | 38 |
-| spk_th22_su_st_1 | slow | 56 | 114 | 86 | 66 | 47 |
-| spk_th23_su_1 | slow | 108 | 222 | 187 | 126 | 110 |
+| spk_th22_su_1 | typical | 48 | 79 | 67 | 55 | 69 |
+| spk_th22_vb_1 | typical | 48 | 124 | 96 | 60 | 76 |
+| spk_th22_su_st_1 | typical | 56 | 87 | 81 | 63 | 91 |
+| spk_th23_su_1 | typical | 108 | 159 | 183 | 119 | 202 |
+| spk_th33_su_1 | typical | 192 | 303 | 341 | 215 | 325 |
+| spk_th23w2_su_1 | typical | 64 | 95 | 133 | 71 | 115 |
+| spk_th22_su_1 | slow | 48 | 106 | 111 | 58 | 63 |
+| spk_th22_vb_1 | slow | 48 | 124 | 139 | 60 | 66 |
+| spk_th22_su_st_1 | slow | 56 | 114 | 138 | 66 | 82 |
+| spk_th23_su_1 | slow | 108 | 222 | 301 | 126 | 216 |
 
 ### The critical-charge study
 

@@ -53,7 +53,7 @@ Each search of one node in one state runs in one ngspice process in pipe mode, a
 
 In `signoff run`, one bench per cell strikes the cell again at the same corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
-In the clean-clone CI run of commit @CI8@, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at every corner struck, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, with the run ceilings that it printed.
+In the clean-clone CI run of commit f4037ae, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at every corner struck, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, with the run ceilings that it printed.
 
 | Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
 |---|---|---|---|---|---|
