@@ -59,8 +59,9 @@ def tables(options):
     """Every catalogue cell at each corner that CI strikes it, on a pool of one worker per core."""
     cells = options.cells or list(catalog.CELLS)
     kit = kit_of(options.extracted)
+    struck = {cell: scope.ci_corners(cell) for cell in cells}
     benches = [bench.make(cell, corner, Path(options.extracted) / f"{cell}.spice", kit)
-               for corner in corners.load() for cell in cells if corner.name in scope.ci_corners(cell)]
+               for corner in corners.load() for cell in cells if corner.name in struck[cell]]
     workers = options.workers or len(os.sched_getaffinity(0))
     found = bench.strike_many(benches, options.work, workers)
     for setup, outcomes in zip(benches, found):

@@ -57,6 +57,7 @@ def classes_table(folder, ci_folder):
     lines = ["| Cell | Node class | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     for cell in CELLS:
         tables = {name: study_table(folder, cell, name) for name in names}
+        struck = [] if cell == study.KIT_CELL else scope.ci_corners(cell)
         present = {node_class(cell, key[1]) for rows in tables.values() for key in rows}
         for kind in CLASSES:
             if kind not in present:
@@ -64,7 +65,7 @@ def classes_table(folder, ci_folder):
             cells = []
             for name in names:
                 rows = tables[name]
-                if cell != study.KIT_CELL and name in scope.ci_corners(cell):
+                if name in struck:
                     ci = table.read(Path(ci_folder) / f"{cell}.{name}.csv")
                     if set(ci) != set(rows):
                         raise ReportError(f"{cell} at {name}: the study strikes other rows than CI")
