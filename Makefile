@@ -109,10 +109,10 @@ build/blocktb/.done: $(BLOCK_RESULTS)/6_final.odb block/tb_pipeline_stage.v spok
 	$(PYTHON) -m spoke_gates.blocktb --netlist $(BLOCK_RESULTS)/6_final.v --models build/verilog --work build/blocktb/routed
 	touch $@
 
-# critical-charge tables of every cell at every corner
+# critical-charge tables of every cell at every corner, each search seeded from the committed table
 seu: build/seu/.done
 
-build/seu/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates/catalog.py signoff/spoke_gates.limits.toml
+build/seu/.done: build/extracted/.done $(STRIKER) $(CHARACTERISER) spoke_gates/catalog.py signoff/spoke_gates.limits.toml $(wildcard doc/seu/spk_*.csv)
 	rm -rf build/seu build/seu_work
 	$(PYTHON) -m spoke_gates.seu tables
 	touch $@

@@ -1,6 +1,8 @@
 # Strike testbench tests
 
 import math
+import re
+from pathlib import Path
 
 import psutil
 import pytest
@@ -271,14 +273,17 @@ def test_session_with_a_measure_past_the_end_fails(tmp_path, leftovers):
 
 def fake_search(threshold_fc):
     """A search_one that bisects against a fixed threshold without ngspice."""
-    def search_one(setup, state, strike, folder, budget=None):
-        result = search.bisect(lambda charge: charge >= threshold_fc, budget=budget)
+    def search_one(setup, state, strike, folder, start=None, seed=None, budget=None):
+        if seed is None:
+            result = search.bisect(lambda charge: charge >= threshold_fc, budget=budget)
+        else:
+            result = search.seeded(lambda charge: charge >= threshold_fc, *seed, budget=budget)
         return bench.Outcome(state, strike, result, 0.0)
     return search_one
 
 
 def fake_holds(setup, state, folder):
-    return 0.0
+    return 0.0, bench.Start(state.label, str(Path(setup.netlist).resolve()), bench.ENTERED - bench.LEAD, (), ())
 
 
 @pytest.mark.parametrize("spare, passes", [(0, True), (-1, False)])
@@ -299,6 +304,26 @@ def test_run_ceiling_just_reached_and_just_passed(monkeypatch, tmp_path, spare, 
     assert reports[0].endswith(f"run ceiling {needed + spare}")
 
 
+def test_strike_all_seeds_each_search_and_reports_what_confirmed(monkeypatch, tmp_path):
+    setup = make()
+    monkeypatch.setattr(bench, "search_one", fake_search(12.34))
+    monkeypatch.setattr(bench, "hold_run", fake_holds)
+    cold, _, _ = bench.strike_all(setup, tmp_path / "cold", report=print, limit=10_000)
+    seeds = {(outcome.state.label, outcome.strike.node, outcome.strike.sense): (outcome.result.low, outcome.result.high)
+             for outcome in cold}
+    moved = next(iter(seeds))
+    seeds[moved] = (seeds[moved][0] + search.grid(), seeds[moved][1] + search.grid())
+    reports = []
+    seeded, runs, _ = bench.strike_all(setup, tmp_path / "seeded", report=reports.append, seeds=seeds, limit=10_000)
+    print("\n".join(reports))
+    assert [(outcome.result.low, outcome.result.high) for outcome in seeded] == \
+        [(outcome.result.low, outcome.result.high) for outcome in cold]
+    assert sum(not outcome.result.confirmed for outcome in seeded) == 1
+    assert runs == len(setup.states) + sum(outcome.result.runs for outcome in seeded)
+    assert f"{bench.searches(setup) - 1} of which confirmed their seed and 1 were searched" in reports[1]
+    assert reports[2].startswith(f"strike: searched {moved[1]} {moved[2]} in {moved[0]}: ")
+
+
 @pytest.mark.parametrize("extra, passes", [(0, True), (1, False)])
 def test_pool_ceiling_just_reached_and_just_passed(extra, passes):
     setup = make()
@@ -317,7 +342,7 @@ def test_pool_ceiling_just_reached_and_just_passed(extra, passes):
 class FlippingSession:
     """A session whose run with no charge ends with the cell flipped."""
 
-    def __init__(self, folder, deck_text):
+    def __init__(self, folder, deck_text, nodes=None):
         self.killed = False
 
     def strike(self, charge, steps):
@@ -342,7 +367,7 @@ class ThresholdSession:
     thresholds = {"qb": 17.3, "q": 100.0}
     runs = []
 
-    def __init__(self, folder, deck_text):
+    def __init__(self, folder, deck_text, nodes=None):
         self.threshold = self.thresholds["qb" if "vmeter xdut.qb" in deck_text else "q"]
 
     def strike(self, charge, steps):
@@ -414,3 +439,85 @@ def test_weakest_names_the_least_upset_in_either_order():
     for order in ([low, high, above], [above, high, low]):
         assert bench.weakest(order) == "least upset charge 17.20 fC, qb down in A=1 B=0 Q=0"
     assert bench.weakest([above]) == "no upset up to 30 fC"
+
+
+# decks from saved voltages
+
+SAVED = """* Intermediate Transient Solution
+* Circuit: * spk_th22_su_1 struck at a down, a=1 b=0 q=0, typ_1p20v_25c
+* Recorded at simulation time: 3.15e-09
+.ic v(in_a) = 1.2
+.ic v(vdd) = 1.2
+.ic v(a) = 1.20001
+.ic v(xdut.qb) = 1.19987
+.ic v(strike) = 1.20001
+"""
+
+
+def test_read_nodes_gives_the_time_and_every_node(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text(SAVED)
+    time, found = bench.read_nodes(path)
+    assert time == pytest.approx(3.15)
+    assert found == [("in_a", "1.2"), ("vdd", "1.2"), ("a", "1.20001"), ("xdut.qb", "1.19987"), ("strike", "1.20001")]
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: text.replace("v(xdut.qb) = 1.19987", "v(xdut.qb) = high"), "no number"),
+    (lambda text: text.replace("v(xdut.qb) = 1.19987", "v(xdut.qb) = nan"), "no number"),
+    (lambda text: text.replace(".ic v(a)", ".nodeset v(a)"), "unreadable line"),
+    (lambda text: text + ".ic v(a) = 0\n", "a node twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(".ic")), "no node"),
+    (lambda text: text.replace("* Recorded at simulation time: 3.15e-09\n", ""), "0 times"),
+    (lambda text: text + "* Recorded at simulation time: 4e-09\n", "2 times"),
+    (lambda text: text.replace("3.15e-09", "later"), "no time"),
+])
+def test_garbled_saved_voltages_fail(tmp_path, change, reason):
+    with pytest.raises(bench.BenchError, match="wrote no absent.ic"):
+        bench.read_nodes(tmp_path / "absent.ic")
+    path = tmp_path / "start.ic"
+    path.write_text(change(SAVED))
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.read_nodes(path)
+
+
+def test_held_nodes_follow_the_ideal_sources():
+    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0", "vin_a in_a 0 1.2", "vmeter xdut.qb strike 0",
+             "istrike strike 0 pwl(0 0)", "xdrive_a1 in_a mid_a vdd vss sg13g2_inv_1", "vtie 0 tied 0",
+             "vchain tied chained 0.5"]
+    assert bench.held_nodes(lines) == {"vdd", "vss", "in_a", "tied", "chained"}
+    assert bench.held_nodes(["vmeter xdut.qb strike 0"]) == set()
+
+
+def saved_start(setup, state):
+    nodes = ["in_a", "in_b", "vdd", "vss", "mid_a", "a", "mid_b", "b", "xdut.qb", "q", bench.METER]
+    return bench.Start(state.label, str(Path(setup.netlist).resolve()), 3.15, tuple(nodes),
+                       tuple((node, "0.5") for node in nodes))
+
+
+def test_deck_from_saved_voltages_clamps_every_node_but_the_meter_and_the_held_ones():
+    setup = make()
+    state = setup.states[2]
+    strike = next(strike for strike in setup.strikes if strike.label == "qb down")
+    text = bench.text(setup, state, strike, saved_start(setup, state))
+    clamped = re.findall(r"^\.ic v\((\S+)\)=0\.5$", text, re.MULTILINE)
+    print(clamped)
+    assert clamped == ["mid_a", "a", "mid_b", "b", "xdut.qb", "q"]
+    assert "vin_a in_a 0 1.2" in text and "vin_b in_b 0 0" in text
+    assert "pwl(0 0 1.000000000e-10 " in text
+    assert bench.strike_time(saved_start(setup, state)) == pytest.approx(bench.LEAD)
+    steps = bench.commands(setup, saved_start(setup, state))
+    assert steps[1] == "meas tran qheld find v(q) at=0.1n"
+    assert steps[3] == f"meas tran qend find v(q) at={bench.LEAD + bench.WINDOW_TA * setup.ta * 1e9:.6g}n"
+    assert bench.commands(setup)[1] == f"meas tran qheld find v(q) at={bench.ENTERED:.6g}n"
+
+
+def test_deck_refuses_the_voltages_of_another_state_or_netlist(tmp_path):
+    setup = make()
+    state, other = setup.states[2], setup.states[3]
+    strike = setup.strikes[0]
+    with pytest.raises(bench.BenchError, match=f"do not belong to {re.escape(other.label)}"):
+        bench.text(setup, other, strike, saved_start(setup, state))
+    moved = bench.Start(state.label, str(tmp_path / f"{CELL}.spice"), 3.15, (), ())
+    with pytest.raises(bench.BenchError, match="do not belong"):
+        bench.text(setup, state, strike, moved)

@@ -162,3 +162,98 @@ def test_floor_narrows_the_search():
     print(f"{result.low} to {result.high} fC in {result.runs} runs")
     assert result.runs == search.runs_needed(170.0) == 12
     assert result.low < 87.55 <= result.high and result.high - result.low <= search.RESOLUTION_FC
+
+
+# seeded searches
+
+STEP = search.grid()
+
+
+def counted(level):
+    """Fake strike that upsets at level fC and above, with the charges it was given."""
+    tried = []
+
+    def upsets(charge):
+        tried.append(charge)
+        return charge >= level
+    return upsets, tried
+
+
+def test_grid_is_the_spacing_of_the_bisection():
+    assert STEP == 30.0 / 512
+    cold = search.bisect(threshold(17.3))
+    assert all(search.on_grid(charge) for charge in cold.charges)
+    assert cold.high - cold.low == STEP
+    assert search.on_grid(0.0) and search.on_grid(30.0)
+    assert not search.on_grid(17.0) and not search.on_grid(30.0 + STEP) and not search.on_grid(-STEP)
+
+
+@pytest.mark.parametrize("level", [0.05, 7.3, 17.3, 29.95])
+def test_seed_of_the_cold_bracket_confirms_in_two_runs(level):
+    cold = search.bisect(threshold(level))
+    upsets, tried = counted(level)
+    seeded = search.seeded(upsets, cold.low, cold.high)
+    print(f"threshold {level} fC: seed {cold.low:g} to {cold.high:g} fC, struck at {tried}")
+    assert (seeded.low, seeded.high) == (cold.low, cold.high)
+    assert seeded.confirmed
+    assert tried == ([cold.high, cold.low] if cold.low > 0 else [cold.high])
+    assert seeded.runs == len(tried)
+
+
+def test_seed_above_30_confirms_in_one_run():
+    upsets, tried = counted(31.0)
+    seeded = search.seeded(upsets, 30.0, None)
+    assert seeded.confirmed and not seeded.upset and seeded.low == 30.0
+    assert tried == [30.0]
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_seed_one_grid_step_off_falls_back_to_the_cold_bracket(shift):
+    level = 17.3
+    cold = search.bisect(threshold(level))
+    upsets, tried = counted(level)
+    seeded = search.seeded(upsets, cold.low + shift * STEP, cold.high + shift * STEP)
+    print(f"seed moved {shift:+d} step: struck at {tried}, bracket {seeded.low:g} to {seeded.high:g} fC")
+    assert not seeded.confirmed
+    assert (seeded.low, seeded.high) == (cold.low, cold.high)
+    assert len(tried) == len(set(tried)) == seeded.runs <= search.MAX_RUNS
+
+
+def test_seed_above_30_that_upsets_falls_back_to_the_cold_bracket():
+    upsets, tried = counted(22.2)
+    seeded = search.seeded(upsets, 30.0, None)
+    cold = search.bisect(threshold(22.2))
+    assert not seeded.confirmed and (seeded.low, seeded.high) == (cold.low, cold.high)
+    assert seeded.runs == cold.runs == len(tried)
+
+
+def test_seed_of_an_upset_that_now_holds_at_30_gives_above_30():
+    upsets, tried = counted(35.0)
+    seeded = search.seeded(upsets, 17.28515625, 17.34375)
+    assert not seeded.confirmed and not seeded.upset and seeded.low == 30.0
+    assert tried == [17.34375, 30.0]
+
+
+@pytest.mark.parametrize("low, high", [(17.0, 17.05859375), (17.28515625, 17.35), (29.0, None), (-STEP, 0.0)])
+def test_seed_off_the_grid_is_refused_before_any_run(low, high):
+    upsets, tried = counted(17.3)
+    with pytest.raises(ValueError, match="grid"):
+        search.seeded(upsets, low, high)
+    assert tried == []
+
+
+def test_seeded_budget_just_reached_and_just_passed():
+    # a seed one step too high that the bisection then takes 10 more runs to leave
+    level = 17.3
+    cold = search.bisect(threshold(level))
+    low, high = cold.low + STEP, cold.high + STEP
+    needed = search.seeded(threshold(level), low, high).runs
+    assert search.seeded(threshold(level), low, high, budget=needed).runs == needed
+    with pytest.raises(search.CeilingError, match=f"after {needed - 1} runs"):
+        search.seeded(threshold(level), low, high, budget=needed - 1)
+
+
+def test_checks_of_a_bracket():
+    assert search.checks(17.28515625, 17.34375) == [(17.34375, True), (17.28515625, False)]
+    assert search.checks(0.0, STEP) == [(STEP, True)]
+    assert search.checks(30.0, None) == [(30.0, False)]

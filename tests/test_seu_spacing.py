@@ -112,7 +112,7 @@ def faulty(tmp_path, fault):
         tables[0] = edited(tmp_path, tables[0], lambda text: text.replace(",qb,", ",nonode,"))
     elif fault == "gate node":
         tables[1] = edited(tmp_path, tables[1], lambda text: text.replace(
-            "A=1 B=0 Q=0,A,down,above 30,30,,1", "A=1 B=0 Q=0,A,down,17.17,17.109375,17.16796875,10"))
+            "A=1 B=0 Q=0,A,down,above 30,30,\n", "A=1 B=0 Q=0,A,down,17.17,17.109375,17.16796875\n"))
     elif fault == "no gds":
         gds = tmp_path / gds.name
     elif fault == "garbled gds":

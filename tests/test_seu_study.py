@@ -207,5 +207,5 @@ def test_kit_c_element_needs_a_storage_node_and_a_function(tmp_path):
 def test_kit_c_element_holds_every_state_with_no_charge(tmp_path):
     setup = kit_bench(tmp_path)
     for index, state in enumerate(setup.states):
-        seconds = bench.hold_run(setup, state, tmp_path / f"hold{index}")
+        seconds, _ = bench.hold_run(setup, state, tmp_path / f"hold{index}")
         print(f"{state.label}: held, {seconds:.2f} core-seconds")

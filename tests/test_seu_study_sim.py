@@ -22,12 +22,12 @@ def setup(cell=CELL):
     return bench.make(cell, TYPICAL, needs(EXTRACTED / f"{cell}.spice"), kit)
 
 
-def exp_deck(bench_setup, state, strike):
+def exp_deck(bench_setup, state, strike, start):
     """The strike deck with ngspice's EXP source in place of the library's PWL."""
-    start = bench.STRIKE * 1e-9
+    at = bench.strike_time(start) * 1e-9
     peak = f"{{qfc*1e-15/{(bench_setup.ta - bench_setup.tb):.6g}}}"
-    shape = f"exp(0 {peak} {start:.6g} {bench_setup.tb:.6g} {start:.6g} {bench_setup.ta:.6g})"
-    text = bench.text(bench_setup, state, strike)
+    shape = f"exp(0 {peak} {at:.6g} {bench_setup.tb:.6g} {at:.6g} {bench_setup.ta:.6g})"
+    text = bench.text(bench_setup, state, strike, start)
     lines = [f"istrike strike 0 {shape}" if line.startswith("istrike strike 0 ") else
              f"istrike 0 strike {shape}" if line.startswith("istrike 0 strike ") else line
              for line in text.splitlines()]
@@ -45,8 +45,9 @@ def test_q_charges_hold_under_the_exp_source(tmp_path, cell):
     row = study.read(needs(STUDY / f"{cell}.{TYPICAL.name}.ta200_tb50.csv"))[(state.label, "Q", "down")]
     assert row["high"] is not None and row["transient_high"] is not None
 
-    session = bench.Session(tmp_path / "exp", exp_deck(bench_setup, state, strike))
-    steps = study.commands(bench_setup)
+    _, start = bench.hold_run(bench_setup, state, tmp_path / "hold")
+    session = bench.Session(tmp_path / "exp", exp_deck(bench_setup, state, strike, start), nodes=start.nodes)
+    steps = study.commands(bench_setup, start)
     try:
         def outcome(charge):
             figures = session.strike(charge, steps)

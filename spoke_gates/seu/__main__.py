@@ -37,9 +37,24 @@ def kit_of(extracted):
             if (extracted / f"{name}.spice").is_file()}
 
 
+def seeds_of(setup, folder):
+    """The committed brackets of a bench, with a line for each part that cannot seed."""
+    found, refused = table.seeds(Path(folder) / table.name(setup), setup)
+    for line in refused[:5]:
+        print(f"strike: no seed: {line}")
+    if len(refused) > 5:
+        print(f"strike: no seed: {len(refused) - 5} more lines of {table.name(setup)}")
+    searches = bench.searches(setup)
+    seeded = sum(bench.seed_of(found, state, strike) is not None for state in setup.states for strike in setup.strikes)
+    print(f"strike: {setup.cell} at {setup.corner.name}: {seeded} of {searches} searches seeded from "
+          f"{Path(folder) / table.name(setup)}")
+    return found
+
+
 def strike(options):
     """One cell at one corner. Under signoff the cell is struck at the brackets of the table that
-    make built, which must hold on signoff's own extraction."""
+    make built, which must hold on signoff's own extraction. Otherwise every search first strikes
+    the ends of its row in the committed table and bisects where they do not confirm it."""
     corner, header, netlist, work = context(options)
     setup = bench.make(options.cell, corner, netlist, kit_of(options.extracted), header)
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -49,21 +64,23 @@ def strike(options):
         print(f"strike: {rows} rows of {built} differ")
         print(f"differing_rows = {rows}")
     else:
-        outcomes, runs, _ = bench.strike_all(setup, work)
+        outcomes, runs, _ = bench.strike_all(setup, work, seeds=seeds_of(setup, options.seeds))
         print(f"strike: wrote {table.write(setup, outcomes, Path(options.out))}")
     print(f"runs = {runs}")
     return 0
 
 
 def tables(options):
-    """Every catalogue cell at each corner that CI strikes it, on a pool of one worker per core."""
+    """Every catalogue cell at each corner that CI strikes it, on a pool of one worker per core,
+    each search seeded from the committed table."""
     cells = options.cells or list(catalog.CELLS)
     kit = kit_of(options.extracted)
     struck = {cell: scope.ci_corners(cell) for cell in cells}
     benches = [bench.make(cell, corner, Path(options.extracted) / f"{cell}.spice", kit)
                for corner in corners.load() for cell in cells if corner.name in struck[cell]]
+    seeds = [seeds_of(setup, options.seeds) for setup in benches]
     workers = options.workers or len(os.sched_getaffinity(0))
-    found = bench.strike_many(benches, options.work, workers)
+    found = bench.strike_many(benches, options.work, workers, seeds=seeds)
     for setup, outcomes in zip(benches, found):
         print(f"strike: wrote {table.write(setup, outcomes, Path(options.out))}")
     return 0
@@ -121,6 +138,8 @@ def main(argv=None):
             command.add_argument("--corner", default="typ_1p20V_25C")
         if name == "strike":
             command.add_argument("cell")
+        if name in ("strike", "tables"):
+            command.add_argument("--seeds", default="doc/seu", help="folder of the committed tables")
         if name == "source":
             command.add_argument("--cell", default=charge.CELL, choices=[charge.CELL])
         else:

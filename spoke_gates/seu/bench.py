@@ -20,13 +20,19 @@ LOADS = {1: "sg13g2_inv_1", 2: "sg13g2_inv_2"}
 FANOUT = 4
 STORAGE = "qb"
 DUT = "xdut"
+METER = "strike"
 
 # entry of a held state, then the strike (ns)
 FIRST_EDGE = 0.2
 SECOND_EDGE = 1.2
 RAMP = 0.05
 SETTLE = 2.0
-STRIKE = SECOND_EDGE + RAMP + SETTLE
+ENTERED = SECOND_EDGE + RAMP + SETTLE
+# A strike deck starts from voltages saved this long before ENTERED and strikes as long after
+# t = 0, so that the cell has settled exactly as long as in the entry. A strike right at the
+# release of the .ic clamps met the set-stack node of spk_th23_su_1 0.0007 fC off the entry's
+# figure, and a node still settling moves by up to 0.03 fC per ns.
+LEAD = 0.1
 WINDOW_TA = 20
 MAX_STEP_PS = 10
 # accepted time points of one run
@@ -89,9 +95,16 @@ class Bench:
     strikes: list = field(default_factory=list)
     states: list = field(default_factory=list)
 
-    @property
-    def stop(self):
-        return STRIKE + WINDOW_TA * self.ta * 1e9
+
+@dataclass(frozen=True)
+class Start:
+    """Node voltages that the run of a state with no charge reached shortly before the strike:
+    the time (ns), every node that ngspice listed and its value."""
+    state: str
+    netlist: str
+    time: float
+    nodes: tuple
+    voltages: tuple
 
 
 def own_header(corner):
@@ -242,35 +255,118 @@ def strike_lines(strike, ta, tb, start_ns, window_s):
     out of it for a down strike, into it for an up strike."""
     shape = source.pwl(1e-15, ta, tb, start=start_ns * 1e-9, window=window_s, scale="qfc")
     if strike.sense == "down":
-        return [f"vmeter {strike.net} strike 0", f"istrike strike 0 {shape}"]
+        return [f"vmeter {strike.net} {METER} 0", f"istrike {METER} 0 {shape}"]
     if strike.sense == "up":
-        return [f"vmeter strike {strike.net} 0", f"istrike 0 strike {shape}"]
+        return [f"vmeter {METER} {strike.net} 0", f"istrike 0 {METER} {shape}"]
     raise BenchError(f"unknown strike sense {strike.sense}")
 
 
-def text(bench, state, strike):
+def strike_time(start):
+    """Strike time (ns) of a deck: after the entry, or from saved voltages as long after t = 0 as
+    they were saved before the entry's strike."""
+    return ENTERED if start is None else ENTERED - start.time
+
+
+def stop_time(bench, start):
+    return strike_time(start) + WINDOW_TA * bench.ta * 1e9
+
+
+def held_nodes(lines):
+    """Nodes that ideal voltage sources hold: those tied to ground by one, and on through others."""
+    sources = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0].lower().startswith("v"):
+            sources.append((words[1].lower(), words[2].lower()))
+    held = {"0"}
+    grown = True
+    while grown:
+        grown = False
+        for first, second in sources:
+            for node, other in ((first, second), (second, first)):
+                if other in held and node not in held:
+                    held.add(node)
+                    grown = True
+    return held - {"0"}
+
+
+def text(bench, state, strike, start=None):
+    """The strike deck of a node in a held state: entered from the reset vector, or, given the
+    start voltages of the state, held at its vector from t = 0 with .ic on every node but the
+    strike meter's and those that ideal sources hold."""
     window = WINDOW_TA * bench.ta
     lines = [f"* {bench.cell} struck at {strike.label}, {state.label}, {bench.corner.name}"]
     lines += bench.corner.header + includes(bench)
     lines += [".param qfc=0", ""]
-    lines += [input_source(pin, state, bench.corner.vdd) for pin in bench.inputs]
+    if start is None:
+        lines += [input_source(pin, state, bench.corner.vdd) for pin in bench.inputs]
+    else:
+        if start.state != state.label or start.netlist != str(Path(bench.netlist).resolve()):
+            raise BenchError(f"the start voltages of {start.state} from {start.netlist} do not belong to "
+                             f"{state.label} of {bench.netlist}")
+        lines += [f"vin_{pin.lower()} in_{pin.lower()} 0 {bit * bench.corner.vdd:g}"
+                  for pin, bit in zip(bench.inputs, state.vector)]
     lines += circuit(bench)
-    lines += strike_lines(strike, bench.ta, bench.tb, STRIKE, window)
+    source_lines = strike_lines(strike, bench.ta, bench.tb, strike_time(start), window)
+    if start is not None:
+        skipped = held_nodes(lines + source_lines) | {METER}
+        lines += [f".ic v({node})={value}" for node, value in start.voltages if node not in skipped]
+    lines += source_lines
     lines += [".end", ""]
     return "\n".join(lines)
 
 
-def commands(bench):
+def commands(bench, start=None):
     """Run and measures of one strike."""
     storage = f"v({DUT}.{bench.storage})"
     step = f"{MAX_STEP_PS}p"
-    lines = [f"tran {step} {bench.stop + 0.01:.6g}n 0 {step}",
-             f"meas tran qheld find v(q) at={STRIKE:.6g}n",
-             f"meas tran storeheld find {storage} at={STRIKE:.6g}n",
-             f"meas tran qend find v(q) at={bench.stop:.6g}n",
-             f"meas tran storeend find {storage} at={bench.stop:.6g}n"]
-    lines += [f"meas tran input_{pin.lower()} find v({pin.lower()}) at={STRIKE:.6g}n" for pin in bench.inputs]
+    at, stop = strike_time(start), stop_time(bench, start)
+    lines = [f"tran {step} {stop + 0.01:.6g}n 0 {step}",
+             f"meas tran qheld find v(q) at={at:.6g}n",
+             f"meas tran storeheld find {storage} at={at:.6g}n",
+             f"meas tran qend find v(q) at={stop:.6g}n",
+             f"meas tran storeend find {storage} at={stop:.6g}n"]
+    lines += [f"meas tran input_{pin.lower()} find v({pin.lower()}) at={at:.6g}n" for pin in bench.inputs]
     return lines + ["print length(time)"]
+
+
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+RECORDED = re.compile(r"^\* Recorded at simulation time: (\S+)$")
+
+
+def read_nodes(path):
+    """The time (ns) and the (node, value) pairs of a file that ngspice's wrnodev wrote, refusing
+    any other line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    found, times = [], []
+    for line in path.read_text().splitlines():
+        recorded = RECORDED.match(line)
+        if recorded:
+            try:
+                times.append(float(recorded.group(1)) * 1e9)
+            except ValueError:
+                raise BenchError(f"{path.name}: no time in {line.strip()}") from None
+            continue
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise BenchError(f"{path.name}: unreadable line {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path.name}: no number in {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path.name}: no number in {line.strip()}")
+        found.append((match.group(1).lower(), match.group(2)))
+    names = [node for node, _ in found]
+    if not found or len(set(names)) != len(names):
+        raise BenchError(f"{path.name} lists {'no node' if not found else 'a node twice'}")
+    if len(times) != 1 or not math.isfinite(times[0]):
+        raise BenchError(f"{path.name} gives {len(times)} times, not one")
+    return times[0], found
 
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
@@ -309,9 +405,11 @@ def judge(figures, state, vdd):
 
 
 class Session:
-    """One ngspice process in pipe mode, holding one strike deck."""
+    """One ngspice process in pipe mode, holding one strike deck. Given the nodes of the saved
+    start voltages, the first run checks that the deck has exactly those nodes."""
 
-    def __init__(self, folder, deck_text, binary=None):
+    def __init__(self, folder, deck_text, binary=None, nodes=None):
+        self.nodes = None if nodes is None else sorted(nodes)
         binary = binary or shutil.which("ngspice")
         if binary is None:
             raise BenchError("ngspice is not on PATH")
@@ -365,6 +463,8 @@ class Session:
 
     def strike(self, charge, commands):
         output = self.ask([f"alterparam qfc={charge:.10g}", "reset"] + commands)
+        if self.nodes is not None:
+            self.check_nodes()
         figures = {}
         for line in output:
             points = POINTS.match(line)
@@ -377,6 +477,17 @@ class Session:
             except ValueError:
                 raise BenchError(f"unreadable figure: {line.strip()}") from None
         return figures
+
+    def check_nodes(self):
+        """Fail when the deck's nodes are not those of the saved start voltages."""
+        self.ask(["wrnodev nodes.ic"])
+        found = sorted(node for node, _ in read_nodes(self.folder / "nodes.ic")[1])
+        if found != self.nodes:
+            extra = sorted(set(found) - set(self.nodes))
+            missing = sorted(set(self.nodes) - set(found))
+            raise BenchError(f"the deck's nodes differ from those of the saved start voltages: "
+                             f"{' '.join(extra) or 'none'} more, {' '.join(missing) or 'none'} fewer")
+        self.nodes = None
 
     def kill(self):
         if self.process.poll() is None:
@@ -415,11 +526,11 @@ class Outcome:
     seconds: float
 
 
-def in_session(folder, deck_text, action, where):
+def in_session(folder, deck_text, action, where, nodes=None):
     """action(session) in one ngspice process, which is killed on any failure. A failure of the
     bench or of its run ceiling names where it happened. Returns what action gave and the
     core-seconds of the process."""
-    session = Session(folder, deck_text)
+    session = Session(folder, deck_text, nodes=nodes)
     try:
         value = action(session)
     except (BenchError, search.CeilingError) as error:
@@ -431,29 +542,51 @@ def in_session(folder, deck_text, action, where):
     return value, session.close()
 
 
-def search_one(bench, state, strike, folder, budget=None):
-    """The critical-charge search of one node in one held state, in one ngspice process."""
-    steps = commands(bench)
+def label_of(bench, state, strike=None):
+    return f"{bench.cell} {bench.corner.name}, " + (f"{strike.label} in " if strike else "") + state.label
+
+
+def search_one(bench, state, strike, folder, start=None, seed=None, budget=None):
+    """The critical-charge search of one node in one held state, in one ngspice process: from the
+    start voltages of the state where given, else from the entry. A seed (low, high) is the
+    committed bracket, struck at its ends before any bisection."""
+    steps = commands(bench, start)
+
+    def upsets(session):
+        return lambda charge: judge(session.strike(charge, steps), state, bench.corner.vdd)
 
     def find(session):
-        return search.bisect(lambda charge: judge(session.strike(charge, steps), state, bench.corner.vdd),
-                             budget=budget)
+        if seed is None:
+            return search.bisect(upsets(session), budget=budget)
+        return search.seeded(upsets(session), *seed, budget=budget)
 
-    result, seconds = in_session(folder, text(bench, state, strike), find,
-                                 f"{bench.cell} {bench.corner.name}, {strike.label} in {state.label}, "
-                                 f"allowed {budget} runs")
+    result, seconds = in_session(folder, text(bench, state, strike, start), find,
+                                 f"{label_of(bench, state, strike)}, allowed {budget} runs",
+                                 nodes=None if start is None else start.nodes)
     return Outcome(state, strike, result, seconds)
 
 
 def hold_run(bench, state, folder):
-    """A run of the state with no charge, in which the cell must hold. Returns its core-seconds."""
-    def hold(session):
-        if judge(session.strike(0.0, commands(bench)), state, bench.corner.vdd):
-            raise BenchError("the cell flips with no charge")
+    """A run of the state with no charge, in which the cell must hold to the end of the window.
+    The run pauses at its first time point from LEAD before the strike to save every node
+    voltage. Returns its core-seconds and the start voltages."""
+    steps = commands(bench)
 
-    _, seconds = in_session(folder, text(bench, state, bench.strikes[0]), hold,
-                            f"{bench.cell} {bench.corner.name}, {state.label}")
-    return seconds
+    def hold(session):
+        run = [f"stop when time >= {ENTERED - LEAD:.6g}n", steps[0], "wrnodev start.ic", "delete all", "resume"]
+        figures = session.strike(0.0, run + steps[1:])
+        if judge(figures, state, bench.corner.vdd):
+            raise BenchError("the cell flips with no charge")
+        saved, found = read_nodes(Path(folder) / "start.ic")
+        if not ENTERED - LEAD - 1e-6 <= saved < ENTERED:
+            raise BenchError(f"the voltages were saved at {saved:.6g} ns, not from {ENTERED - LEAD:.6g} ns "
+                             f"before the strike at {ENTERED:.6g} ns")
+        return saved, found
+
+    (saved, found), seconds = in_session(folder, text(bench, state, bench.strikes[0]), hold, label_of(bench, state))
+    start = Start(state.label, str(Path(bench.netlist).resolve()), saved, tuple(node for node, _ in found),
+                  tuple(found))
+    return seconds, start
 
 
 def searches(bench):
@@ -463,6 +596,11 @@ def searches(bench):
 def ceiling(bench):
     """Runs of one cell and corner at most: a run with no charge per state and the searches."""
     return len(bench.states) + searches(bench) * CEILING_PER_SEARCH
+
+
+def search_budget(seed):
+    """Runs of one search at most: the bisection, and the two ends of a seed before it."""
+    return search.runs_needed() + (0 if seed is None else search.SEED_RUNS)
 
 
 def announce(bench, limit, report):
@@ -477,28 +615,46 @@ def summarise(bench, outcomes, seconds, limit, report):
         raise search.CeilingError(f"{bench.cell} at {bench.corner.name} took {runs} runs, above its ceiling "
                                   f"of {limit}")
     seconds += sum(outcome.seconds for outcome in outcomes)
+    confirmed = sum(outcome.result.confirmed for outcome in outcomes)
     report(f"strike: {bench.cell} at {bench.corner.name}: {runs} runs, {len(bench.states)} of them with no "
-           f"charge and the rest in {len(outcomes)} searches, {seconds:.1f} core-seconds of ngspice, "
-           f"{weakest(outcomes)}")
+           f"charge and the rest in {len(outcomes)} searches, {confirmed} of which confirmed their seed and "
+           f"{len(outcomes) - confirmed} were searched, {seconds:.1f} core-seconds of ngspice, {weakest(outcomes)}")
+    for outcome in outcomes:
+        if not outcome.result.confirmed:
+            result = outcome.result
+            bracket = f"{result.low:.10g} to {result.high:.10g} fC" if result.upset else f"above {result.low:g} fC"
+            report(f"strike: searched {outcome.strike.label} in {outcome.state.label}: {bracket} "
+                   f"in {result.runs} runs")
     return runs, seconds
 
 
-def strike_all(bench, work, report=print, limit=None):
-    """Every node in every held state, one after another, within the run ceiling."""
+def seed_of(seeds, state, strike):
+    if not seeds:
+        return None
+    return seeds.get((state.label, strike.node, strike.sense))
+
+
+def strike_all(bench, work, report=print, limit=None, seeds=None):
+    """Every node in every held state, one after another, within the run ceiling. Each search
+    strikes the ends of its seed first where seeds give one."""
     limit = ceiling(bench) if limit is None else limit
     announce(bench, limit, report)
-    started, seconds = time.time(), 0.0
+    started, seconds, starts = time.time(), 0.0, []
     for state_index, state in enumerate(bench.states):
         if state_index >= limit:
             raise search.CeilingError(f"{bench.cell} at {bench.corner.name}: the run ceiling of {limit} is "
                                       f"reached before the runs with no charge are done")
-        seconds += hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+        used, start = hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+        seconds += used
+        starts.append(start)
 
     outcomes, runs = [], len(bench.states)
     for state_index, state in enumerate(bench.states):
         for strike_index, strike in enumerate(bench.strikes):
             folder = Path(work) / f"state{state_index}_strike{strike_index}"
-            outcome = search_one(bench, state, strike, folder, budget=limit - runs)
+            seed = seed_of(seeds, state, strike)
+            outcome = search_one(bench, state, strike, folder, starts[state_index], seed,
+                                 budget=min(limit - runs, search_budget(seed)))
             outcomes.append(outcome)
             runs += outcome.result.runs
     runs, seconds = summarise(bench, outcomes, seconds, limit, report)
@@ -511,23 +667,29 @@ def _hold_job(arguments):
 
 
 def _search_job(arguments):
-    return search_one(*arguments, budget=search.runs_needed())
+    bench, state, strike, folder, start, seed = arguments
+    return search_one(bench, state, strike, folder, start, seed, budget=search_budget(seed))
 
 
-def pool(benches, folders, workers, search_job, report, label):
-    """The runs with no charge and then every search of several benches on a pool of workers.
+def pool(benches, folders, workers, search_job, report, label, seeds=None):
+    """The runs with no charge and then every search of several benches on a pool of workers,
+    each search from the start voltages of its state and with its seed, where seeds give one.
     Returns the core-seconds of the runs with no charge and the outcomes, by bench."""
-    holds = [(index, (bench, state, str(folders[index] / f"state{state_index}_hold")))
+    holds = [(index, state_index, (bench, state, str(folders[index] / f"state{state_index}_hold")))
              for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)]
-    jobs = [(index, (bench, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}")))
-            for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)
-            for strike_index, strike in enumerate(bench.strikes)]
-    report(f"{label}: {len(holds)} runs with no charge and {len(jobs)} searches on {workers} workers")
+    report(f"{label}: {len(holds)} runs with no charge and {sum(map(searches, benches))} searches on "
+           f"{workers} workers")
     seconds = [0.0 for _ in benches]
     found = [[] for _ in benches]
+    starts = {}
     with ProcessPoolExecutor(max_workers=workers) as executor:
-        for (index, _), used in zip(holds, executor.map(_hold_job, (job for _, job in holds))):
+        for (index, state_index, _), (used, start) in zip(holds, executor.map(_hold_job, (job for *_, job in holds))):
             seconds[index] += used
+            starts[(index, state_index)] = start
+        jobs = [(index, (bench, state, strike, str(folders[index] / f"state{state_index}_strike{strike_index}"),
+                         starts[(index, state_index)], seed_of(seeds[index] if seeds else None, state, strike)))
+                for index, bench in enumerate(benches) for state_index, state in enumerate(bench.states)
+                for strike_index, strike in enumerate(bench.strikes)]
         for done, ((index, _), outcome) in enumerate(zip(jobs, executor.map(search_job, (job for _, job in jobs))), 1):
             found[index].append(outcome)
             if done % 100 == 0 or done == len(jobs):
@@ -535,13 +697,14 @@ def pool(benches, folders, workers, search_job, report, label):
     return seconds, found
 
 
-def strike_many(benches, work, workers, report=print):
-    """Every search of several benches on a pool of one worker per core."""
+def strike_many(benches, work, workers, report=print, seeds=None):
+    """Every search of several benches on a pool of one worker per core, each seeded from its
+    bench's entry of seeds where given."""
     started = time.time()
     folders = [Path(work) / bench.cell / bench.corner.name for bench in benches]
     for bench in benches:
         announce(bench, ceiling(bench), report)
-    seconds, found = pool(benches, folders, workers, _search_job, report, "strike")
+    seconds, found = pool(benches, folders, workers, _search_job, report, "strike", seeds)
     for index, bench in enumerate(benches):
         summarise(bench, found[index], seconds[index], ceiling(bench), report)
     report(f"strike: {time.time() - started:.1f} s wall time")
@@ -560,12 +723,15 @@ def confirm_all(bench, rows, work, report=print):
     the core-seconds."""
     limit = len(bench.states) + 2 * searches(bench)
     announce(bench, limit, report)
-    seconds, runs, differing = 0.0, 0, []
+    seconds, runs, differing, starts = 0.0, 0, [], []
     for state_index, state in enumerate(bench.states):
-        seconds += hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+        used, start = hold_run(bench, state, Path(work) / f"state{state_index}_hold")
+        seconds += used
+        starts.append(start)
         runs += 1
     keys = set()
     for state_index, state in enumerate(bench.states):
+        start = starts[state_index]
         for strike_index, strike in enumerate(bench.strikes):
             key = (state.label, strike.node, strike.sense)
             keys.add(key)
@@ -573,17 +739,15 @@ def confirm_all(bench, rows, work, report=print):
             if row is None:
                 differing.append(f"{strike.label} in {state.label}: no row in the table")
                 continue
-            checks = [(row["high"], True)] if row["high"] is not None else [(search.FIRST_FC, False)]
-            if row["high"] is not None and row["low"] > 0:
-                checks.append((row["low"], False))
-            session = Session(Path(work) / f"state{state_index}_strike{strike_index}", text(bench, state, strike))
+            session = Session(Path(work) / f"state{state_index}_strike{strike_index}",
+                              text(bench, state, strike, start), nodes=start.nodes)
             try:
-                for charge_fc, expected in checks:
+                for charge_fc, expected in search.checks(row["low"], row["high"]):
                     runs += 1
                     if runs > limit:
                         raise search.CeilingError(f"{bench.cell} at {bench.corner.name}: the run ceiling of "
                                                   f"{limit} is reached")
-                    if judge(session.strike(charge_fc, commands(bench)), state, bench.corner.vdd) != expected:
+                    if judge(session.strike(charge_fc, commands(bench, start)), state, bench.corner.vdd) != expected:
                         differing.append(f"{strike.label} in {state.label}: "
                                          f"{'no upset' if expected else 'an upset'} at {charge_fc:g} fC")
             except BaseException:

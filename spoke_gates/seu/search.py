@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 FIRST_FC = 30.0
 RESOLUTION_FC = 0.1
 MAX_RUNS = 12
+# ends of a committed bracket, struck before any bisection
+SEED_RUNS = 2
 
 
 class CeilingError(RuntimeError):
@@ -19,6 +21,7 @@ class Result:
     low: float
     high: float | None
     charges: list = field(default_factory=list)
+    confirmed: bool = False
 
     @property
     def runs(self):
@@ -75,6 +78,47 @@ def bisect(upsets, first=FIRST_FC, resolution=RESOLUTION_FC, limit=MAX_RUNS, bud
         else:
             result.low = middle
     return result
+
+
+def grid(first=FIRST_FC, resolution=RESOLUTION_FC):
+    """Spacing of the charges that a bisection from 0 fC to the first charge can strike."""
+    return first / 2 ** halvings(first, resolution)
+
+
+def on_grid(charge, first=FIRST_FC, resolution=RESOLUTION_FC):
+    """True for a charge that the bisection strikes or ends on. The spacing is a power of two
+    times the first charge, so dividing by it is exact on the grid."""
+    return 0 <= charge <= first and (charge / grid(first, resolution)).is_integer()
+
+
+def checks(low, high, first=FIRST_FC):
+    """Strikes that confirm a bracket, with the outcome each must give: the upper end upsets and
+    the lower end holds, or the first charge holds where nothing upset. A lower end of 0 fC is the
+    run with no charge, which holds by then."""
+    if high is None:
+        return [(first, False)]
+    return [(high, True)] + ([(low, False)] if low > 0 else [])
+
+
+def seeded(upsets, low, high, limit=MAX_RUNS, budget=None):
+    """The bracket (low, high) confirmed by striking its ends, or else the bisection from 0 fC,
+    which takes any charge already struck from the strikes at the ends. A confirmed bracket is the
+    one that the bisection gives, because both lie on its grid and the upset is monotonic."""
+    if not (on_grid(low) and (high is None or on_grid(high))):
+        raise ValueError(f"seed {low:g} fC to {high} fC does not lie on the bisection's grid")
+    struck = {}
+
+    def run(charge):
+        if charge not in struck:
+            if len(struck) >= limit or (budget is not None and len(struck) >= budget):
+                raise CeilingError(f"the run ceiling is reached after {len(struck)} runs of this search")
+            struck[charge] = bool(upsets(charge))
+        return struck[charge]
+
+    if all(run(charge) == expected for charge, expected in checks(low, high)):
+        return Result(low, high, list(struck), confirmed=True)
+    found = bisect(run, limit=limit)
+    return Result(found.low, found.high, list(struck))
 
 
 def least(results):

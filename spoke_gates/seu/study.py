@@ -116,11 +116,12 @@ def study_search(strike_at, resolution=search.RESOLUTION_FC, transient_runs=TRAN
     return finding
 
 
-def commands(setup):
+def commands(setup, start=None):
     """The strike run's measures and the extremes of Q after the strike."""
-    extra = [f"meas tran qlow min v(q) from={bench.STRIKE:.6g}n to={setup.stop:.6g}n",
-             f"meas tran qhigh max v(q) from={bench.STRIKE:.6g}n to={setup.stop:.6g}n"]
-    lines = bench.commands(setup)
+    at, stop = bench.strike_time(start), bench.stop_time(setup, start)
+    extra = [f"meas tran qlow min v(q) from={at:.6g}n to={stop:.6g}n",
+             f"meas tran qhigh max v(q) from={at:.6g}n to={stop:.6g}n"]
+    lines = bench.commands(setup, start)
     return lines[:-1] + extra + lines[-1:]
 
 
@@ -132,8 +133,8 @@ class Outcome:
     seconds: float
 
 
-def search_one(setup, state, strike, folder):
-    steps = commands(setup)
+def search_one(setup, state, strike, folder, start=None):
+    steps = commands(setup, start)
 
     def find(session):
         count = [0]
@@ -147,14 +148,19 @@ def search_one(setup, state, strike, folder):
 
         return study_search(strike_at)
 
-    finding, seconds = bench.in_session(folder, bench.text(setup, state, strike), find,
+    finding, seconds = bench.in_session(folder, bench.text(setup, state, strike, start), find,
                                         f"{setup.cell} {setup.corner.name} ta {setup.ta * 1e12:g} ps "
-                                        f"tb {setup.tb * 1e12:g} ps, {strike.label} in {state.label}")
+                                        f"tb {setup.tb * 1e12:g} ps, {strike.label} in {state.label}",
+                                        nodes=None if start is None else start.nodes)
     return Outcome(state, strike, finding, seconds)
 
 
 def _search_job(arguments):
-    return search_one(*arguments)
+    # the study's searches are never seeded, because their continuation lies on another grid
+    setup, state, strike, folder, start, seed = arguments
+    if seed is not None:
+        raise ValueError("a study search is never seeded")
+    return search_one(setup, state, strike, folder, start)
 
 
 def setting_label(setup):

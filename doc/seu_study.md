@@ -39,34 +39,39 @@ The generator refuses a tb longer than ta, and the testbench refuses ta below 2 
 | Nodes | every net of the extracted cell but VDD and VSS |
 | Sense | from the diffusions on the node in the bench netlist: an n diffusion pulls the node down, a p diffusion pushes it up, and a node with both is struck both ways. Inputs touch only gates inside the cell, so they take both senses from the drains of their driving inverter |
 | States | every input vector on which the cell holds, with Q at 0 and at 1 |
-| Entry | from the reset vector, all inputs high and then the hold vector for Q = 1, or the hold vector's high inputs for Q = 0, then 2 ns of settling before the strike. A run with no charge in each state must hold to the end of the window |
+| Entry | from the reset vector, all inputs high and then the hold vector for Q = 1, or the hold vector's high inputs for Q = 0, then 2 ns of settling before the strike. A run with no charge in each state must hold to the end of the window, and it saves every node voltage 0.1 ns before its strike time |
+| Start | each strike run starts from the saved voltages of its state with the inputs held at the hold vector, and strikes 0.1 ns after t = 0, so that the cell has settled exactly as long as in the entry |
 | Upset | Q on the wrong side of VDD/2 at the end of a window of 20 ta after the strike, with the storage node `qb` agreeing |
-| Search | one run at 30 fC, then bisection from 0 fC to 30 fC down to a bracket of 0.1 fC or less, 10 runs in all |
+| Search | one run at 30 fC, then bisection from 0 fC to 30 fC down to a bracket of 0.1 fC or less, 10 runs in all. In `make seu` the ends of the committed bracket are struck first (section "Tables from CI") |
 
-Each search of one node in one state runs in one ngspice process in pipe mode, and each run changes the charge with `alterparam` and `reset`. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 4 runs per search on average, so that `.ci/run` stays within the 60 minutes of the requirement on 2 cores even in its worst case (README, section "Critical charge"). Release 1 measured 1.5 to 2.6 runs per search.
+Each search of one node in one state runs in one ngspice process in pipe mode, and each run changes the charge with `alterparam` and `reset`. The start voltages are a `.ic` for every node of the bench but the strike meter's node and the nodes that ideal sources hold (the supplies and the input sources). They come from the run with no charge in the same invocation as the strikes, so that signoff's extraction and every fault copy take their own, and the first run of each search lists the deck's nodes with `wrnodev` and fails when they are not the saved ones. The saved start skips the entry, which took 22% of a strike run's time points (1,445 against 1,126 at `set1` of `spk_th22_su_1` in A=1 B=0 Q=0).
+
+The voltages are saved early, rather than the strike made late, because a node that is still settling moves the critical charge. The set-stack node `set1` of `spk_th23_su_1` in A=1 B=0 C=0 Q=0 moves it by 0.029 fC per ns of settling, and its critical charge lies 0.0005 fC below a point of the bisection's grid (17.05078 fC). A strike 0.1 ns after voltages saved at the entry's strike time moved its bracket one grid step up, and a strike at t = 0 moved it as well, by 0.0007 fC, because ngspice starts a transient at the release of the `.ic` clamps with steps of its own. With the voltages saved 0.1 ns early the bracket is the entry's, and every row of every CI table is the same from either start. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 4 runs per search on average, so that `.ci/run` stays within the 60 minutes of the requirement on 2 cores even in its worst case (README, section "Critical charge"). Release 1 measured 1.5 to 2.6 runs per search.
 
 `tests/test_seu_sim.py` checks the sense of a strike on a floating node of 2 fF with only an n diffusion, which 1 fC must pull down by 0.5 V, and with only a p diffusion, which it must push up by 0.5 V. The kit's device models add a little junction capacitance, so the steps measured are -0.46 V and +0.47 V. The same file checks one bisection against a linear sweep at 0.1 fC steps from 1 fC below to 1 fC above its result.
 
 ## Tables from CI
 
-`make seu` strikes every cell into `build/seu/CELL.CORNER.csv` at the corners that CI strikes it (both corners for the release 1 cells, the typical corner for `spk_th33_su_1` and `spk_th23w2_su_1`), and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket to 0.01 fC, or "above 30"), the exact ends of the bracket and the runs that the search took. A search is one node struck one way in one held state. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
+`make seu` strikes every cell into `build/seu/CELL.CORNER.csv` at the corners that CI strikes it (both corners for the release 1 cells, the typical corner for `spk_th33_su_1` and `spk_th23w2_su_1`), and `make views` copies the tables into `doc/seu/`. Each row gives a held state, a node, the sense of the strike, the critical charge (the upper end of the final bracket to 0.01 fC, or "above 30") and the exact ends of the bracket. A search is one node struck one way in one held state. The committed tables must equal the built ones in `signoff run`, so a change that moves a critical charge fails sign-off until the tables are committed again.
 
-In `signoff run`, one bench per cell strikes the cell again at the same corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike where the search took up to 10, and a row that does not hold fails the bench's `strike_table_CELL` row.
+Each search of `make seu` first strikes the two ends of its row in the committed table: the upper end must upset and the lower end hold, or 30 fC must hold for a row listed above 30 fC. Both ends lie on the bisection's grid of 30/512 fC and the upset grows with the charge, so a confirmed row is the bracket that a bisection from 0 fC would give, in 2 runs (1 above 30 fC) where the bisection takes 10. A row whose ends do not confirm is searched in full from 30 fC, and takes the runs at its ends where the bisection meets them, in at most 12 runs. A table that is missing, has no header, or names another cell, corner or source constants seeds nothing, and a garbled or repeated row, or one whose ends are off the grid, seeds nothing for its search. The log of `make seu` prints how many searches each table seeded, how many confirmed, and each row that was searched with its bracket and runs. The study's searches are never seeded, because their continuation from 30 fC to 200 fC lies on another grid and their transient search starts from every run of the upset search.
 
-In the clean-clone CI run of commit f4037ae, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at every corner struck, so the output node's critical charge is resolved only by the study's longer searches. The runs below are those of `make seu` in that run, with the run ceilings that it printed.
+In `signoff run`, one bench per cell strikes the cell again at the same corners on signoff's own extraction. It runs each held state with no charge and strikes every node at the ends of its bracket in the table that `make seu` built, where the upper end must upset and the lower end must not, or at 30 fC for a node listed above 30 fC, which must hold. That takes at most two runs per strike, and a row that does not hold fails the bench's `strike_table_CELL` row.
 
-| Cell | Corner | Searches | Runs | Run ceiling | Least upset charge |
-|---|---|---|---|---|---|
-| spk_th22_su_1 | typical | 48 | 79 | 196 | 17.17 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th22_vb_1 | typical | 48 | 124 | 196 | 15.59 fC, set_b down in A=0 B=1 Q=0 |
-| spk_th22_su_st_1 | typical | 56 | 87 | 228 | 24.96 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th23_su_1 | typical | 108 | 159 | 438 | 14.59 fC, set2 down in A=0 B=1 C=0 Q=0 |
-| spk_th33_su_1 | typical | 192 | 303 | 780 | 16.88 fC, qb down in A=0 B=1 C=1 Q=0 |
-| spk_th23w2_su_1 | typical | 64 | 95 | 260 | 15.41 fC, set1 down in A=0 B=1 C=0 Q=0 |
-| spk_th22_su_1 | slow | 48 | 106 | 196 | 12.07 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th22_vb_1 | slow | 48 | 124 | 196 | 11.19 fC, qb down in A=0 B=1 Q=0 |
-| spk_th22_su_st_1 | slow | 56 | 114 | 228 | 17.99 fC, set1 down in A=1 B=0 Q=0 |
-| spk_th23_su_1 | slow | 108 | 222 | 438 | 10.78 fC, set2 down in A=0 B=1 C=0 Q=0 |
+In the clean-clone CI run of commit f4037ae, only the storage node `qb` and the set-stack and reset-stack nodes upset below 30 fC. The inputs, Q and the keeper nodes held at 30 fC in every state at every corner struck, so the output node's critical charge is resolved only by the study's longer searches. The run ceilings below are those that `make seu` prints, and the runs and core-seconds of each cell are in the README, section "Critical charge".
+
+| Cell | Corner | Searches | Run ceiling | Least upset charge |
+|---|---|---|---|---|
+| spk_th22_su_1 | typical | 48 | 196 | 17.17 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th22_vb_1 | typical | 48 | 196 | 15.59 fC, set_b down in A=0 B=1 Q=0 |
+| spk_th22_su_st_1 | typical | 56 | 228 | 24.96 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th23_su_1 | typical | 108 | 438 | 14.59 fC, set2 down in A=0 B=1 C=0 Q=0 |
+| spk_th33_su_1 | typical | 192 | 780 | 16.88 fC, qb down in A=0 B=1 C=1 Q=0 |
+| spk_th23w2_su_1 | typical | 64 | 260 | 15.41 fC, set1 down in A=0 B=1 C=0 Q=0 |
+| spk_th22_su_1 | slow | 48 | 196 | 12.07 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th22_vb_1 | slow | 48 | 196 | 11.19 fC, qb down in A=0 B=1 Q=0 |
+| spk_th22_su_st_1 | slow | 56 | 228 | 17.99 fC, set1 down in A=1 B=0 Q=0 |
+| spk_th23_su_1 | slow | 108 | 438 | 10.78 fC, set2 down in A=0 B=1 C=0 Q=0 |
 
 ## The study
 
