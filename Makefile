@@ -141,12 +141,13 @@ study-views: study
 	rm -rf doc/seu/study
 	mkdir -p doc/seu/study && cp build/study/*.csv doc/seu/study/
 
-# copy built views into their committed folders; never run in CI
+# copy built views into their committed folders; never run in CI. The tables keep their times,
+# because make seu reads them as seeds and a newer copy would make it strike everything again.
 views: all
 	cp $(LEF) lef/
 	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
 	cp $(MODELS) verilog/
-	mkdir -p doc/seu && cp build/seu/*.csv doc/seu/
+	mkdir -p doc/seu && cp -p build/seu/*.csv doc/seu/
 
 # the same layouts under a second Python release
 second: build/second/.same

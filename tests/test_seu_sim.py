@@ -146,7 +146,7 @@ def test_core_seconds_agree_with_the_kernel_count(tmp_path):
 # start from saved voltages
 
 # One node of each release 1 cell: the least upset of its committed typical table, and for the TH23
-# the set-stack node whose critical charge lies 0.0005 fC below a grid point of the bisection.
+# the set-stack node whose critical charge lies 0.0004 fC below a grid point of the bisection.
 STARTS = [("spk_th22_su_1", "A=1 B=0 Q=0", "set1 down"),
           ("spk_th22_vb_1", "A=0 B=1 Q=0", "set_b down"),
           ("spk_th22_su_st_1", "A=1 B=0 Q=0", "set1 down"),

@@ -209,3 +209,9 @@ def test_kit_c_element_holds_every_state_with_no_charge(tmp_path):
     for index, state in enumerate(setup.states):
         seconds, _ = bench.hold_run(setup, state, tmp_path / f"hold{index}")
         print(f"{state.label}: held, {seconds:.2f} core-seconds")
+
+
+def test_study_search_refuses_a_seed():
+    # the continuation to 200 fC lies on another grid, so a seed from a CI table cannot confirm it
+    with pytest.raises(ValueError, match="never seeded"):
+        study._search_job((None, None, None, None, None, (17.28515625, 17.34375)))

@@ -123,6 +123,18 @@ def test_garbled_table_seeds_nothing(tmp_path, change, reason):
     assert found == {} and reason in refused[0]
 
 
+def test_undecodable_or_overlong_table_seeds_nothing(tmp_path):
+    path = seed_table(tmp_path)
+    path.write_bytes(path.read_bytes().replace(b",qb,", b",q\xe9b,"))
+    found, refused = table.seeds(path, Setup)
+    print(refused)
+    assert found == {} and "is not UTF-8 text" in refused[0]
+    path = seed_table(tmp_path, lambda text: text + "A=1 B=0 Q=0,\"" + "x" * 200_000 + "\",up,above 30,30,\n")
+    found, refused = table.seeds(path, Setup)
+    print(refused[0][:120])
+    assert found == {} and "cannot be read as CSV" in refused[0]
+
+
 def test_missing_table_seeds_nothing(tmp_path):
     found, refused = table.seeds(tmp_path / "absent.csv", Setup)
     assert found == {} and refused == [f"{tmp_path / 'absent.csv'} not found"]

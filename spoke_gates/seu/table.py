@@ -101,7 +101,10 @@ def seeds(path, setup):
     path = Path(path)
     if not path.is_file():
         return {}, [f"{path} not found"]
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_bytes().decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        return {}, [f"{path} is not UTF-8 text: {error}"]
     if not lines or lines[0] != title(setup):
         found = TITLE.match(lines[0]) if lines else None
         what = (f"is of {found.group(1)} at {found.group(2)}, ta {found.group(3)} ps, tb {found.group(4)} ps, "
@@ -113,7 +116,11 @@ def seeds(path, setup):
         return {}, [str(error)]
     found, refused = {}, []
     repeated = set()
-    for number, row in enumerate(reader, 2):
+    try:
+        rows = list(reader)
+    except csv.Error as error:
+        return {}, [f"{path} cannot be read as CSV: {error}"]
+    for number, row in enumerate(rows, 2):
         try:
             key = (row["state"], row["node"], row["strike"])
             low = float(row["low_fc"])

@@ -46,7 +46,7 @@ The generator refuses a tb longer than ta, and the testbench refuses ta below 2 
 
 Each search of one node in one state runs in one ngspice process in pipe mode, and each run changes the charge with `alterparam` and `reset`. The start voltages are a `.ic` for every node of the bench but the strike meter's node and the nodes that ideal sources hold (the supplies and the input sources). They come from the run with no charge in the same invocation as the strikes, so that signoff's extraction and every fault copy take their own, and the first run of each search lists the deck's nodes with `wrnodev` and fails when they are not the saved ones. The saved start skips the entry, which took 22% of a strike run's time points (1,445 against 1,126 at `set1` of `spk_th22_su_1` in A=1 B=0 Q=0).
 
-The voltages are saved early, rather than the strike made late, because a node that is still settling moves the critical charge. The set-stack node `set1` of `spk_th23_su_1` in A=1 B=0 C=0 Q=0 moves it by 0.029 fC per ns of settling, and its critical charge lies 0.0005 fC below a point of the bisection's grid (17.05078 fC). A strike 0.1 ns after voltages saved at the entry's strike time moved its bracket one grid step up, and a strike at t = 0 moved it as well, by 0.0007 fC, because ngspice starts a transient at the release of the `.ic` clamps with steps of its own. With the voltages saved 0.1 ns early the bracket is the entry's, and every row of every CI table is the same from either start. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 4 runs per search on average, so that `.ci/run` stays within the 60 minutes of the requirement on 2 cores even in its worst case (README, section "Critical charge"). Release 1 measured 1.5 to 2.6 runs per search.
+The voltages are saved early, rather than the strike made late, because a node that is still settling moves the critical charge. The set-stack node `set1` of `spk_th23_su_1` in A=1 B=0 C=0 Q=0 moves it by 0.029 fC per ns of settling, and its critical charge lies 0.0004 fC below a point of the bisection's grid (17.05078 fC). A strike 0.1 ns after voltages saved at the entry's strike time moved its bracket one grid step up, and a strike at t = 0 moved it as well, by 0.0007 fC, because ngspice starts a transient at the release of the `.ic` clamps with steps of its own. With the voltages saved 0.1 ns early the critical charge there moves by about 0.00006 fC and stays 0.0003 fC below the grid point, so the bracket is the entry's, and every row of every CI table is the same from either start. A run fails the testbench when its log holds an ngspice error or a failed measure, because ngspice exits 0 after both. It also fails when it takes more than 3,000 accepted time points, when an input, Q or `qb` is more than 10% of VDD from the level of its state at the strike time, and when Q and `qb` disagree at the end of the window. The testbench also fails on a node with no diffusion in the bench, on a cell with no held state, and on a search that would pass the run ceiling of its cell and corner, which it prints before it starts. The ceiling is a run with no charge per state and 4 runs per search on average, so that `.ci/run` stays within the 60 minutes of the requirement on 2 cores even in its worst case (README, section "Critical charge"). Release 1 measured 1.5 to 2.6 runs per search.
 
 `tests/test_seu_sim.py` checks the sense of a strike on a floating node of 2 fF with only an n diffusion, which 1 fC must pull down by 0.5 V, and with only a p diffusion, which it must push up by 0.5 V. The kit's device models add a little junction capacitance, so the steps measured are -0.46 V and +0.47 V. The same file checks one bisection against a linear sweep at 0.1 fC steps from 1 fC below to 1 fC above its result.
 
