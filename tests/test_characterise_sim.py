@@ -39,25 +39,30 @@ def walk_at(dut, corner, transition, load, folder, max_step=None, load_lines=Non
 POINTS = [(0, 0), (6, 0), (2, 5)]
 
 
-def test_time_step_agrees_with_a_half_picosecond_reference(tmp_path):
+@pytest.mark.parametrize("corner", corners.load(), ids=lambda corner: corner.name)
+def test_time_step_agrees_with_a_half_picosecond_reference(tmp_path, corner):
     dut = flow.dut_of(CELL, EXTRACTED)
     needs(dut.netlist)
 
     def both(point):
         i, j = point
-        print(f"walking {CELL} at {corners.TRANSITIONS[i]} ns, {corners.LOADS[j]} pF and at a 0.5 ps step")
-        _, _, normal = walk_at(dut, TYPICAL, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"n{i}{j}")
-        _, _, reference = walk_at(dut, TYPICAL, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"r{i}{j}",
+        print(f"walking {CELL} at {corner.name}, {corners.TRANSITIONS[i]} ns, {corners.LOADS[j]} pF and at a "
+              f"0.5 ps step")
+        _, _, normal = walk_at(dut, corner, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"n{i}{j}")
+        _, _, reference = walk_at(dut, corner, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"r{i}{j}",
                                   max_step=0.0005)
         return point, normal, reference
 
     with ThreadPoolExecutor(max_workers=len(POINTS) * 2) as pool:
         results = list(pool.map(both, POINTS))
+    worst = 0.0
     for point, normal, reference in results:
         for ours, exact in zip(normal, reference):
             if ours.switches:
+                worst = max(worst, abs(ours.delay / exact.delay - 1), abs(ours.slew / exact.slew - 1))
                 assert ours.delay == pytest.approx(exact.delay, rel=0.01), point
                 assert ours.slew == pytest.approx(exact.slew, rel=0.01), point
+    print(f"{corner.name}: worst departure from the 0.5 ps reference {worst:.3%}")
 
 
 # internal power against the load's charge
