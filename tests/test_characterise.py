@@ -2,6 +2,8 @@
 
 import copy
 import itertools
+import re
+from pathlib import Path
 
 import pytest
 
@@ -400,9 +402,31 @@ def test_library_text_has_the_statetable_and_state_function():
 
 # retries
 
-def test_walk_that_never_settles_is_run_three_times_and_fails(tmp_path, monkeypatch):
+class FakeSession:
+    """Takes command groups without ngspice and writes each walk's data file as a script says."""
+
+    def __init__(self, folder, write=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.asked = []
+        self.write = write
+
+    def ask(self, lines, log=None):
+        self.asked.append(lines)
+        Path(log).write_text("".join(f"ngspice -> {line}\n" for line in lines))
+        data = next((line.split()[1] for line in lines if line.startswith("wrdata ")), None)
+        if self.write and data:
+            self.write(self.folder / data, lines)
+        return []
+
+
+def th22_dut(tmp_path):
     netlist = tmp_path / "spk_th22_su_1.spice"
     netlist.write_text(".subckt spk_th22_su_1 A B Q VDD VSS\n.ends\n")
+    return flow.Dut("spk_th22_su_1", str(netlist), 2, (1, 1))
+
+
+def test_walk_that_never_settles_is_run_three_times_and_fails(tmp_path, monkeypatch):
     scales = []
     original = deck.plan
 
@@ -414,30 +438,107 @@ def test_walk_that_never_settles_is_run_three_times_and_fails(tmp_path, monkeypa
         raise measure.SettleError("step 2 (A rise) has not settled: Q is 0.9 V")
 
     monkeypatch.setattr(deck, "plan", plan)
-    monkeypatch.setattr(run, "simulate", lambda folder, text: "")
     monkeypatch.setattr(run, "read_data", lambda path, columns: {})
     monkeypatch.setattr(measure, "walk", unsettled)
-    dut = flow.Dut("spk_th22_su_1", str(netlist), 2, (1, 1))
+    session = FakeSession(tmp_path / "session")
     with pytest.raises(measure.SettleError, match="after 3 runs"):
-        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
+        flow.walk_point(session, th22_dut(tmp_path), TYPICAL, 0, 0)
     assert scales == [1.0, 2.0, 4.0]
+    assert len(session.asked) == 3
 
 
 def test_walk_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
-    netlist = tmp_path / "spk_th22_su_1.spice"
-    netlist.write_text(".subckt spk_th22_su_1 A B Q VDD VSS\n.ends\n")
-    runs = []
-
     def no_crossing(data, walk_plan):
         raise measure.MeasureError("no rise through 0.6 between 1 and 2")
 
-    monkeypatch.setattr(run, "simulate", lambda folder, text: runs.append(folder))
     monkeypatch.setattr(run, "read_data", lambda path, columns: {})
     monkeypatch.setattr(measure, "walk", no_crossing)
-    dut = flow.Dut("spk_th22_su_1", str(netlist), 2, (1, 1))
+    session = FakeSession(tmp_path / "session")
     with pytest.raises(measure.MeasureError, match="no rise"):
-        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
-    assert len(runs) == 1
+        flow.walk_point(session, th22_dut(tmp_path), TYPICAL, 0, 0)
+    assert len(session.asked) == 1
+
+
+# sessions
+
+def data_writer(broken, text):
+    """Data files with two good rows, and the text given at the grid point named broken."""
+    def write(path, lines):
+        if path.parent.name == broken:
+            if text is not None:
+                path.write_text(text)
+            return
+        path.write_text("time v(q) v(a) v(b) i(vsupply) i(va) i(vb)\n0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0\n")
+    return write
+
+
+@pytest.mark.parametrize("text, error", [(None, "wrote no walk.txt"),
+                                         ("time v(q) v(a) v(b) i(vsupply) i(va) i(vb)\n0 0 0 0 0 0 nan-ish\n",
+                                          "not numeric"),
+                                         ("time v(q) v(a) v(b) i(vsupply) i(va) i(vb)\n0 0 0 0 0 0 0\n", "1 time points")])
+def test_point_with_a_missing_garbled_or_short_data_file_names_itself(tmp_path, monkeypatch, text, error):
+    monkeypatch.setattr(measure, "walk", lambda data, walk_plan: [])
+    session = FakeSession(tmp_path / "session", data_writer("walk_1_2", text))
+    dut = th22_dut(tmp_path)
+    flow.walk_point(session, dut, TYPICAL, 0, 0)
+    with pytest.raises(run.SimulationError, match=error) as raised:
+        flow.walk_point(session, dut, TYPICAL, 1, 2)
+    print(raised.value)
+    message = str(raised.value)
+    assert message.startswith("spk_th22_su_1 typ_1p20V_25C at 0.0966 ns, 0.039 pF in ")
+    assert str(session.folder / "walk_1_2") in message
+
+    # the good point kept its own log and data, which name no other point
+    good = session.folder / "walk_0_0"
+    assert "walk_0_0/walk.txt" in (good / "walk.log").read_text()
+    assert "walk_1_2" not in (good / "walk.log").read_text()
+    assert run.read_data(good / "walk.txt", ["time", "v(q)", "v(a)", "v(b)", "i(vsupply)", "i(va)", "i(vb)"])
+
+
+def test_session_commands_set_every_parameter_of_the_deck(tmp_path):
+    netlist = th22_dut(tmp_path).netlist
+    ports = ["A", "B", "Q", "VDD", "VSS"]
+    first = deck.plan(TH22, "spk_th22_su_1", TYPICAL, 0.0186, 0.001)
+    text = deck.session_text(first, netlist, ports)
+    declared = set(re.findall(r"^\.param (\w+)=", text, re.MULTILINE))
+    used = set(re.findall(r"\{(\w+)\}", text))
+    assert declared == used
+
+    # a later walk sets each of them to the time its own deck would give
+    later = deck.plan(TH22, "spk_th22_su_1", TYPICAL, 2.5074, 0.3, settle_scale=2.0)
+    lines, columns = deck.session_lines(later, "walk_6_6/walk.txt")
+    altered = dict(line.split()[1].split("=") for line in lines if line.startswith("alterparam "))
+    assert set(altered) == declared
+    assert lines[len(altered)] == "reset"
+    for pin in TH22.inputs:
+        for number, (time, _) in enumerate(deck.pwl_points(later, pin, TYPICAL.vdd)[1:], 1):
+            assert float(altered[deck.time_parameter(pin, number)]) == pytest.approx(time * 1e-9, rel=1e-8)
+    assert float(altered[deck.LOAD_PARAMETER]) == pytest.approx(0.3e-12)
+    batch, batch_columns = deck.text(later, netlist, ports, data="walk_6_6/walk.txt")
+    assert columns == batch_columns
+    assert [line for line in lines if line.startswith(("tran ", "wrdata "))] == \
+        [line for line in batch.splitlines() if line.startswith(("tran ", "wrdata "))]
+
+
+def test_state_commands_set_every_parameter_of_the_deck(tmp_path):
+    netlist = th22_dut(tmp_path).netlist
+    text = leakage.session_text("spk_th22_su_1", SLOW, netlist, ["A", "B", "Q", "VDD", "VSS"], TH22.inputs)
+    declared = set(re.findall(r"^\.param (\w+)=", text, re.MULTILINE))
+    assert declared == set(re.findall(r"\{(\w+)\}", text)) == {"level_a", "level_b", "level_q"}
+    lines = leakage.session_lines(SLOW, TH22.inputs, (1, 0), 1)
+    altered = dict(line.split()[1].split("=") for line in lines if line.startswith("alterparam "))
+    assert altered == {"level_a": "1.08", "level_b": "0", "level_q": "1.08"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_longest_walks_go_first_in_either_order(tmp_path, order):
+    short = flow.Dut("spk_th22_su_1", "th22.spice", 2, (1, 1))
+    long = flow.Dut("spk_th23_su_1", "th23.spice", 2, (1, 1, 1))
+    duts = [short, long] if order == 0 else [long, short]
+    jobs = flow.jobs_of(duts, [TYPICAL, SLOW], tmp_path)
+    assert [job[0].cell for job in jobs] == ["spk_th23_su_1"] * 2 + ["spk_th22_su_1"] * 2
+    assert {job[2] for job in jobs} == {str(tmp_path / corner.name / dut.cell) for corner in (TYPICAL, SLOW)
+                                        for dut in duts}
 
 
 # comparison rows

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import libread
+import psutil
 import pytest
 from built import EXTRACTED, ROOT, needs
 
@@ -113,20 +114,92 @@ def test_slow_slew_at_max_capacitance_is_the_kit_max_transition(tmp_path):
     assert worst == pytest.approx(corners.MAX_TRANSITION, rel=0.03)
 
 
+# sessions against separate runs
+
+def test_session_gives_the_figures_of_separate_runs(tmp_path):
+    dut = flow.dut_of(CELL, EXTRACTED)
+    needs(dut.netlist)
+    points = [(0, 0), (4, 2)]
+    print(f"walking {CELL} at {points} in one session and in separate runs")
+    walks, states, seconds = flow.cell_session(dut, SLOW, tmp_path / "session", points)
+    print(f"session: {seconds:.2f} core-seconds")
+    for walk in walks:
+        i, j = walk["transition_index"], walk["load_index"]
+        _, _, alone = walk_at(dut, SLOW, corners.TRANSITIONS[i], corners.LOADS[j], tmp_path / f"alone{i}{j}")
+        for ours, theirs in zip(walk["figures"], alone):
+            for name in ("delay", "slew", "supply_energy", "input_charge"):
+                if ours[name] is not None:
+                    assert ours[name] == pytest.approx(getattr(theirs, name), rel=1e-6), (i, j, name)
+    for state in states:
+        vector, q = tuple(state["vector"]), state["q"]
+        alone = flow.leakage_job(dut, SLOW, vector, q, str(tmp_path / flow.state_folder(vector, q)))
+        assert (state["supply_w"], state["total_w"]) == (alone["supply_w"], alone["total_w"]), vector
+    assert len(states) == len(dut.function.states())
+
+
 # failures in ngspice
+
+def ngspice_children():
+    return {child.pid for child in psutil.Process().children(recursive=True) if child.name() == "ngspice"}
+
+
+def broken_at(transition, change):
+    """session_lines with the commands of one input transition changed."""
+    original = deck.session_lines
+
+    def lines_of(walk, data):
+        lines, columns = original(walk, data)
+        return (change(lines) if walk.transition == transition else lines), columns
+    return lines_of
+
+
+def unknown_vector(lines):
+    return [line + " v(nosuchnode)" if line.startswith("wrdata ") else line for line in lines]
+
+
+def stopped_early(lines):
+    return [re.sub(r"^tran (\S+) \S+", r"tran \1 1n", line) for line in lines]
+
+
+@pytest.mark.parametrize("change, error", [(unknown_vector, run.SimulationError),
+                                           (stopped_early, measure.MeasureError)])
+def test_failing_point_of_a_session_names_itself(tmp_path, monkeypatch, change, error):
+    dut = flow.dut_of(CELL, EXTRACTED)
+    needs(dut.netlist)
+    before = ngspice_children()
+    monkeypatch.setattr(deck, "session_lines", broken_at(corners.TRANSITIONS[1], change))
+    print(f"walking {CELL} at 18.6 ps and then at 96.6 ps with the commands changed by {change.__name__}")
+    with pytest.raises(error) as raised:
+        flow.cell_session(dut, TYPICAL, tmp_path / "session", [(0, 0), (1, 2)])
+    message = str(raised.value)
+    print(message)
+    failed = tmp_path / "session" / "walk_1_2"
+    assert message.startswith(f"{CELL} {TYPICAL.name} at 0.0966 ns, 0.039 pF in {failed}: ")
+    assert not ngspice_children() - before
+
+    # the point before it has a clean log and full data of its own
+    good = tmp_path / "session" / "walk_0_0"
+    log = (good / "walk.log").read_text()
+    run.check_log(log)
+    assert "walk_1_2" not in log and "walk_0_0/walk.txt" in log
+    plan = deck.plan(dut.function, CELL, TYPICAL, corners.TRANSITIONS[0], corners.LOADS[0])
+    _, columns = deck.session_lines(plan, "walk.txt")
+    measure.walk(run.read_data(good / "walk.txt", columns), plan)
+    assert "walk_1_2/walk.txt" in (failed / "walk.log").read_text()
+
 
 def test_netlist_that_ngspice_refuses_fails(tmp_path):
     netlist = tmp_path / f"{CELL}.spice"
     netlist.write_text(f".subckt {CELL} A B Q VDD VSS\nX0 Q A VSS VSS nokit_nmos w=1u l=0.13u\n.ends {CELL}\n")
     dut = flow.Dut(CELL, str(netlist), 2, (1, 1))
-    with pytest.raises(run.SimulationError):
-        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
+    with pytest.raises(run.SimulationError, match=f"{CELL} {TYPICAL.name}"):
+        flow.cell_session(dut, TYPICAL, tmp_path / "session", [(0, 0)])
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
     dut = flow.Dut(CELL, str(tmp_path / "absent.spice"), 2, (1, 1))
     with pytest.raises(FileNotFoundError):
-        flow.walk_job(dut, TYPICAL, 0, 0, str(tmp_path / "walk"))
+        flow.cell_session(dut, TYPICAL, tmp_path / "session", [(0, 0)])
 
 
 # comparison table against the Liberty tables

@@ -88,7 +88,8 @@ def plan(function, cell, corner, transition, load, settle_scale=1.0):
     return walk
 
 
-def pwl(walk, pin, vdd):
+def pwl_points(walk, pin, vdd):
+    """Times (ns) and levels of one input's source."""
     points = [(0.0, 0.0)]
     level = 0.0
     for step in walk.steps:
@@ -98,7 +99,11 @@ def pwl(walk, pin, vdd):
         points += [(step.start, level), (step.start + step.ramp, target)]
         level = target
     points.append((walk.stop + 1.0, level))
-    return " ".join(f"{time:.9g}n {value:.6g}" for time, value in points)
+    return points
+
+
+def pwl(walk, pin, vdd):
+    return " ".join(f"{time:.9g}n {value:.6g}" for time, value in pwl_points(walk, pin, vdd))
 
 
 def instance(name, cell, ports, nets):
@@ -130,6 +135,21 @@ def preamble(title, corner, netlist):
             f"vground {GROUND} 0 0"]
 
 
+def vectors(walk, probes=()):
+    found = ["v(q)"] + [f"v({pin.lower()})" for pin in walk.inputs] + ["i(vsupply)"]
+    return found + [f"i(v{pin.lower()})" for pin in walk.inputs] + list(probes)
+
+
+def run_lines(walk, data, probes=()):
+    """Transient and data file of a walk."""
+    step = f"{walk.max_step:.6g}n"
+    return [f"tran {step} {walk.stop + 10 * walk.max_step:.6g}n 0 {step}",
+            f"wrdata {data} {' '.join(vectors(walk, probes))}"]
+
+
+OUTPUT_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+
+
 def text(walk, netlist, ports, load_lines=None, probes=(), data="walk.txt"):
     """ngspice deck of a walk; load_lines replace the load capacitor (for a gate load), and probes
     name more vectors to write."""
@@ -140,17 +160,46 @@ def text(walk, netlist, ports, load_lines=None, probes=(), data="walk.txt"):
         lines.append(f"v{pin.lower()} {pin} 0 pwl({pwl(walk, pin, walk.corner.vdd)})")
     lines += ["", "* cell and load", instance]
     lines += load_lines if load_lines is not None else [f"cload Q 0 {walk.load * 1e3:.6g}f"]
+    lines += ["", ".control"] + OUTPUT_SETTINGS + run_lines(walk, data, probes) + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), ["time"] + vectors(walk, probes)
 
-    vectors = ["v(q)"] + [f"v({pin.lower()})" for pin in walk.inputs] + ["i(vsupply)"]
-    vectors += [f"i(v{pin.lower()})" for pin in walk.inputs] + list(probes)
-    lines += ["",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=10",
-              f"tran {walk.max_step:.6g}n {walk.stop + 10 * walk.max_step:.6g}n 0 {walk.max_step:.6g}n",
-              f"wrdata {data} {' '.join(vectors)}",
-              "quit",
-              ".endc",
-              ".end", ""]
-    return "\n".join(lines), ["time"] + vectors
+
+# Every walk of a cell and corner moves the same pins in the same order, so one deck holds them
+# all, with the source times and the load as parameters that each walk sets.
+
+LOAD_PARAMETER = "load"
+
+
+def time_parameter(pin, number):
+    return f"t_{pin.lower()}{number}"
+
+
+def parameters(walk):
+    """Source times (s) and load (F) of a walk, by parameter name."""
+    found = {}
+    for pin in walk.inputs:
+        for number, (time, _) in enumerate(pwl_points(walk, pin, walk.corner.vdd)[1:], 1):
+            found[time_parameter(pin, number)] = time * 1e-9
+    found[LOAD_PARAMETER] = walk.load * 1e-12
+    return found
+
+
+def session_text(walk, netlist, ports):
+    """Deck of every walk of the cell and corner that walk belongs to, set to that walk."""
+    instance = connect(walk.cell, ports, walk.inputs)
+    lines = preamble(f"{walk.cell} walks at {walk.corner.name}", walk.corner, netlist)
+    lines += [f".param {name}={value:.9g}" for name, value in parameters(walk).items()]
+    for pin in walk.inputs:
+        points = pwl_points(walk, pin, walk.corner.vdd)
+        times = ["0"] + [f"{{{time_parameter(pin, number)}}}" for number in range(1, len(points))]
+        source = " ".join(f"{time} {value:.6g}" for time, (_, value) in zip(times, points))
+        lines.append(f"v{pin.lower()} {pin} 0 pwl({source})")
+    lines += ["", "* cell and load", instance, f"cload Q 0 {{{LOAD_PARAMETER}}}", ".end", ""]
+    return "\n".join(lines)
+
+
+def session_lines(walk, data):
+    """Commands that set the session's deck to a walk, run it and write its data file. The run's
+    vectors are destroyed after they are written, so the session does not grow."""
+    lines = [f"alterparam {name}={value:.9g}" for name, value in parameters(walk).items()]
+    return lines + ["reset"] + run_lines(walk, data) + ["destroy all"], ["time"] + vectors(walk)
