@@ -206,11 +206,21 @@ The Verilog model is the hand-written UDP in `cells/CELL.v` with a specify block
 
 ### How the characteriser runs
 
-For each cell, corner and grid point, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 and TH33 walks have 24 and the TH23w2 walk 22. Each edge's window is the input ramp plus 0.1 ns and three times a high estimate of the output edge at that load and input transition, or the ramp plus 0.3 ns where Q does not move. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because with ngspice's default step the delays of the 1 fF column were off by up to 1,174% (Design review, the finding on the characteriser's time step).
+At each grid point of each cell and corner, one ngspice transient walks the cell through every arc. The walk starts at the reset vector, whose operating point is unique, checks that Q is within 10% of its rail before the first edge, and reaches each arc and each input edge that leaves Q unchanged by the shortest path from where the last one ended. The TH22 walk has 10 edges: A up and down, B up, A up (Q rises), B down, A down (Q falls), A up, B up (Q rises), A down and B down (Q falls). The TH23 and TH33 walks have 24 and the TH23w2 walk 22. Each edge's window is the input ramp plus 0.1 ns and three times a high estimate of the output edge at that load and input transition, or the ramp plus 0.3 ns where Q does not move. Q must then lie within 5% of its rail, and a walk in which it does not is run again with twice the time, at most twice, before the characterisation fails. The maximum time step is a tenth of a low estimate of the output edge, because with ngspice's default step the delays of the 1 fF column were off by up to 1,174% (Design review, the finding on the characteriser's time step). The step must keep the delays and slews of `spk_th22_su_1` within 1% of a 0.5 ps step at 18.6 ps and 1 fF, 2.507 ns and 1 fF, and 174 ps and 180 fF, at every corner. A fifth of the estimate was tried on commit 765452e. Its A to Q rise delay at 174 ps and 180 fF lay 1.11% from the reference at the slow corner, and it moved Liberty delays by up to 2.1%, so the step stays at a tenth.
 
-Every run has its own folder under `build/characterise/`, with the kit's .spiceinit and `set num_threads=1`, and a pool with one worker per core runs them. ngspice exits 0 after "Timestep too small" and after other errors, so the runner fails on any error line of the log and on a data file that is missing, garbled or cut short. A crossing that a step should hold but does not is a failure, never a zero.
+Every cell and corner runs in one ngspice session in pipe mode, in its own folder `build/characterise/CORNER/CELL/` with the kit's .spiceinit and `set num_threads=1`. The walks of a cell and corner share the circuit and the order of edges, and only the edge times, the windows, the load and the step differ. The session therefore loads one deck, `walks.sp`, whose source times and load capacitor are parameters, and each grid point sets them with `alterparam` and `reset` before its transient, so the model library is read once per session. Each grid point writes its log and data file in a folder of its own, `walk_I_J`, where I indexes the input transition and J the load. After the walks the session loads `states.sp`, whose input levels and starting Q are parameters, and runs the operating point of every held state, with the log in `leak_VECTOR_qQ`. A pool with one worker per core runs the sessions, those with the longest walks first.
 
-One characterisation is 588 walks and 106 operating points. In the clean-clone `.ci/run` of commit f4037ae on this machine's 8 cores it took 86 s of wall time and about 690 core-seconds, and no walk needed a second run.
+ngspice exits 0 after "Timestep too small" and after other errors, so the runner fails on any error line of a point's log and on a data file that is missing, garbled or cut short. The failure names the cell, corner, input transition, load and folder of the point, and the session is killed. A crossing that a step should hold but does not is a failure, never a zero.
+
+| Way of running one walk | Core-seconds per walk |
+|---|---|
+| a process of its own (`ngspice -b`) | 0.325 |
+| one session, each walk's own deck sourced into it | 0.346 |
+| one session, parameters of one deck set by `alterparam` and `reset` | 0.228 |
+
+The table gives the 49 walks of `spk_th22_su_1` at the typical corner on commit 78e33c5, run one after another on one core of this machine. Sourcing a deck reads the model library again, which takes about 0.12 s, while the start of a process with the kit's .spiceinit and its OSDI models takes under 0.01 s and a `reset` about 0.02 s. A session of sourced decks saves nothing for that reason, and the characteriser sets parameters instead.
+
+One characterisation is 588 walks and 106 operating points in 12 sessions. `make lib` on commit 78e33c5 took 45 s of wall time and 285 core-seconds on this machine's 8 cores, where one process per run on commit 1673248 took 44 s and 343 core-seconds just before it. The load average from other work rose from 0 to 5 over the two builds. On 8 cores the wall time is that of the longest session, `spk_th23_su_1` at the typical corner. Under `taskset -c 0,1` it took 144 s and 281 core-seconds on commit 78e33c5, against 169 s and 337 core-seconds on commit 1673248, at a load average of at most 2. No walk needed a second run.
 
 ### Comparison with kit-built constructions
 
