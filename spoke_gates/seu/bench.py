@@ -2,14 +2,10 @@
 
 import math
 import re
-import shutil
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import psutil
 
 from spoke_gates import catalog
 from spoke_gates.characterise import deck, logic, run
@@ -275,7 +271,6 @@ def commands(bench):
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 POINTS = re.compile(r"^\s*length\(time\)\s*=\s*(\S+)")
-PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
 
 
 def judge(figures, state, vdd):
@@ -308,60 +303,11 @@ def judge(figures, state, vdd):
     return q_flipped
 
 
-class Session:
+class Session(run.Session):
     """One ngspice process in pipe mode, holding one strike deck."""
 
     def __init__(self, folder, deck_text, binary=None):
-        binary = binary or shutil.which("ngspice")
-        if binary is None:
-            raise BenchError("ngspice is not on PATH")
-        self.folder = Path(folder)
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / ".spiceinit").write_text(run.spiceinit())
-        (self.folder / "strike.sp").write_text(deck_text)
-        self.log = open(self.folder / "strike.log", "w")
-        self.marks = 0
-        self.process = subprocess.Popen([binary, "-p", "strike.sp"], cwd=self.folder, env=run.environment(),
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        try:
-            self.ask([])
-        except BaseException:
-            self.kill()
-            raise
-
-    def ask(self, lines):
-        """Send commands and return what ngspice printed, failing on any error line."""
-        self.marks += 1
-        mark = f"end_of_commands_{self.marks}"
-        try:
-            self.process.stdin.write("".join(line + "\n" for line in lines + [f"echo {mark}"]))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"ngspice stopped; see {self.folder / 'strike.log'}") from None
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.flush()
-                raise BenchError(f"ngspice stopped before {mark}; see {self.folder / 'strike.log'}")
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            prompt = PROMPT.match(line.rstrip("\n"))
-            if prompt:
-                rest = prompt.group(1).strip()
-                if rest in lines or rest == f"echo {mark}" or not rest:
-                    continue
-                line = rest
-            output.append(line.rstrip("\n"))
-        try:
-            run.check_log("\n".join(output))
-        except run.SimulationError as error:
-            raise BenchError(f"{error}; see {self.folder / 'strike.log'}") from None
-        return output
+        super().__init__(folder, deck_text, "strike", BenchError, binary)
 
     def strike(self, charge, commands):
         output = self.ask([f"alterparam qfc={charge:.10g}", "reset"] + commands)
@@ -377,34 +323,6 @@ class Session:
             except ValueError:
                 raise BenchError(f"unreadable figure: {line.strip()}") from None
         return figures
-
-    def kill(self):
-        if self.process.poll() is None:
-            self.process.kill()
-        self.process.wait()
-        if not self.log.closed:
-            self.log.close()
-
-    def close(self):
-        """Quit ngspice and return the core-seconds it used."""
-        try:
-            times = psutil.Process(self.process.pid).cpu_times()
-        except psutil.Error as error:
-            self.kill()
-            raise BenchError(f"the core-seconds of ngspice could not be read: {error}") from None
-        seconds = times.user + times.system
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        rest = self.process.stdout.read()
-        self.log.write(rest)
-        self.log.close()
-        code = self.process.wait()
-        if code != 0:
-            raise BenchError(f"ngspice exited {code}; see {self.folder / 'strike.log'}")
-        return seconds
 
 
 @dataclass
