@@ -26,7 +26,11 @@ the TH23w2, their strikes in CI and the pipeline stage's output g against
 the same two documents before they landed. Findings 50 to 52 come from the
 review of the landed release 1 library, and 53 to 57 from the review of the
 release 2 part of the plan; each enters the table with the work that
-repairs it.
+repairs it. Findings 80 to 84 come from the review of the plan's faster
+simulations, findings 85 and 86 from a reviewer who read the saved start
+and the seeded searches of the strike testbench against the same two
+documents before they landed, and findings 87 and 88 were found while
+those levers were built and measured.
 
 .. list-table::
    :header-rows: 1
@@ -1030,3 +1034,114 @@ repairs it.
      - The figures are taken again from the clean-clone run that lands the
        cells.
      - The clean-clone ``.ci/run`` of commit f4037ae on 8 cores.
+   * - 80
+     - Each row of a committed strike table held the runs of its search (10
+       for ``qb`` down in A=0 B=1 Q=0 of ``spk_th22_su_1``). A confirmed seed
+       takes 2, so on the first landing every table would differ from
+       ``doc/seu/`` with no bracket moved, and a row that moves takes 2 seeds
+       and 10 more runs, past a limit of 10 per search.
+     - high
+     - The committed tables drop the runs column, which the log of
+       ``make seu`` prints for every row it searched. A seeded search may take
+       12 runs, and it takes the runs at its seed's ends where the bisection
+       meets them.
+     - ``tests/test_seu_table.py::test_table_rows_give_the_bracket_or_above_30``,
+       ``tests/test_seu_search.py::test_seed_one_grid_step_off_falls_back_to_the_cold_bracket``
+       and the ``[[rebuilt]]`` pair of ``doc/seu/*.csv`` in the clean-clone
+       runs of commit db3b318, whose tables equal the committed ones.
+   * - 81
+     - A single set of start voltages, made from the deck of the first strike
+       with the meter node ``strike`` tied to input A, was copied into the
+       deck that strikes ``qb``. It put ``strike`` at 1.2 V and ``qb`` at 0 V
+       across a 0 V source, both started near 0.6 V, and the cell failed its
+       held check or upset at too low a charge.
+     - high
+     - The start voltages leave out the meter node and every node that an
+       ideal source holds, come from the run with no charge of the same
+       invocation, and belong to one state and one netlist. The first run of
+       every search lists the deck's nodes with ``wrnodev`` and fails when
+       they differ from the saved ones.
+     - ``tests/test_seu_bench.py::test_deck_from_saved_voltages_clamps_every_node_but_the_meter_and_the_held_ones``,
+       ``test_held_nodes_follow_the_ideal_sources``,
+       ``test_deck_refuses_the_voltages_of_another_state_or_netlist`` and
+       ``test_garbled_saved_voltages_fail``, and
+       ``tests/test_seu_sim.py::test_deck_with_other_nodes_than_the_saved_ones_fails``
+       and ``test_saved_start_and_entry_give_the_same_bracket``.
+   * - 82
+     - The study's continuation from 30 fC to 200 fC lies on a grid of
+       30 + k 170/2048 fC, and its transient search starts from every run of
+       the upset search. Seeded, Q up in A=0 B=1 Q=0 of ``spk_th22_su_1``
+       would start its transient search from 0 fC to 105.54 fC and leave
+       0.82 fC unresolved after its 7 runs.
+     - medium
+     - Only the searches of ``make seu`` and of the ``strike`` command are
+       seeded. The study's search job refuses a seed.
+     - ``tests/test_seu_study.py::test_study_search_refuses_a_seed``.
+   * - 83
+     - The comparison of the characteriser's step with a 0.5 ps reference ran
+       on ``spk_th22_su_1`` at the typical corner only, so a coarser step
+       would have gone unchecked at the slow corner and at the fast corner to
+       come.
+     - medium
+     - The comparison runs at every corner that the characteriser reads.
+       The fast corner's edge estimate is taken from a measured edge when
+       that corner is characterised.
+     - ``tests/test_characterise_sim.py::test_time_step_agrees_with_a_half_picosecond_reference``,
+       once for each corner.
+   * - 84
+     - At 18.6 ps and 300 fF the A-rise internal power of ``spk_th22_su_1``
+       is 0.0074 pJ, what is left of about 0.439 pJ of supply energy once
+       C V^2 is taken off, so a 0.01% change of the supply integral moves it
+       by 0.6%, and a relative bound cannot hold.
+     - medium
+     - Delays and slews may move by at most 0.5% or 0.5 ps, and energies by
+       at most 0.5 fJ.
+     - A comparison of the Liberty files that ``make lib`` wrote on commit
+       78e33c5 with those of commit 1673248, entry by entry (4,736 a
+       corner): no entry moved at either corner, and the ``[[rebuilt]]``
+       pair of ``lib/*/*.lib`` in the clean-clone runs of commit db3b318.
+   * - 85
+     - A committed table holding a byte that is not UTF-8, or a field longer
+       than the CSV reader's limit, stopped ``make seu`` with
+       ``'utf-8' codec can't decode byte 0xe9`` or a traceback before any
+       run, for every cell, where a garbled table should only lose its seeds.
+     - low
+     - The seed reader decodes the file and reads its rows inside its own
+       refusals, so such a table seeds nothing and its searches start at
+       30 fC.
+     - ``tests/test_seu_table.py::test_undecodable_or_overlong_table_seeds_nothing``.
+   * - 86
+     - ``make seu`` reads the committed tables as seeds, so ``make views``,
+       which copied every table whether it had changed or not, made the next
+       ``make`` strike every cell again (493 s on 2 cores).
+     - low
+     - ``make views`` copies the tables with their times, which are older
+       than the stamp of the run that made them.
+     - The recipe of ``make views`` in the Makefile (``cp -p``).
+   * - 87
+     - Started from voltages saved at the entry's strike time, the strike
+       0.1 ns after t = 0 moved the bracket of ``set1`` down in
+       A=1 B=0 C=0 Q=0 of ``spk_th23_su_1`` at the typical corner up by one
+       grid step (16.99 to 17.05 fC became 17.05 to 17.11 fC). Its critical
+       charge lies 0.0004 fC below a grid point, the node is still settling
+       (0.029 fC per ns of settling), and a strike at t = 0 missed the entry's
+       figure by 0.0007 fC.
+     - high
+     - The voltages are saved 0.1 ns before the entry's strike time, at the
+       first time point from then, and the strike deck strikes exactly as
+       long after t = 0, so the cell has settled as long as in the entry.
+     - ``tests/test_seu_sim.py::test_saved_start_and_entry_give_the_same_bracket``,
+       whose TH23 case is this row, and a cold and a seeded run of
+       ``python -m spoke_gates.seu tables`` on the code of commit 81660e3,
+       which both rebuilt all ten CI tables unchanged.
+   * - 88
+     - The plan's lever of a coarser characteriser step (a fifth of the
+       expected output edge) missed: at the slow corner the A to Q rise
+       delay of ``spk_th22_su_1`` at 174 ps and 180 fF lay 1.11% from the
+       0.5 ps reference, and the Liberty delays moved by up to 2.1% (20.7 ps)
+       and energies by up to 2.4 fJ.
+     - medium
+     - The step stays at a tenth of the expected edge, and the characteriser
+       saves its time by one ngspice session per cell and corner instead.
+     - ``tests/test_characterise_sim.py::test_time_step_agrees_with_a_half_picosecond_reference``
+       at both corners (worst 0.25% typical and 0.44% slow at a tenth).

@@ -220,7 +220,7 @@ ngspice exits 0 after "Timestep too small" and after other errors, so the runner
 
 The table gives the 49 walks of `spk_th22_su_1` at the typical corner on commit 78e33c5, run one after another on one core of this machine. Sourcing a deck reads the model library again, which takes about 0.12 s, while the start of a process with the kit's .spiceinit and its OSDI models takes under 0.01 s and a `reset` about 0.02 s. A session of sourced decks saves nothing for that reason, and the characteriser sets parameters instead.
 
-One characterisation is 588 walks and 106 operating points in 12 sessions. `make lib` on commit 78e33c5 took 45 s of wall time and 285 core-seconds on this machine's 8 cores, where one process per run on commit 1673248 took 44 s and 343 core-seconds just before it. The load average from other work rose from 0 to 5 over the two builds. On 8 cores the wall time is that of the longest session, `spk_th23_su_1` at the typical corner. Under `taskset -c 0,1` it took 144 s and 281 core-seconds on commit 78e33c5, against 169 s and 337 core-seconds on commit 1673248, at a load average of at most 2. No walk needed a second run.
+One characterisation is 588 walks and 106 operating points in 12 sessions. `make lib` on commit 78e33c5 took 45 s of wall time and 285 core-seconds on this machine's 8 cores, where one process per run on commit 1673248 took 44 s and 343 core-seconds just before it. The load average from other work rose from 0 to 5 over the two builds. On 8 cores the wall time is that of the longest session, `spk_th23_su_1` at the typical corner. Under `taskset -c 0,1` it took 144 s and 281 core-seconds on commit 78e33c5, against 169 s and 337 core-seconds on commit 1673248, at a load average of at most 2. In the clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` it took 144 s and 276 core-seconds of ngspice, and on a clean clone of the same commit on 8 cores 44 s and 282 core-seconds for the whole of `make lib`. No walk needed a second run.
 
 ### Comparison with kit-built constructions
 
@@ -331,24 +331,55 @@ The kit's cell models have no delay, so a loop through kit cells holds vvp at on
 
 The charge-injection testbench strikes every node of a cell in every held state with a double-exponential current pulse (ta = 200 ps, tb = 50 ps) on the extracted netlist, and bisects the least charge that flips the cell, up to 30 fC. The source, the constants and their justification, the bench, the tables and the study's answer on the Schmitt output stage are in `doc/seu_study.md`. The CI tables and the spacing of the sensitive nodes are committed in `doc/seu/`, and the study's tables in `doc/seu/study/`.
 
-CI strikes the four release 1 cells at both corners, and `spk_th33_su_1` and `spk_th23w2_su_1` at the typical corner only, whose slow-corner strikes are part of `make study`. The `corners` of a cell's rows `strike_runs_CELL` and `strike_table_CELL` in `signoff/spoke_gates.toml` name the corners at which CI strikes it, with the reason, and a cell whose rows name none is struck at every corner. `make seu` reads the same rows, searches every node in every held state at those corners on a pool of one worker per core, and writes the tables. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. `make spacing` then measures the distance between the diffusions of every pair of nodes that upset below 30 fC, from a KLayout LVS of each cell against its CDL.
+CI strikes the four release 1 cells at both corners, and `spk_th33_su_1` and `spk_th23w2_su_1` at the typical corner only, whose slow-corner strikes are part of `make study`. The `corners` of a cell's rows `strike_runs_CELL` and `strike_table_CELL` in `signoff/spoke_gates.toml` name the corners at which CI strikes it, with the reason, and a cell whose rows name none is struck at every corner. `make seu` reads the same rows, searches every node in every held state at those corners on a pool of one worker per core, and writes the tables. Each strike run starts from the node voltages that the run of its state with no charge saved, and each search first strikes the two ends of its row in the committed table in `doc/seu/`, so that a row that has not moved takes 2 runs (1 above 30 fC) rather than 10, and a row that has moved is searched in full in at most 12 (`doc/seu_study.md`, sections "The testbench" and "Tables from CI"). `python -m spoke_gates.seu strike CELL --corner CORNER` does the same for one cell and corner. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. `make spacing` then measures the distance between the diffusions of every pair of nodes that upset below 30 fC, from a KLayout LVS of each cell against its CDL.
 
-The run ceiling of each cell and corner allows a run with no charge per state and 4 runs per search on average, as the plan's section Budgets sets it. At the ceilings, `make seu` would take 3,156 runs, the strike benches 1,604 (two per strike) and the fault build of `keeper_width_table` 196 on one core. The clean-clone `.ci/run` of commit f4037ae under `taskset -c 0,1` took 2,052 s, and its `make seu` 680 s for 1,413 runs, which is 0.94 core-seconds per run. The runs beyond those of that CI run (1,743 in `make seu` and 711 in the strike benches, on two cores, and 117 in the fault build, on one) would add 0.94 s × (2,454 / 2 + 117) = 1,263 s, which puts the worst case at 3,315 s (55 minutes), within the 60 minutes of the requirement. As measured, the 2-core run took 34 minutes, within the 45 minutes of the budget, so every strike of the plan's CI scope for these cells stays in CI.
+The run ceiling of each cell and corner allows a run with no charge per state and 4 runs per search on average, as the plan's section Budgets sets it. At the ceilings, `make seu` would take 3,156 runs, the strike benches 1,604 (two per strike) and the fault build of `keeper_width_table` 196 on one core. The clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` took 983 s, and its `make seu` 247 s for 893 runs, at 0.54 core-seconds per run, and its strike benches 0.59 core-seconds per run. The runs beyond those of that CI run (2,263 in `make seu` and 711 in the strike benches, on two cores, and 114 in the fault build, on one) would add (2,263 × 0.54 + 711 × 0.59) / 2 + 114 × 0.54 = 882 s, which puts the worst case at 1,865 s (31 minutes), within the 60 minutes of the requirement. As measured, the 2-core run took 16.4 minutes, within the 45 minutes of the budget, so every strike of the plan's CI scope for these cells stays in CI.
 
-In the clean-clone `.ci/run` of commit f4037ae on this machine's 8 cores, `make seu` took 206 s of wall time, the spec check of `signoff run` 405 s and the whole `.ci/run` 996 s. The runs and core-seconds of ngspice that `make seu` and the strike benches printed were:
+The runs and core-seconds of ngspice that `make seu` and the strike benches printed in the clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` were as follows. Every search of `make seu` confirmed its committed row.
 
 | Cell | Corner | Searches | `make seu` runs | `make seu` core-seconds | Strike bench runs | Strike bench core-seconds |
 |---|---|---|---|---|---|---|
-| spk_th22_su_1 | typical | 48 | 79 | 67 | 55 | 69 |
-| spk_th22_vb_1 | typical | 48 | 124 | 96 | 60 | 76 |
-| spk_th22_su_st_1 | typical | 56 | 87 | 81 | 63 | 91 |
-| spk_th23_su_1 | typical | 108 | 159 | 183 | 119 | 202 |
-| spk_th33_su_1 | typical | 192 | 303 | 341 | 215 | 325 |
-| spk_th23w2_su_1 | typical | 64 | 95 | 133 | 71 | 115 |
-| spk_th22_su_1 | slow | 48 | 106 | 111 | 58 | 63 |
-| spk_th22_vb_1 | slow | 48 | 124 | 139 | 60 | 66 |
-| spk_th22_su_st_1 | slow | 56 | 114 | 138 | 66 | 82 |
-| spk_th23_su_1 | slow | 108 | 222 | 301 | 126 | 216 |
+| spk_th22_su_1 | typical | 48 | 55 | 24.9 | 55 | 27.4 |
+| spk_th22_vb_1 | typical | 48 | 60 | 26.7 | 60 | 29.4 |
+| spk_th22_su_st_1 | typical | 56 | 63 | 31.6 | 63 | 35.2 |
+| spk_th23_su_1 | typical | 108 | 119 | 71.9 | 119 | 79.8 |
+| spk_th33_su_1 | typical | 192 | 215 | 121.4 | 215 | 131.8 |
+| spk_th23w2_su_1 | typical | 64 | 71 | 40.0 | 71 | 43.4 |
+| spk_th22_su_1 | slow | 48 | 58 | 26.1 | 58 | 28.8 |
+| spk_th22_vb_1 | slow | 48 | 60 | 26.9 | 60 | 29.9 |
+| spk_th22_su_st_1 | slow | 56 | 66 | 33.2 | 66 | 36.5 |
+| spk_th23_su_1 | slow | 108 | 126 | 76.4 | 126 | 84.3 |
+
+### CI time
+
+The table gives the core-seconds (user and system time of the make target and everything it ran) of each step of `.ci/run` on a clean clone with an empty HOME on this machine's 8 cores, with each make target of `.ci/run` run and timed on its own in the order that `.ci/run` runs them. Commit 1673248 is the library before the saved start, the seeded searches and the characteriser's sessions, and commit db3b318 the library with them.
+
+| Step | Commit 1673248 | Commit db3b318 |
+|---|---|---|
+| `make lib` (characterise) | 343 | 282 |
+| `make seu` | 859 | 496 |
+| `signoff run`, whole | 822 | 701 |
+| of which the strike benches' ngspice | 630 | 525 |
+| `make test` | 77 | 152 |
+| `make block` | 58 | 60 |
+| drawing, LEF, extraction, FO4 comparison, spacing and the second Python | 42 | 42 |
+| all | 2,201 | 1,733 |
+| wall time on 8 cores | 552 s | 504 s |
+| wall time of `.ci/run` under `taskset -c 0,1` | see below | 983 s |
+
+The tests take more than before because they now compare the saved start with the entry at one node of each release 1 cell, a cold search with seeded ones, and the characteriser's step with the 0.5 ps reference at both corners.
+
+For the whole release 2 scope of CI (12 row cells characterised at three corners, every row cell struck at the typical corner, and the four release 1 X1 cells and `spk_th22_su_st_2` at the slow corner too), the steps of the 2-core run above, timed from the files that each step wrote, scale by their work. Each X2 cell and the H-trigger is taken to cost what its X1 or TH22 counterpart costs, the TH22 with reset what the TH23w2 costs plus its recovery and removal tables (at most 180 runs a corner), and each step of `signoff run` other than its strike benches to grow with the number of cells and corners.
+
+| Step on 2 cores | db3b318, measured (s) | Factor | Release 2, projected (s) |
+|---|---|---|---|
+| characterise | 144 | 3.8 (12 to 36 cells and corners, and the reset tables) | 545 |
+| `make seu` | 247 | 1.54 (10 to 17 cells and corners, by their measured core-seconds) | 380 |
+| `signoff run` | 397 | 1.9 (strike benches 1.53, other checks 3) | 755 |
+| tests, block, drawing and the rest | 189 | 1.3 | 246 |
+| all | 977 | | 1,926 (32 minutes) |
+
+A new cell's first landing has no committed table, so its searches start cold and take about 1.5 times the runs of a seeded one, which adds about a minute to that one run.
 
 ### The critical-charge study
 
@@ -372,9 +403,9 @@ The second Python release is the one that `SECOND_PYTHON` names. When it is not 
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and three kit cells with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`), strikes every cell at both corners into `build/seu/` (`make seu`), and writes the spacing of the sensitive nodes into `build/seu/spacing.csv` (`make spacing`) |
+| `make` | creates `.venv` (klayout 0.30.12, psutil 7.2.2 and pytest from PyPI), draws every cell of the catalogue into `build/gds/`, writes its LEF into `build/lef/`, extracts the cells and the kit cells that the benches and the FO4 comparison use with `signoff extract` into `build/extracted/`, characterises the cells into `build/lib/` and `build/verilog/`, runs the FO4 comparison into `build/compare/`, places and routes the pipeline stage into `build/block/` and runs its testbench (`make block`), strikes every cell at the corners that CI strikes it into `build/seu/`, each search seeded from the committed table in `doc/seu/` (`make seu`), and writes the spacing of the sensitive nodes into `build/seu/spacing.csv` (`make spacing`) |
 | `make check` | runs the tests (`pytest`), draws every cell again with a second Python release and compares the two layouts (`make second`), and runs `signoff run signoff/spoke_gates.toml` on what `make` built |
-| `make views` | copies the built LEF, Liberty and Verilog files, the critical-charge tables and the spacing report into `lef/`, `lib/`, `verilog/` and `doc/seu/` when you mean to commit them |
+| `make views` | copies the built LEF, Liberty and Verilog files, the critical-charge tables and the spacing report into `lef/`, `lib/`, `verilog/` and `doc/seu/` when you mean to commit them, the tables with their file times so that the next `make` does not strike again |
 | `make study` | runs the critical-charge study into `build/study/` (never in CI), and `make study-views` copies its tables into `doc/seu/study/` |
 
 The kit's PCell library imports psutil and prints a warning for every cell drawn without it, so psutil is a dependency of the package although the library's own code does not use it. On import it also writes and deletes files of fixed names in the temporary folder, so `spoke_gates.library` imports it with a temporary folder of its own process, and two fault builds that run at once do not delete each other's files. `make` writes only under `build/`, and `make second` makes its own environment in `build/second/venv`. Run `make views` and commit the result whenever a layout, the characteriser or the strike testbench changes, because sign-off compares every committed view with the one just built. CI runs `.ci/run`, which installs the packages it uses, runs `make` and `make check`, and prints `signoff/pending`.
