@@ -333,7 +333,7 @@ The charge-injection testbench strikes every node of a cell in every held state 
 
 CI strikes the four release 1 cells at both corners, and `spk_th33_su_1` and `spk_th23w2_su_1` at the typical corner only, whose slow-corner strikes are part of `make study`. The `corners` of a cell's rows `strike_runs_CELL` and `strike_table_CELL` in `signoff/spoke_gates.toml` name the corners at which CI strikes it, with the reason, and a cell whose rows name none is struck at every corner. `make seu` reads the same rows, searches every node in every held state at those corners on a pool of one worker per core, and writes the tables. Each strike run starts from the node voltages that the run of its state with no charge saved, and each search first strikes the two ends of its row in the committed table in `doc/seu/`, so that a row that has not moved takes 2 runs (1 above 30 fC) rather than 10, and a row that has moved is searched in full in at most 12 (`doc/seu_study.md`, sections "The testbench" and "Tables from CI"). `python -m spoke_gates.seu strike CELL --corner CORNER` does the same for one cell and corner. The strike benches of `signoff run` then strike each cell again on signoff's own extraction, at the two ends of each bracket of those tables, which takes at most two runs per strike. `make spacing` then measures the distance between the diffusions of every pair of nodes that upset below 30 fC, from a KLayout LVS of each cell against its CDL.
 
-The run ceiling of each cell and corner allows a run with no charge per state and 4 runs per search on average, as the plan's section Budgets sets it. At the ceilings, `make seu` would take 3,156 runs, the strike benches 1,604 (two per strike) and the fault build of `keeper_width_table` 196 on one core. The clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` took 983 s, and its `make seu` 247 s for 893 runs, at 0.54 core-seconds per run, and its strike benches 0.59 core-seconds per run. The runs beyond those of that CI run (2,263 in `make seu` and 711 in the strike benches, on two cores, and 114 in the fault build, on one) would add (2,263 × 0.54 + 711 × 0.59) / 2 + 114 × 0.54 = 882 s, which puts the worst case at 1,865 s (31 minutes), within the 60 minutes of the requirement. As measured, the 2-core run took 16.4 minutes, within the 45 minutes of the budget, so every strike of the plan's CI scope for these cells stays in CI.
+The run ceiling of each cell and corner allows a run with no charge per state and 4 runs per search on average, as the plan's section Budgets sets it. At the ceilings, `make seu` would take 3,156 runs, the strike benches 1,604 (two per strike) and the fault build of `keeper_width_table` 196 on one core. The clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` took 983 s, and its `make seu` 247 s for 893 runs, at 0.54 core-seconds per run, and its strike benches 0.59 core-seconds per run. The runs beyond those of that CI run (2,263 in `make seu` and 711 in the strike benches, on two cores, and 114 in the fault build, on one) would add (2,263 × 0.54 + 711 × 0.59) / 2 + 114 × 0.54 = 882 s, which puts the worst case at 1,865 s (31 minutes), within the 60 minutes of the requirement. As measured, the 2-core run took 16.4 minutes (20.3 minutes on commit 1673248), within the 45 minutes of the budget, so every strike of the plan's CI scope for these cells stays in CI.
 
 The runs and core-seconds of ngspice that `make seu` and the strike benches printed in the clean-clone `.ci/run` of commit db3b318 under `taskset -c 0,1` were as follows. Every search of `make seu` confirmed its committed row.
 
@@ -365,7 +365,7 @@ The table gives the core-seconds (user and system time of the make target and ev
 | drawing, LEF, extraction, FO4 comparison, spacing and the second Python | 42 | 42 |
 | all | 2,201 | 1,733 |
 | wall time on 8 cores | 552 s | 504 s |
-| wall time of `.ci/run` under `taskset -c 0,1` | see below | 983 s |
+| wall time of `.ci/run` under `taskset -c 0,1` | 1,219 s | 983 s |
 
 The tests take more than before because they now compare the saved start with the entry at one node of each release 1 cell, a cold search with seeded ones, and the characteriser's step with the 0.5 ps reference at both corners.
 
