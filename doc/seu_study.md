@@ -89,7 +89,7 @@ Every run also records the extremes of Q after the strike. The transient charge 
 
 The kit-built C-element is the circuit that the customer builds today: `set_n` is the NAND of A and B (`sg13g2_nand2_1`), `hold_n` is the OAI21 of A, B and Q (`sg13g2_o21ai_1`), and Q is the NAND of `set_n` and `hold_n` (`sg13g2_nand2_1`). Each gate is its kit cell as `signoff extract` writes it. The bench gives it the drivers, the load of four `sg13g2_inv_1` and the held states of `spk_th22_su_1`, and takes `hold_n`, the inverse of Q in every held state, as its storage node. The nodes inside the kit cells are struck too, under their instance path (`xset.net1` is the stack node of the first NAND). The three gates are not placed and routed here, so `set_n`, `hold_n` and Q carry the capacitance of the kit cells but no wiring between them, which puts the critical charge of those nodes a little low against a placed version.
 
-The tables of this study were made by `make study` on a clean clone of commit 53d9775, which took 1,312 s of wall time on this machine's 8 cores, 1,291 s of it in 8,941 strike runs. Each table names that commit in its third line. The Markdown tables below are printed by `python -m spoke_gates.seu report` from the committed tables, and `tests/test_seu_report.py` checks that this page holds each of them as printed.
+The tables of this study were made by `make study` on a clean clone of commit 53d9775, which took 1,312 s of wall time on this machine's 8 cores, 1,291 s of it in 8,941 strike runs. Each table names that commit in its third line. The study's searches now start from the saved voltages of their state, as the CI searches do (section "The testbench"), and its tables have not been made again since. Struck from the saved start at both ends of every upset and transient bracket of the typical tables of `spk_th22_su_1` and `spk_th22_su_st_1` at the nominal constants (86 runs on commit 81660e3), each end still upset, held, crossed or stayed short of VDD/2 as its table says. The Markdown tables below are printed by `python -m spoke_gates.seu report` from the committed tables, and `tests/test_seu_report.py` checks that this page holds each of them as printed.
 
 ## Critical charge by node class
 
