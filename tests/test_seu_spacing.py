@@ -141,7 +141,7 @@ def faulty(tmp_path, fault):
     ("no cdl", FileNotFoundError, "CDL .* not found"),
     ("garbled cdl", spacing.SpacingError, "no readable netlist"),
     ("device removed", spacing.SpacingError, "does not match"),
-    ("garbled table", ValueError, "garbled"),
+    ("garbled table", ValueError, r"row \d+ is garbled"),
     ("no table", spacing.SpacingError, "no critical-charge table"),
 ])
 def test_pairs_refuse_a_faulty_input(tmp_path, fault, error, message):

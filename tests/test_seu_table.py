@@ -52,8 +52,10 @@ def test_read_gives_each_bracket(tmp_path):
     (lambda text: text.replace("17.34,17.28515625,17.34375", "30.00,0,30"), "holds no bracket"),
     (lambda text: text.replace("17.34,17.28515625,17.34375", "25.00,17.28515625,17.34375"), "holds no bracket"),
     (lambda text: text.replace("17.34,17.28515625,17.34375", "17.40,17.28515625,17.40"), "holds no bracket"),
-    (lambda text: text.replace("17.28515625", "seventeen"), "garbled"),
-    (lambda text: text.replace(",down,", ",sideways,"), "garbled"),
+    # the file is garbled.csv, so a garbled row is matched with its row number
+    (lambda text: text.replace("17.28515625", "seventeen"), r"row 2 is garbled"),
+    (lambda text: text.replace(",down,", ",sideways,"), r"row 2 is garbled"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.28515625,17.34375,10"), r"row 2 is garbled"),
     (lambda text: text + text.splitlines()[-1] + "\n", "repeated"),
     (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "holds no row"),
     (lambda text: text.replace("state,node", "state;node"), "no header line"),
@@ -141,20 +143,25 @@ def test_missing_table_seeds_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("change, reason", [
-    (lambda text: text.replace("17.28515625", "seventeen"), "garbled"),
-    (lambda text: text.replace(",down,", ",sideways,"), "garbled"),
-    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.28515625"), "garbled"),
-    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.28515625,17.34375,10"), "garbled"),
+    (lambda text: text.replace("17.28515625", "seventeen"), "is garbled"),
+    (lambda text: text.replace(",down,", ",sideways,"), "is garbled"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.28515625"), "is garbled"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.28515625,17.34375,10"), "is garbled"),
     # one grid step wide but off the grid by 0.01 fC
-    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.35,17.29515625,17.35375"), "grid"),
-    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.40,17.28515625,17.40234375"), "grid"),
-    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.34375,17.28515625"), "grid"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.35,17.29515625,17.35375"),
+     "holds no bracket of the bisection's grid"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.40,17.28515625,17.40234375"),
+     "holds no bracket that the search gives"),
+    (lambda text: text.replace("17.34,17.28515625,17.34375", "17.34,17.34375,17.28515625"),
+     "holds no bracket that the search gives"),
 ])
 def test_garbled_or_off_grid_row_is_searched_and_the_rest_seed(tmp_path, change, reason):
-    found, refused = table.seeds(seed_table(tmp_path, change), Setup)
+    path = seed_table(tmp_path, change)
+    found, refused = table.seeds(path, Setup)
     print(refused)
     assert found == {("A=1 B=0 Q=0", "Q", "up"): (30.0, None)}
-    assert len(refused) == 1 and reason in refused[0] and "row 2" in refused[0]
+    # the folder's name holds the test's name, so the reason is matched after the path
+    assert refused == [f"{path}: row 2 {reason}"]
 
 
 def test_repeated_row_seeds_neither_copy(tmp_path):

@@ -72,20 +72,36 @@ def csv_rows(path, columns, missing="run make first"):
     return csv.DictReader(lines)
 
 
+class RowError(ValueError):
+    pass
+
+
+def bracket_row(row):
+    """State, node and sense of a table row and the ends of its bracket, refusing a garbled row
+    and a bracket that the search cannot end with."""
+    try:
+        key = (row["state"], row["node"], row["strike"])
+        high = float(row["high_fc"]) if row["high_fc"] else None
+        low = float(row["low_fc"])
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise RowError("is garbled") from None
+    if None in row or None in row.values() or not key[0] or not key[1] or key[2] not in ("up", "down"):
+        raise RowError("is garbled")
+    if not bracket_of_search(low, high, row["critical_fc"]):
+        raise RowError("holds no bracket that the search gives")
+    return key, low, high
+
+
 def read(path):
     """Brackets of a built table by state, node and sense; high is None above the first charge."""
     found = {}
     for number, row in enumerate(csv_rows(path, COLUMNS), 2):
         try:
-            key = (row["state"], row["node"], row["strike"])
-            high = float(row["high_fc"]) if row["high_fc"] else None
-            low = float(row["low_fc"])
-        except (KeyError, TypeError, ValueError):
-            raise ValueError(f"{path}: row {number} is garbled") from None
-        if key in found or not key[0] or not key[1] or key[2] not in ("up", "down"):
+            key, low, high = bracket_row(row)
+        except RowError as error:
+            raise ValueError(f"{path}: row {number} {error}") from None
+        if key in found:
             raise ValueError(f"{path}: row {number} is garbled or repeated")
-        if not bracket_of_search(low, high, row["critical_fc"]):
-            raise ValueError(f"{path}: row {number} holds no bracket that the search gives")
         found[key] = {"low": low, "high": high}
     if not found:
         raise ValueError(f"{path} holds no row")
@@ -122,23 +138,16 @@ def seeds(path, setup):
         return {}, [f"{path} cannot be read as CSV: {error}"]
     for number, row in enumerate(rows, 2):
         try:
-            key = (row["state"], row["node"], row["strike"])
-            low = float(row["low_fc"])
-            high = float(row["high_fc"]) if row["high_fc"] else None
-            critical = row["critical_fc"]
-        except (KeyError, TypeError, ValueError, AttributeError):
-            refused.append(f"{path}: row {number} is garbled")
-            continue
-        if None in row or None in row.values() or not key[0] or not key[1] or key[2] not in ("up", "down"):
-            refused.append(f"{path}: row {number} is garbled")
+            key, low, high = bracket_row(row)
+        except RowError as error:
+            refused.append(f"{path}: row {number} {error}")
             continue
         if key in found or key in repeated:
             refused.append(f"{path}: row {number} repeats {' '.join(key)}")
             found.pop(key, None)
             repeated.add(key)
             continue
-        if not (bracket_of_search(low, high, critical) and search.on_grid(low)
-                and (high is None or search.on_grid(high))):
+        if not (search.on_grid(low) and (high is None or search.on_grid(high))):
             refused.append(f"{path}: row {number} holds no bracket of the bisection's grid")
             continue
         found[key] = (low, high)
